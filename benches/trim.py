@@ -1,0 +1,136 @@
+"""Trim bench: the short search at 0.9 V and 27 C, then a read at the chosen code at the point."""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import measure
+import sequence
+from sequence import Access
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+SEARCH_VDD = 0.9
+SEARCH_TEMP = 27
+FAR_ROW = 15
+ONE, ZERO = 2 * FAR_ROW, 2 * FAR_ROW + 1
+
+
+class TrimError(Exception):
+    pass
+
+
+def guard():
+    text = (ROOT / "rtl" / "trim_pkg.sv").read_text()
+    found = re.findall(r"(?m)^\s*localparam\s+int(?:\s+unsigned)?\s+GUARD\s*=\s*(\d+)\s*;", text)
+    if len(found) != 1:
+        raise TrimError("rtl/trim_pkg.sv must define GUARD exactly once")
+    return int(found[0])
+
+
+def words():
+    one, zero = sequence.checkerboard_word(ONE), sequence.checkerboard_word(ZERO)
+    if {one, zero} != {0xFF, 0x00}:
+        raise TrimError("the far row's two words are not all ones and all zeros")
+    return one, zero
+
+
+def search_accesses():
+    one, zero = words()
+    accesses = [Access(True, ONE, one), Access(True, ZERO, zero)]
+    for code in range(8):
+        accesses += [Access(False, ONE, one, code), Access(False, ZERO, zero, code)]
+    return accesses
+
+
+def measure_accesses(code):
+    one, zero = words()
+    return [Access(True, ONE, one), Access(True, ZERO, zero),
+            Access(False, ZERO, zero, code), Access(False, ONE, one, code), Access(False, ZERO, zero, code),
+            Access(False, ONE, one, 0), Access(False, ZERO, zero, 0)]
+
+
+def last_passing(errors_by_code):
+    """The last code of the unbroken run of passing codes from 0, or None when code 0 fails."""
+    last = None
+    for code in range(8):
+        if errors_by_code[code]:
+            break
+        last = code
+    return last
+
+
+def chosen_code(errors_by_code, guard_codes):
+    last = last_passing(errors_by_code)
+    if last is None:
+        raise TrimError("code 0 fails, so the die is rejected")
+    if last < guard_codes:
+        raise TrimError(f"the last passing code {last} is below the guard {guard_codes}, so the die is rejected")
+    return last - guard_codes
+
+
+def header(vdd=None, temp=None):
+    text = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    if vdd is not None:
+        text, count = re.subn(r"(?m)^\.param vdd=\S+$", f".param vdd={vdd}", text)
+        if count != 1:
+            raise TrimError("the header does not set vdd exactly once")
+    if temp is not None:
+        text, count = re.subn(r"(?m)^\.temp \S+$", f".temp {temp}", text)
+        if count != 1:
+            raise TrimError("the header does not set the temperature exactly once")
+    return text
+
+
+def simulate(name, accesses, header_text):
+    folder = measure.run_folder() / name
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = "\n".join([
+        f"* bowlatch trim bench, {name}",
+        header_text,
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {ROOT}/spice/bowlatch.sp",
+        sequence.stimulus(accesses),
+        sequence.tran_card(len(accesses)),
+        f".include {ROOT}/benches/macro_probe.sp",
+        ".end",
+    ])
+    (folder / "deck.sp").write_text(deck + "\n")
+    with open(folder / "ngspice.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "ngspice.log").read_text(errors="replace")
+    if done.returncode or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", text):
+        raise TrimError(f"ngspice failed in {folder}; see ngspice.log")
+    return measure.read_table(folder / "trace.txt")
+
+
+def main():
+    guard_codes = guard()
+    accesses = search_accesses()
+    table = simulate("search", accesses, header(SEARCH_VDD, SEARCH_TEMP))
+    errors = measure.read_errors(table, accesses, SEARCH_VDD)
+    errors_by_code = [errors[2 + 2 * code] + errors[3 + 2 * code] for code in range(8)]
+    print("search bit errors by code: " + " ".join(str(count) for count in errors_by_code))
+    code = chosen_code(errors_by_code, guard_codes)
+
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    accesses = measure_accesses(code)
+    table = simulate("measure", accesses, header())
+    if sum(measure.read_errors(table, accesses, vdd).values()):
+        raise TrimError(f"the read at code {code} fails at {vdd} V")
+    split = min(measure.split_at_sense(table, accesses, vdd, [2, 3, 4]))
+    print(f"code = {code}")
+    print(f"split_mv = {split * 1e3:.2f}")
+    print(f"ctd_ns = {max(measure.clock_to_data(table, accesses, vdd, [3, 4])) * 1e9:.4f}")
+    print(f"ctd_code0_ns = {max(measure.clock_to_data(table, accesses, vdd, [5, 6])) * 1e9:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (TrimError, measure.MeasureError) as error:
+        print(f"trim bench: {error}", file=sys.stderr)
+        sys.exit(1)

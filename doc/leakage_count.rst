@@ -1,0 +1,120 @@
+Standby leakage of the array and the row decoder
+================================================
+
+In standby the precharge holds every bitline at VDD, WLEN and every wordline are low, the
+registered address is held and each cell stores a value. A device leaks when it is off with
+the supply across it, so we count those devices and add up their off currents. The figures
+below are for the fast corner (ff, 1.32 V, 85 C), where the specification's standby limit of
+800 nA applies.
+
+We take each off current from a transient of one device of the same geometry (gate at source,
+drain across 1.32 V, 5 ns, averaged over the last nanosecond), run with ``signoff sim`` at the
+fast corner. The per-um figures of the architecture's Budgets section are close for wide
+devices but low for narrow ones: a 0.15 um NMOS leaks about as much as a 0.3 um one.
+
+Off currents of one device
+--------------------------
+
+=============================  ===============  ==================
+Device (W/L in um)             Measured (nA)    Per-um figure (nA)
+=============================  ===============  ==================
+NMOS 0.15/0.13                 0.53             0.29
+NMOS 0.3/0.13                  0.53             0.57
+NMOS 2.5/0.13                  5.72             4.75
+PMOS 0.15/0.25                 0.31             0.11
+PMOS 0.6/0.25                  0.49             0.42
+PMOS 1.2/0.25                  0.79             0.84
+PMOS 5/0.25, two fingers       2.86             3.50
+=============================  ===============  ==================
+
+Bitcell
+-------
+
+A cell that stores 0 on Q (the other value is its mirror image) has three devices off with the
+full supply across them. The access device on the QB side is off too, but QB and BLB are both
+at VDD, so it carries no current.
+
+===========================  ===========  ============
+Device                       W/L (um)     Off (nA)
+===========================  ===========  ============
+Access on the Q side         0.15/0.13    0.53
+Pull-down on the QB side     0.3/0.13     0.53
+Pull-up on the Q side        0.15/0.25    0.31
+One cell                                  1.37
+===========================  ===========  ============
+
+For 256 cells the count gives 349 nA. A 20 ns transient of the whole array at the fast corner,
+with a checkerboard stored, the bitlines tied to VDD and the wordlines held low, draws 366 nA
+(1.43 nA a cell, averaged from 15 ns to 20 ns). The extra 5% is mostly gate tunnelling in the
+devices that are on, which the count leaves out.
+
+Predecoder
+----------
+
+The two input inverters each have one device off. In the NOR gates, the one output that is
+high has both NMOS off, and each of the three low outputs has one or both series PMOS off. We
+count a two-high stack as one device, which overstates it. For the address 00:
+
+===================================  =====  ===========  ============
+Devices                              Count  W/L (um)     Off (nA)
+===================================  =====  ===========  ============
+Inverter NMOS (both inputs low)      2      0.3/0.13     1.06
+NMOS of the high output              2      0.3/0.13     1.06
+Series PMOS of the low outputs       3      1.2/0.25     2.37
+One predecoder                                           4.49
+===================================  =====  ===========  ============
+
+The other addresses count the same within 0.05 nA. A transient of one predecoder draws 4.95 nA
+at address 00 and 4.72 nA at address 01.
+
+Wordline driver
+---------------
+
+The wordline inverter's PMOS (5/0.25) is off in every driver and leaks 2.86 nA. The NAND3
+output is high, so its PMOS have no drain bias. Its NMOS stack is off from the WLEN device
+down, and a stack of two or three off devices leaks far less than one, so we take the NAND3's
+share from a transient of one driver in each input state. That share also holds the gate
+tunnelling of the on inverter NMOS (about 0.6 nA).
+
+=====================  =======  ===============  ================
+Inputs PA, PB          Drivers  One driver (nA)  All of them (nA)
+=====================  =======  ===============  ================
+Both high              1        9.43             9.43
+One high               6        4.91             29.5
+Both low               9        4.42             39.8
+=====================  =======  ===============  ================
+
+Summary
+-------
+
+The row decoder line adds 78.7 nA for the drivers and 9.0 nA for the two predecoders, 87.7 nA
+in all. A 20 ns transient of the row decoder at the fast corner, with WLEN low and row address
+4, draws 93.0 nA. The difference is mostly the gate current that the NAND3 inputs on high
+predecoded lines draw.
+
+==================================  ===========  ==============  ==========
+Line                                Count (nA)   Transient (nA)  Budget (nA)
+==================================  ===========  ==============  ==========
+256 bitcells                        349          366             450
+Row decoder and wordline drivers    88           93              100
+==================================  ===========  ==============  ==========
+
+Both lines meet their budgets, the row decoder by only 7%. Half of that line is the sixteen
+wordline PMOS, which are sized for the wordline rise, so any change to that device must be
+checked against both.
+
+Runs
+----
+
+Every run is a schematic transient at the fast corner (ff, 1.32 V, 85 C) through
+``signoff sim``, with the current averaged after the circuit has settled.
+
+=================  ==============================================================  ==========
+Run                Circuit and state                                               Average
+=================  ==============================================================  ==========
+Device             One device of each geometry above, gate at source               4 to 5 ns
+Driver states      Three wordline drivers (PA, PB both high, one high, both low)   8 to 10 ns
+                   and two predecoders (address 00 and 01), WLEN low
+Array and decoder  spice/array.sp with a checkerboard and spice/row_decoder.sp at   15 to 20 ns
+                   row address 4, each on its own supply, bitlines at VDD
+=================  ==============================================================  ==========
