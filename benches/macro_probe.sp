@@ -63,5 +63,6 @@ let out7 = v(xmem.out7)
 let outb7 = v(xmem.outb7)
 let dl7 = v(xmem.xslice7.dl)
 let dlb7 = v(xmem.xslice7.dlb)
+rusage totiter traniter tranpoints trantime
 wrdata trace.txt v(clk) i(vsup) rsel_n0 rsel_n1 sae_n v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) out0 outb0 dl0 dlb0 out1 outb1 dl1 dlb1 out2 outb2 dl2 dlb2 out3 outb3 dl3 dlb3 out4 outb4 dl4 dlb4 out5 outb5 dl5 dlb5 out6 outb6 dl6 dlb6 out7 outb7 dl7 dlb7
 .endc

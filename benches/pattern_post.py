@@ -18,6 +18,9 @@ def main():
     print(f"split_max_mv = {measure.split_max(table, vdd) * 1e3:.3f}")
     print(f"read_energy_pj = {measure.read_energy(table, accesses, vdd) * 1e12:.4f}")
     print(f"standby_na = {measure.mean_current(table, start, stop) * 1e9:.2f}")
+    points = len(measure.signal(table, "time"))
+    print(f"time_points = {points}")
+    print(f"points_per_cycle = {points / len(accesses):.0f}")
 
 
 if __name__ == "__main__":
