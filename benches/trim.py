@@ -48,7 +48,7 @@ def search_accesses():
 
 def measure_accesses(code):
     one, zero = words()
-    return [Access(True, ONE, one), Access(True, ZERO, zero),
+    return [Access(True, ONE, one, code), Access(True, ZERO, zero, code),
             Access(False, ZERO, zero, code), Access(False, ONE, one, code), Access(False, ZERO, zero, code),
             Access(False, ONE, one, 0), Access(False, ZERO, zero, 0)]
 

@@ -74,3 +74,75 @@ Wordline overshoot
 When WL_N rises at the start of the wordline fall, the inverter's gate-drain capacitance
 pushes the wordline 80 to 100 mV above VDD for a few tens of ps. This is physical and was left
 as it is.
+
+Start pulse opened before CS_Q settled
+--------------------------------------
+
+With four slow stages, the start pulse opened 30 ps before CS_Q fell in a select followed by a
+deselect at typ, and SET_N dipped to 0.98 V. The register's clock-to-Q (0.32 ns after the
+buffered clock) was longer than the delay. Six stages give about 86 ps of margin at typ, and
+the deselect checks at ss and ff are clean.
+
+Access latch sagged at ss
+-------------------------
+
+The start pulse ended before the ACTIVE latch had closed, so ACTIVE sagged to 0.6 V and took
+1.2 ns to resolve. The latch nodes carried a heavy fanout and the pulse was three stages wide.
+The latch nodes are now lightly loaded and the pulse is five stages wide.
+
+Access latch metastable after the supply ramp
+---------------------------------------------
+
+At ss the symmetric NAND latch sat near 0.5 V for about 4 ns after the ramp, so PRE_N was still
+high when the control should have been idle. A PMOS gate load from ACTIVE_N (and from TIMER_N)
+to VDD now holds that node high during the ramp.
+
+Register leakage above its estimate
+-----------------------------------
+
+A 0.15/0.13 NMOS leaks 0.53 nA at ff, 85 C, 1.32 V, so the register leaks 2.9 to 3.5 nA instead
+of 2 nA. Dropping the input inverter recovered part of it. Stacking the clock NMOS or L = 0.35
+PMOS saved only about 0.3 nA each and cost speed, so neither was kept.
+
+Slow tap mux
+------------
+
+Chain nodes driving the transmission-gate tree directly made the mux path about 880 ps at tt,
+0.9 V, with steps alternating between 95 and 186 ps. One inverter buffer per tap and a mux that
+passes the falling edge fixed both.
+
+Fixed loop delay left code 7 long
+---------------------------------
+
+With SSTART taken from the access state, code 7 still gave 1.1 ns of wordline at tt, 0.9 V,
+because the loop through the control, the tap mux and the wordline driver has a fixed delay.
+The sense timer now starts at the clock edge and is aborted unless the cycle is a read.
+
+Wordline ended by READ
+----------------------
+
+The wordline ended when READ rose instead of at WL_OFF, so every code gave 850 ps. READ came
+late into the stop and sense gates. They are now gated with WE_N, and the sense enable with
+BUSY.
+
+Write gates late
+----------------
+
+WSEL and WEN rose after the wordline in the first write. The write timer is now started from
+WEN_N, so the write-timer delay is all driver and wordline overlap.
+
+Short wordline pulses filtered (open)
+-------------------------------------
+
+WLEN carries about 150 fF (16 wordline drivers). At tt, 0.9 V pulses under about 250 to 450 ps
+die in WLEN and the wordline driver, so codes 4 to 7 give no wordline at all and the trim
+search fails at code 4. A 16 um WLEN PMOS did not help, because the wordline driver itself
+filters. This is still open and keeps split_sae and clock_to_data pending.
+
+Whole-macro transient too slow at reltol 1e-3
+---------------------------------------------
+
+To cut the pattern's run time we tried reltol 1e-3. At the slow corner ngspice stopped with
+'timestep too small' during the supply ramp, when all eighteen register masters resolve at the
+same instant, and at typ the reads came out wrong. The benches stay at reltol 1e-4 with Gear
+integration and KLU, which is about 7% faster than the default solver.

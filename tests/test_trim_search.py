@@ -44,4 +44,5 @@ def test_the_measured_reads_toggle_q():
     accesses = trim.measure_accesses(3)
     words = [access.word for access in accesses[2:]]
     assert all(a != b for a, b in zip(words, words[1:]))
-    assert [access.trim for access in accesses[2:]] == [3, 3, 3, 0, 0]
+    assert [access.trim for access in accesses] == [3, 3, 3, 3, 3, 0, 0]
+    assert [access.write for access in accesses] == [True, True] + [False] * 5
