@@ -216,7 +216,8 @@ and arithmetic. Its cases, and what we did about each:
      - Standby adds up to 815 to 851 nA with control and timers at 150 nA, the row decoder at
        111 nA and the write-driver pull-downs at full drain bias.
      - serious
-     - Measured whole in the pattern at the fast corner; see the results table.
+     - Measured whole in the pattern at the fast corner of the CI run: 696 nA, under the
+       800 nA limit (schematic).
      - standby_leakage.
    * - R5
      - One pattern run takes about 68 minutes of one core, over the 30-minute bound.
@@ -228,7 +229,8 @@ and arithmetic. Its cases, and what we did about each:
      - The step is 0.207 mV/ps times 110 ps, about 23 mV, so code 0 on the tt die would be
        164 mV and 341 mV on the ff die at 1.32 V, 85 C.
      - minor
-     - The pattern at the fast corner measures the code-0 split there.
+     - Not a fault as built: the CI run's pattern gives 76 mV of largest split at code 0 on
+       the ff die (schematic), because the early timer start shortens the fast wordline.
      - split_max (fast).
    * - R7
      - The last checkerboard read (address 31) and the first inverse read (address 2) are both

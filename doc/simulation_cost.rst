@@ -13,7 +13,35 @@ Measured runs
 All runs are schematic runs of the CI configuration on this machine (8 cores, one ngspice
 thread a run, up to eight runs at once).
 
-PATTERN_TABLE
+The pattern bench (128 accesses, a 10 ns period, from a supply ramp and with a 100 ns standby
+window after it) in the CI run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Accepted time points
+     - Points a cycle
+     - Time points tried
+     - Analysis time (one core)
+   * - typ (tt, 1.2 V, 27 C)
+     - 34,409
+     - 269
+     - 48,374
+     - 4,218 s (70 min)
+   * - slow (ss, 0.9 V, -40 C)
+     - 28,935
+     - 226
+     - 41,428
+     - 3,908 s (65 min)
+   * - fast (ff, 1.32 V, 85 C)
+     - 33,506
+     - 262
+     - 46,475
+     - 4,054 s (68 min)
+
+The whole CI run (make test from a clean clone, with an empty HOME) took about 75 minutes of
+wall time on 8 cores, bounded by these three runs.
 
 The trim bench's search deck (18 accesses from a supply ramp, at 0.9 V and 27 C) took 5,717
 time points and 24,936 iterations, 523 to 579 s of analysis. A whole trim point, search and

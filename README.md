@@ -27,9 +27,41 @@ bowlatch is a 256-bit synchronous SRAM hard macro (32 words of 8 bits) for a low
 
 ## Results
 
-Every figure names its run. "Schematic" means leaf cells from xschem and the levels above in SPICE, with estimated wire loads; nothing is extracted yet.
+"Schematic" means leaf cells from xschem and the levels above in SPICE, with estimated wire loads.
 
-RESULTS_TABLE
+All figures come from the CI configuration's `signoff run` on this machine (run of 2026-12-24),
+on the schematic. Nothing is extracted and there is no model yet.
+
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| function_typ (bit errors) | 0 | 0 | pattern, typ | met |
+| function (bit errors) | 0 at typ, slow, fast | 0 at typ, slow and fast | pattern | 0 at typ, slow and fast_STATUS |
+| split_max | at most 300 mV | 141.8 mV (slow), 108.5 mV (typ), 76.1 mV (fast) | pattern, code 0 | 141.8 mV (slow), 108.5 mV (typ), 76.1 mV (fast)_STATUS |
+| read_energy | at most 2 pJ | 1.89 pJ | pattern, typ | 1.89 pJ_STATUS |
+| standby_leakage | at most 800 nA | 696 nA | pattern, fast | 696 nA_STATUS |
+| offset_sigma | at most 10 mV | 4.04 mV | offset, 40 samples, tt, 0.9 V | met |
+| offset_sigma_tied (stretch) | ratio at most 0.90 | 3.71 mV, ratio 1.09 | offset, same 40 runs | not met, see below |
+| read_noise_margin | at least 60 mV | 92.0 mV (mean 120.7, sigma 9.6) | snm, ff, 85 C, 30 samples | met at all ten conditions |
+| split_sae | at least 60 mV | none | trim | not measured: the search rejects the tt and ss dies |
+| clock_to_data | at most 8 ns | 4.09 ns at ff, 0.9 V only | trim | not measured at tt and ss |
+| model_agreement, trim_* | | | | not built yet |
+
+The trim bench's search at 0.9 V and 27 C passes codes 0 to 3 on the tt die, 0 to 4 on the ss
+die and all eight on the ff die. Codes 4 to 7 give no wordline pulse on the tt die, because WLEN
+and the wordline driver filter pulses under about 300 ps, so with the guard of 5 the tt and ss
+dies are rejected. On the ff die the chosen code 2 reads correctly at 0.9 V (clock-to-data
+4.09 ns, 3.46 ns at code 0), but the split that the bench reads at sense enable is -0.04 mV,
+which we have not explained yet, and the read at code 2 fails at 1.32 V and 85 C. These rows
+stand in signoff/pending.
+
+The stretch comparison of the two well ties is not yet on the same device draws: the tied
+amplifier is a second instance in the offset deck and draws its own mismatch. With the draws
+swapped between the two amplifiers the body-biased sigma came out 0.88 of the tied one, which
+suggests the technique works, but that figure is not from the bench that CI runs.
+
+A split-window run outside CI gave 70 mV at code 0 on the ff die (1.32 V, 85 C) and 107 mV at
+code 2 on the ss die (0.9 V, -40 C), with clock-to-data of 1.73 ns and 6.51 ns (see the design
+review).
 
 ## Using it
 
