@@ -9,10 +9,14 @@ PYTHON ?= python3
 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 STIMULUS := build/benches/pattern_stimulus.sp
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+SLICE_GDS := build/slice/layout/column_slice.gds
+SLICE_NETLIST := build/slice/column_slice_wells.spice
+SLICE_PYTHON := $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all cells test unit signoff typical pending clean
+.PHONY: all cells test unit signoff typical pending clean slice
 
-all: cells $(STIMULUS)
+all: cells $(STIMULUS) $(SLICE_NETLIST)
 
 cells: $(NETLISTS)
 
@@ -42,6 +46,44 @@ test: unit signoff
 
 typical: all
 	signoff sim signoff/bowlatch.toml pattern --corner typ
+
+# Drawn column slice: layout, well junctions, then DRC, LVS and its own row through signoff
+
+slice: $(SLICE_NETLIST)
+	@echo "n-well junctions (build/slice/wells.txt):"; cat build/slice/wells.txt
+	$(SLICE_PYTHON) layout/own_rules.py $(SLICE_GDS)
+	signoff run signoff/slice.toml
+
+$(SLICE_GDS): layout/column_slice.tcl
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/slice.log 2>&1 || { cat build/slice.log; exit 1; }
+	@! grep -q 'Error\|error parsing' build/slice.log || { cat build/slice.log; exit 1; }
+	@test -s $@ || { echo "$@ was not written"; exit 1; }
+
+# The schematic for LVS is the slice without its estimated wire loads.
+build/slice/column_slice.sp: spice/column_slice.sp
+	@mkdir -p $(dir $@)
+	awk 'tolower(substr($$1, 1, 1)) != "c"' $< > $@
+
+$(SLICE_NETLIST): $(SLICE_GDS) build/slice/column_slice.sp layout/well_report.py $(NETLISTS)
+	signoff extract signoff/slice.toml column_slice -D wells_netlist=
+	$(SLICE_PYTHON) layout/well_report.py $(SLICE_GDS) build/extracted/column_slice.spice $@ build/slice/wells.txt
+
+# Long mismatch runs outside CI, recorded in doc/mismatch.rst
+.PHONY: mc
+MC_JOBS ?= 3
+mc: all
+	signoff sim signoff/bowlatch.toml offset --samples 200 -j $(MC_JOBS) --out build/mc/offset
+	$(PYTHON) doc/plots/offset_histogram.py build/mc/offset/spec/offset doc/plots/offset_histogram.png
+	signoff sim signoff/bowlatch.toml snm --corner fs --samples 100 --at temp=85 -j $(MC_JOBS) --out build/mc/snm
+
+# Skewed-corner pattern and the crossings outside CI, recorded in doc/corners.rst
+.PHONY: corners
+CROSSINGS := slow_cold_high,fast_hot_low,fast_rc_slow,slow_rc_fast
+corners: all
+	signoff sim benches/corners.toml pattern --corner sf,fs --out build/corners/pattern
+	signoff sim benches/corners.toml offset snm startup --corner $(CROSSINGS) --samples 0 --out build/corners/blocks
+	signoff sim benches/corners.toml split_window --corner $(CROSSINGS) --at code=0 --out build/corners/split_window
 
 clean:
 	rm -rf build

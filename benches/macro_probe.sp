@@ -1,8 +1,22 @@
 * Shared by the whole-macro benches: the macro, its supply, its loads and the trace it writes.
 
-* supply ramp with CLK low
-vsup vdd 0 pwl(0 0 10n {vdd})
+* Supply ramp with CLK low. The points every 0.25 ns keep the time step short while every
+* latch and delay line in the macro settles at once near 0.7 V, where longer steps ended in
+* 'timestep too small'.
+vsup vdd 0 pwl(
++ 0 0 0.25n {vdd*1/40} 0.5n {vdd*2/40} 0.75n {vdd*3/40} 1n {vdd*4/40} 1.25n {vdd*5/40} 1.5n {vdd*6/40} 1.75n {vdd*7/40}
++ 2n {vdd*8/40} 2.25n {vdd*9/40} 2.5n {vdd*10/40} 2.75n {vdd*11/40} 3n {vdd*12/40} 3.25n {vdd*13/40} 3.5n {vdd*14/40} 3.75n {vdd*15/40}
++ 4n {vdd*16/40} 4.25n {vdd*17/40} 4.5n {vdd*18/40} 4.75n {vdd*19/40} 5n {vdd*20/40} 5.25n {vdd*21/40} 5.5n {vdd*22/40} 5.75n {vdd*23/40}
++ 6n {vdd*24/40} 6.25n {vdd*25/40} 6.5n {vdd*26/40} 6.75n {vdd*27/40} 7n {vdd*28/40} 7.25n {vdd*29/40} 7.5n {vdd*30/40} 7.75n {vdd*31/40}
++ 8n {vdd*32/40} 8.25n {vdd*33/40} 8.5n {vdd*34/40} 8.75n {vdd*35/40} 9n {vdd*36/40} 9.25n {vdd*37/40} 9.5n {vdd*38/40} 9.75n {vdd*39/40}
++ 10n {vdd} 10.5n {vdd} 11n {vdd} 11.5n {vdd} 12n {vdd} 12.5n {vdd} 13n {vdd} 13.5n {vdd}
++ 14n {vdd} 15n {vdd} 16n {vdd} 18n {vdd} 20n {vdd}
++ )
 xmem clk cs we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 trim0 trim1 trim2 q0 q1 q2 q3 q4 q5 q6 q7 vdd 0 bowlatch
+
+* A 1 Tohm shunt on every node, for the same reason at ss, 0.9 V, -40 C. It adds about 1 pA
+* for each node at VDD to the supply current.
+.option rshunt=1e12
 
 * output loads
 cq0 q0 0 10f
@@ -18,7 +32,7 @@ cq7 q7 0 10f
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(clk) i(vsup) v(xmem.rsel_n0) v(xmem.rsel_n1) v(xmem.sae_n) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
+save v(clk) v(vdd) i(vsup) v(xmem.rsel_n0) v(xmem.rsel_n1) v(xmem.sae_n) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 save v(xmem.out0) v(xmem.outb0) v(xmem.xslice0.dl) v(xmem.xslice0.dlb)
 save v(xmem.out1) v(xmem.outb1) v(xmem.xslice1.dl) v(xmem.xslice1.dlb)
 save v(xmem.out2) v(xmem.outb2) v(xmem.xslice2.dl) v(xmem.xslice2.dlb)
@@ -27,7 +41,14 @@ save v(xmem.out4) v(xmem.outb4) v(xmem.xslice4.dl) v(xmem.xslice4.dlb)
 save v(xmem.out5) v(xmem.outb5) v(xmem.xslice5.dl) v(xmem.xslice5.dlb)
 save v(xmem.out6) v(xmem.outb6) v(xmem.xslice6.dl) v(xmem.xslice6.dlb)
 save v(xmem.out7) v(xmem.outb7) v(xmem.xslice7.dl) v(xmem.xslice7.dlb)
+* Start-up at the header's tolerance, then the accesses at reltol 1e-3. The first access's
+* inputs change at 55 ns. Both tolerances read the same bits and splits within 5% (see the
+* simulation cost notes).
+stop when time > 50n
 run
+delete all
+option reltol=1e-4
+resume
 let rsel_n0 = v(xmem.rsel_n0)
 let rsel_n1 = v(xmem.rsel_n1)
 let sae_n = v(xmem.sae_n)
@@ -64,5 +85,5 @@ let outb7 = v(xmem.outb7)
 let dl7 = v(xmem.xslice7.dl)
 let dlb7 = v(xmem.xslice7.dlb)
 rusage totiter traniter tranpoints trantime
-wrdata trace.txt v(clk) i(vsup) rsel_n0 rsel_n1 sae_n v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) out0 outb0 dl0 dlb0 out1 outb1 dl1 dlb1 out2 outb2 dl2 dlb2 out3 outb3 dl3 dlb3 out4 outb4 dl4 dlb4 out5 outb5 dl5 dlb5 out6 outb6 dl6 dlb6 out7 outb7 dl7 dlb7
+wrdata trace.txt v(clk) v(vdd) i(vsup) rsel_n0 rsel_n1 sae_n v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) out0 outb0 dl0 dlb0 out1 outb1 dl1 dlb1 out2 outb2 dl2 dlb2 out3 outb3 dl3 dlb3 out4 outb4 dl4 dlb4 out5 outb5 dl5 dlb5 out6 outb6 dl6 dlb6 out7 outb7 dl7 dlb7
 .endc

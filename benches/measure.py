@@ -107,16 +107,37 @@ def bit_errors(table, accesses, vdd):
     return sum(read_errors(table, accesses, vdd).values())
 
 
-def read_gate_open(table, vdd):
-    return (signal(table, "rsel_n0") < vdd / 2) | (signal(table, "rsel_n1") < vdd / 2)
+def supply(table):
+    return signal(table, "vdd")
 
 
-def split_max(table, vdd):
-    """The largest |DL - DLB| of any amplifier while a read gate is open, in volts."""
-    open_ = read_gate_open(table, vdd)
-    if not open_.any():
-        raise MeasureError("no read gate ever opened")
-    return max(float(numpy.abs(signal(table, f"dl{bit}") - signal(table, f"dlb{bit}"))[open_].max()) for bit in range(BITS))
+def release_time(table, index):
+    """When SAE_N rose again in the read at index, after its fall in that cycle, against the actual supply.
+    None when it never fell or never rose inside the cycle."""
+    time, half = signal(table, "time"), supply(table) / 2
+    level = signal(table, "sae_n") - half
+    start = edge_time(index)
+    fall = crossing(time, level, 0.0, False, start, start + PERIOD)
+    if fall is None:
+        return None
+    return crossing(time, level, 0.0, True, fall, start + PERIOD)
+
+
+def split_max(table, accesses):
+    """The largest |DL - DLB| of any amplifier in any read, in volts. Each read counts from its clock edge
+    until SAE_N releases the amplifier, or to the next edge when the amplifier is never released."""
+    time = signal(table, "time")
+    reads = [index for index, access in enumerate(accesses) if not access.write]
+    if not reads:
+        raise MeasureError("the sequence has no read")
+    window = numpy.zeros(len(time), dtype=bool)
+    for index in reads:
+        start = edge_time(index)
+        stop = release_time(table, index)
+        window |= (time >= start) & (time <= (start + PERIOD if stop is None else stop))
+    if not window.any():
+        raise MeasureError("the trace has no points inside a read")
+    return max(float(numpy.abs(signal(table, f"dl{bit}") - signal(table, f"dlb{bit}"))[window].max()) for bit in range(BITS))
 
 
 def sense_enable_times(table, vdd, start, stop):

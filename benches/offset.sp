@@ -1,100 +1,110 @@
-* sense amplifier offset, body-biased and tied wells, one mismatch draw
+* sense amplifier offset by bisection, one column slice, one well tie a run
 
-* offset_mv and offset_tied_mv are the split V(DL) - V(DLB) in mV at which the read
-* flips: above it the amplifier reads 1 (OUT high), below it 0
+* offset_mv is the split V(DL) - V(DLB) in mV at which the read flips (above it OUT goes high).
+* benches/offset.py runs this deck once with each well tie on the same seed.
 
-.param vdd=0.9
-.param stress_split_a=-70 test_split_a=0 stress_split_b=-70 test_split_b=0
+.param split_low=-100 split_high=100 trial_rise=0 trial_fall=0
 
-* phase timing: stress phase, then test phase, each from its PRE_N rise
-.param edge=100p tinit=1.5n tphase=9n
-.param tsel=0.1n tsource=0.2n tramp=0.2n tsae=2.6n tdec=6.6n trelease=6.8n tprecharge=7.0n thold=8.3n
-.param ts0={tinit} ts1={tinit+tphase}
-.csparam t_dec_stress={ts0+tdec}
-.csparam t_hold_stress={ts0+thold}
-.csparam t_dec_test={ts1+tdec}
-.csparam t_hold_test={ts1+thold}
-.csparam t_sae_test={ts1+tsae}
-.csparam t_stop={ts1+tphase}
+* four phases, each from its PRE_N rise: a read of 0, the rising trial, a read of 1, the falling trial
+.param edge=100p tinit=1.5n tphase=10n
+.param tsource=0.2n tramp=0.2n tsae=3.6n tsae_width=1n tdec=7.6n trelease=7.8n tprecharge=8.0n thold=9.3n
+.param ts1={tinit} ts2={tinit+tphase} ts3={tinit+2*tphase} ts4={tinit+3*tphase}
+.csparam t_dec_1={ts1+tdec}
+.csparam t_dec_2={ts2+tdec}
+.csparam t_dec_3={ts3+tdec}
+.csparam t_dec_4={ts4+tdec}
+.csparam t_hold_1={ts1+thold}
+.csparam t_hold_2={ts2+thold}
+.csparam t_hold_3={ts3+thold}
+.csparam t_hold_4={ts4+thold}
+.csparam t_sae_2={ts2+tsae}
+.csparam t_sae_4={ts4+tsae}
+.csparam t_stop={ts4+tphase}
 
 vdd vdd 0 {vdd}
 
-* control sources with 100 ps edges, each pin through its own 1 kOhm
+* access state: PRE_N, READ, ACTIVE and BUSY as the control drives them, 100 ps edges
 vpre pre_src 0 pwl(0 0
-+ {ts0} 0 {ts0+edge} {vdd} {ts0+tprecharge} {vdd} {ts0+tprecharge+edge} 0
-+ {ts1} 0 {ts1+edge} {vdd} {ts1+tprecharge} {vdd} {ts1+tprecharge+edge} 0)
-vrsel rsel_src 0 pwl(0 {vdd}
-+ {ts0+tsel} {vdd} {ts0+tsel+edge} 0 {ts0+trelease} 0 {ts0+trelease+edge} {vdd}
-+ {ts1+tsel} {vdd} {ts1+tsel+edge} 0 {ts1+trelease} 0 {ts1+trelease+edge} {vdd})
-vsae sae_src 0 pwl(0 {vdd}
-+ {ts0+tsae} {vdd} {ts0+tsae+edge} 0 {ts0+trelease} 0 {ts0+trelease+edge} {vdd}
-+ {ts1+tsae} {vdd} {ts1+tsae+edge} 0 {ts1+trelease} 0 {ts1+trelease+edge} {vdd})
++ {ts1} 0 {ts1+edge} {vdd} {ts1+tprecharge} {vdd} {ts1+tprecharge+edge} 0
++ {ts2} 0 {ts2+edge} {vdd} {ts2+tprecharge} {vdd} {ts2+tprecharge+edge} 0
++ {ts3} 0 {ts3+edge} {vdd} {ts3+tprecharge} {vdd} {ts3+tprecharge+edge} 0
++ {ts4} 0 {ts4+edge} {vdd} {ts4+tprecharge} {vdd} {ts4+tprecharge+edge} 0)
+vbusy busy_src 0 pwl(0 0
++ {ts1} 0 {ts1+edge} {vdd} {ts1+trelease} {vdd} {ts1+trelease+edge} 0
++ {ts2} 0 {ts2+edge} {vdd} {ts2+trelease} {vdd} {ts2+trelease+edge} 0
++ {ts3} 0 {ts3+edge} {vdd} {ts3+trelease} {vdd} {ts3+trelease+edge} 0
++ {ts4} 0 {ts4+edge} {vdd} {ts4+trelease} {vdd} {ts4+trelease+edge} 0)
 
-* bitline sources through 2 kOhm: the low side of each phase sits |split| below VDD
-.param bl_a0={vdd-max(0,-stress_split_a)*1m} blb_a0={vdd-max(0,stress_split_a)*1m}
-.param bl_a1={vdd-max(0,-test_split_a)*1m} blb_a1={vdd-max(0,test_split_a)*1m}
-.param bl_b0={vdd-max(0,-stress_split_b)*1m} blb_b0={vdd-max(0,stress_split_b)*1m}
-.param bl_b1={vdd-max(0,-test_split_b)*1m} blb_b1={vdd-max(0,test_split_b)*1m}
-vbl_a bl_src_a 0 pwl(0 {vdd}
-+ {ts0+tsource} {vdd} {ts0+tsource+tramp} {bl_a0} {ts0+tprecharge} {bl_a0} {ts0+tprecharge+edge} {vdd}
-+ {ts1+tsource} {vdd} {ts1+tsource+tramp} {bl_a1} {ts1+tprecharge} {bl_a1} {ts1+tprecharge+edge} {vdd})
-vblb_a blb_src_a 0 pwl(0 {vdd}
-+ {ts0+tsource} {vdd} {ts0+tsource+tramp} {blb_a0} {ts0+tprecharge} {blb_a0} {ts0+tprecharge+edge} {vdd}
-+ {ts1+tsource} {vdd} {ts1+tsource+tramp} {blb_a1} {ts1+tprecharge} {blb_a1} {ts1+tprecharge+edge} {vdd})
-vbl_b bl_src_b 0 pwl(0 {vdd}
-+ {ts0+tsource} {vdd} {ts0+tsource+tramp} {bl_b0} {ts0+tprecharge} {bl_b0} {ts0+tprecharge+edge} {vdd}
-+ {ts1+tsource} {vdd} {ts1+tsource+tramp} {bl_b1} {ts1+tprecharge} {bl_b1} {ts1+tprecharge+edge} {vdd})
-vblb_b blb_src_b 0 pwl(0 {vdd}
-+ {ts0+tsource} {vdd} {ts0+tsource+tramp} {blb_b0} {ts0+tprecharge} {blb_b0} {ts0+tprecharge+edge} {vdd}
-+ {ts1+tsource} {vdd} {ts1+tsource+tramp} {blb_b1} {ts1+tprecharge} {blb_b1} {ts1+tprecharge+edge} {vdd})
+* SAE from the sense timer's tap buffer, dropped early as in a read
+vsae sae_src 0 pwl(0 0
++ {ts1+tsae} 0 {ts1+tsae+edge} {vdd} {ts1+tsae+tsae_width} {vdd} {ts1+tsae+tsae_width+edge} 0
++ {ts2+tsae} 0 {ts2+tsae+edge} {vdd} {ts2+tsae+tsae_width} {vdd} {ts2+tsae+tsae_width+edge} 0
++ {ts3+tsae} 0 {ts3+tsae+edge} {vdd} {ts3+tsae+tsae_width} {vdd} {ts3+tsae+tsae_width+edge} 0
++ {ts4+tsae} 0 {ts4+tsae+edge} {vdd} {ts4+tsae+tsae_width} {vdd} {ts4+tsae+tsae_width+edge} 0)
 
-* body-biased amplifier
-rpre_a pre_src pre_n_a 1k
-rrsel_a rsel_src rsel_n0_a 1k
-rsae_a sae_src sae_n_a 1k
-rrsel1_a vdd rsel_n1_a 1k
-rwsel0_a wsel0_a 0 1k
-rwsel1_a wsel1_a 0 1k
-rwd_a vdd wd_a 5k
-rwdb_a vdd wdb_a 5k
-rbl_a bl_src_a bl0_a 2k
-rblb_a blb_src_a blb0_a 2k
-xpre0_a bl0_a blb0_a pre_n_a vdd precharge
-xpre1_a bl1_a blb1_a pre_n_a vdd precharge
-xmux_a bl0_a blb0_a bl1_a blb1_a dl_a dlb_a wd_a wdb_a rsel_n0_a rsel_n1_a wsel0_a wsel1_a pre_n_a vdd 0 column_mux
-xsa_a dl_a dlb_a out_a outb_a sae_n_a 0 sense_amp
-xlatch_a out_a outb_a q_a vdd 0 output_latch
-* bitline wire and 16 cells, ideal estimate
-cbl0_a bl0_a 0 20f
-cblb0_a blb0_a 0 20f
-cbl1_a bl1_a 0 20f
-cblb1_a blb1_a 0 20f
-cq_a q_a 0 10f
+rpre pre_src pre_n 1k
+rbusy busy_src busy 1k
+ractive busy_src active 1k
+rread busy_src read 1k
+rsae sae_src sae 1k
+rwe_n vdd we_n 1k
+ra0_n vdd a0_n 1k
+ra0_q a0_q 0 1k
+rwsel0 wsel0 0 1k
+rwsel1 wsel1 0 1k
+rwen wen 0 1k
+rd d 0 1k
+vss vss 0 0
 
-* tied-well amplifier
-rpre_b pre_src pre_n_b 1k
-rrsel_b rsel_src rsel_n0_b 1k
-rsae_b sae_src sae_n_b 1k
-rrsel1_b vdd rsel_n1_b 1k
-rwsel0_b wsel0_b 0 1k
-rwsel1_b wsel1_b 0 1k
-rwd_b vdd wd_b 5k
-rwdb_b vdd wdb_b 5k
-rbl_b bl_src_b bl0_b 2k
-rblb_b blb_src_b blb0_b 2k
-xpre0_b bl0_b blb0_b pre_n_b vdd precharge
-xpre1_b bl1_b blb1_b pre_n_b vdd precharge
-xmux_b bl0_b blb0_b bl1_b blb1_b dl_b dlb_b wd_b wdb_b rsel_n0_b rsel_n1_b wsel0_b wsel1_b pre_n_b vdd 0 column_mux
-xsa_b dl_b dlb_b out_b outb_b sae_n_b vdd 0 sense_amp_tied
-xlatch_b out_b outb_b q_b vdd 0 output_latch
-* bitline wire and 16 cells, ideal estimate
-cbl0_b bl0_b 0 20f
-cblb0_b blb0_b 0 20f
-cbl1_b bl1_b 0 20f
-cblb1_b blb1_b 0 20f
-cq_b q_b 0 10f
+* SAE closes the read gates through OPEN and fires SAE_N two gates later, so the amplifier
+* resolves on the held split. offset.py copies these gates from the control with WE_N high.
+.include sense_path.sp
 
-.save v(vdd) v(dl_a) v(dlb_a) v(out_a) v(outb_a) v(q_a) v(dl_b) v(dlb_b) v(out_b) v(outb_b) v(q_b)
+* gate load of the seven other slices on SAE_N and the read-gate lines
+xload_sae_p vdd sae_n vdd vdd sg13_lv_pmos w=14u l=0.2u ng=7 m=1
+xload_sae_n 0 sae_n 0 0 sg13_lv_nmos w=6.3u l=0.13u ng=7 m=1
+xload_rsel0 vdd rsel_n0 vdd vdd sg13_lv_pmos w=21u l=0.13u ng=14 m=1
+xload_rsel1 vdd rsel_n1 vdd vdd sg13_lv_pmos w=21u l=0.13u ng=14 m=1
+* control wires across the macro, as in the top level
+cwire_sae_n sae_n 0 8f
+cwire_rsel_n0 rsel_n0 0 8f
+cwire_rsel_n1 rsel_n1 0 8f
+
+* Bitline sources through 2 kOhm. The low side of each phase sits |split| below VDD.
+.param bl1={vdd-max(0,-split_low)*1m} blb1={vdd-max(0,split_low)*1m}
+.param bl2={vdd-max(0,-trial_rise)*1m} blb2={vdd-max(0,trial_rise)*1m}
+.param bl3={vdd-max(0,-split_high)*1m} blb3={vdd-max(0,split_high)*1m}
+.param bl4={vdd-max(0,-trial_fall)*1m} blb4={vdd-max(0,trial_fall)*1m}
+vbl bl_src 0 pwl(0 {vdd}
++ {ts1+tsource} {vdd} {ts1+tsource+tramp} {bl1} {ts1+tprecharge} {bl1} {ts1+tprecharge+edge} {vdd}
++ {ts2+tsource} {vdd} {ts2+tsource+tramp} {bl2} {ts2+tprecharge} {bl2} {ts2+tprecharge+edge} {vdd}
++ {ts3+tsource} {vdd} {ts3+tsource+tramp} {bl3} {ts3+tprecharge} {bl3} {ts3+tprecharge+edge} {vdd}
++ {ts4+tsource} {vdd} {ts4+tsource+tramp} {bl4} {ts4+tprecharge} {bl4} {ts4+tprecharge+edge} {vdd})
+vblb blb_src 0 pwl(0 {vdd}
++ {ts1+tsource} {vdd} {ts1+tsource+tramp} {blb1} {ts1+tprecharge} {blb1} {ts1+tprecharge+edge} {vdd}
++ {ts2+tsource} {vdd} {ts2+tsource+tramp} {blb2} {ts2+tprecharge} {blb2} {ts2+tprecharge+edge} {vdd}
++ {ts3+tsource} {vdd} {ts3+tsource+tramp} {blb3} {ts3+tprecharge} {blb3} {ts3+tprecharge+edge} {vdd}
++ {ts4+tsource} {vdd} {ts4+tsource+tramp} {blb4} {ts4+tprecharge} {blb4} {ts4+tprecharge+edge} {vdd})
+rbl bl_src bl0 2k
+rblb blb_src blb0 2k
+
+* slice under test, column 0 selected
+xslice bl0 blb0 bl1 blb1 rsel_n0 rsel_n1 wsel0 wsel1 pre_n sae_n d wen out outb vdd 0 column_slice
+* bitline wire and 16 cells, estimate
+cbl0 bl0 0 20f
+cblb0 blb0 0 20f
+cbl1 bl1 0 20f
+cblb1 blb1 0 20f
+
+* next stages: the output latch and the completion flag
+xlatch out outb q vdd 0 output_latch
+xpending out outb pending vdd 0 ctl_nor2 wn=0.15u wp=0.3u lp=0.13u
+cq q 0 10f
+
+.save v(vdd) v(xslice.dl) v(xslice.dlb) v(out) v(outb) v(q) v(sae_n) v(rsel_n0)
+
+.include ../spice/control.sp
+.include ../spice/column_slice.sp
 
 .include bisect.ctl
 .end

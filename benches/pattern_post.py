@@ -15,7 +15,7 @@ def main():
     accesses = sequence.pattern()
     start, stop = sequence.standby_window(len(accesses))
     print(f"bit_errors = {measure.bit_errors(table, accesses, vdd)}")
-    print(f"split_max_mv = {measure.split_max(table, vdd) * 1e3:.3f}")
+    print(f"split_max_mv = {measure.split_max(table, accesses) * 1e3:.3f}")
     print(f"read_energy_pj = {measure.read_energy(table, accesses, vdd) * 1e12:.4f}")
     print(f"standby_na = {measure.mean_current(table, start, stop) * 1e9:.2f}")
     points = len(measure.signal(table, "time"))

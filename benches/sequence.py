@@ -39,19 +39,28 @@ def checkerboard_word(address, inverse=False):
     return word
 
 
-def read_order():
+def write_order(inverse=False):
+    """The checkerboard pass ends its writes on address 2 and the inverse pass on address 0."""
+    last = 0 if inverse else 2
+    return [address for address in reversed(range(WORDS)) if address != last] + [last]
+
+
+def read_order(inverse=False):
     """Each read is unlike the one before it, so a read that never happens leaves wrong bits on Q.
 
-    The first read (address 2) shares column 0 with the last write (address 0) and wants the opposite value.
+    The first read of a pass shares column 0 with the pass's last write and wants the opposite value.
+    The checkerboard pass reads 0, 2, 3, 1 in each group of four and ends on 0xFF, and the inverse pass
+    reads 2, 0, 1, 3 and starts on 0x00, so the two reads either side of the change also differ.
     """
-    return [base + step for base in range(0, WORDS, 4) for step in (2, 0, 1, 3)]
+    steps = (2, 0, 1, 3) if inverse else (0, 2, 3, 1)
+    return [base + step for base in range(0, WORDS, 4) for step in steps]
 
 
 def pattern():
     accesses = []
     for inverse in (False, True):
-        accesses += [Access(True, address, checkerboard_word(address, inverse)) for address in reversed(range(WORDS))]
-        accesses += [Access(False, address, checkerboard_word(address, inverse)) for address in read_order()]
+        accesses += [Access(True, address, checkerboard_word(address, inverse)) for address in write_order(inverse)]
+        accesses += [Access(False, address, checkerboard_word(address, inverse)) for address in read_order(inverse)]
     return accesses
 
 

@@ -1,4 +1,4 @@
-"""Split and clock-to-data at one forced trim code, for the split-window check outside CI."""
+"""Split and clock-to-data at one forced trim code, or the split at every code, outside CI."""
 
 import os
 import sys
@@ -9,7 +9,7 @@ import measure
 import trim
 
 
-def main():
+def window():
     code = int(float(os.environ["SIGNOFF_CODE"]))
     vdd = float(os.environ["SIGNOFF_VDD"])
     accesses = trim.measure_accesses(code)
@@ -22,9 +22,23 @@ def main():
     print(f"ctd_ns = {max(measure.clock_to_data(table, accesses, vdd, [3, 4])) * 1e9:.4f}")
 
 
+def column():
+    """The trim search's accesses at the point's own supply and temperature: the far row's two
+    words read at every code, with the smaller split of the two reads and their bit errors."""
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    accesses = trim.search_accesses()
+    table = trim.simulate("column", accesses, trim.header())
+    errors = measure.read_errors(table, accesses, vdd)
+    for code in range(8):
+        reads = [2 + 2 * code, 3 + 2 * code]
+        splits = measure.split_at_sense(table, accesses, vdd, reads)
+        print(f"split_code{code}_mv = {min(splits) * 1e3:.2f}")
+        print(f"errors_code{code} = {errors[reads[0]] + errors[reads[1]]}")
+
+
 if __name__ == "__main__":
     try:
-        main()
+        column() if sys.argv[1:] == ["column"] else window()
     except (trim.TrimError, measure.MeasureError) as error:
         print(f"split window: {error}", file=sys.stderr)
         sys.exit(1)

@@ -85,11 +85,11 @@ C {lab_pin.sym} 580 600 0 0 {name=p57 lab=PRE_N}
 C {lab_pin.sym} 620 630 0 1 {name=p58 lab=DLB}
 C {lab_pin.sym} 620 600 0 1 {name=p59 lab=VDD}
 T {equaliser, half of M9} 660 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=C1 model=cap_cmim w=7.25e-6 l=7.25e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=C1 model=cap_cmim w=3.6e-6 l=14.55e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 870 0 1 {name=p60 lab=DL}
 C {lab_pin.sym} 0 930 0 1 {name=p61 lab=VSS}
 T {80 fF sets the split slope so that one sense-timer stage gives about 19 mV} 60 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 900 0 0 {name=C2 model=cap_cmim w=7.25e-6 l=7.25e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 900 0 0 {name=C2 model=cap_cmim w=3.6e-6 l=14.55e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 870 0 1 {name=p62 lab=DLB}
 C {lab_pin.sym} 300 930 0 1 {name=p63 lab=VSS}
 T {matches C1} 360 820 0 0 0.2 0.2 {}

@@ -55,6 +55,7 @@ def register():
         ("M20", N, "SLAVE_KN", "SLAVE_N", "VSS", "VSS", "0.15u", nmin, "slave keeper, minimum NMOS"),
         ("M21", P, "Q", "SLAVE", "VDD", "VDD", "0.6u", "0.25u", "output, 2x for about 20 fF of decoder input"),
         ("M22", N, "Q", "SLAVE", "VSS", "VSS", "0.15u", nmin, "output, minimum NMOS for leakage"),
+        ("M23", P, "VDD", "SLAVE", "VDD", "VDD", "0.5u", "0.5u", "gate load to VDD, the slave comes up high (Q low) from the supply ramp"),
     ]
     return sch(ports, dev)
 

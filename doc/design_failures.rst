@@ -131,13 +131,14 @@ Write gates late
 WSEL and WEN rose after the wordline in the first write. The write timer is now started from
 WEN_N, so the write-timer delay is all driver and wordline overlap.
 
-Short wordline pulses filtered (open)
--------------------------------------
+Short wordline pulses filtered (fixed)
+--------------------------------------
 
 WLEN carries about 150 fF (16 wordline drivers). At tt, 0.9 V pulses under about 250 to 450 ps
-die in WLEN and the wordline driver, so codes 4 to 7 give no wordline at all and the trim
-search fails at code 4. A 16 um WLEN PMOS did not help, because the wordline driver itself
-filters. This is still open and keeps split_sae and clock_to_data pending.
+die in WLEN and the wordline driver, so codes 4 to 7 gave no wordline at all and the trim
+search failed at code 4. A 16 um WLEN PMOS did not help, because the wordline driver itself
+filters. The cause was the timer's start at the clock edge, and the fix is the replica start
+described under "Sense timer outran WLEN" below.
 
 Whole-macro transient too slow at reltol 1e-3
 ---------------------------------------------
@@ -146,3 +147,122 @@ To cut the pattern's run time we tried reltol 1e-3. At the slow corner ngspice s
 'timestep too small' during the supply ramp, when all eighteen register masters resolve at the
 same instant, and at typ the reads came out wrong. The benches stay at reltol 1e-4 with Gear
 integration and KLU, which is about 7% faster than the default solver.
+
+Offset search stopped on an unresolved read
+-------------------------------------------
+
+Once the read gates closed before SAE_N, the offset bench stopped in two of four mismatch
+samples with no clear read at the 10th to 12th step. Within a few hundredths of a millivolt of
+the threshold the latch was still near balance (OUT 0.43 V, OUTB 0.47 V) when SAE_N rose,
+about 4 ns after it fell at tt, 0.9 V. The bench now takes each read from Q after release, as
+the macro does, and counts a trial whose outputs had not yet parted as a late read. The reads
+of 0 and 1 that precede the trials must still resolve.
+
+Sense timer outran WLEN
+-----------------------
+
+The first cut started the tap chain at the clock edge so that its lead would cancel the fixed
+delay of the tap mux and the wordline path. At ff, 1.32 V, 85 C and code 2 the chain won the
+race, WLEN was a 0.58 V runt, the wordline never rose and SAE fired on equal data lines. The
+chain now starts from a replica wordline (a wordline driver with a row's gate and wire load)
+that takes its own copy of WLEN, so no code can act before a wordline is up. SAE closes the
+read gates through a wide pull-up, then fires SAE_N, and also ends WLEN. The fastest code gives
+a whole wordline pulse at every corner we ran (the selected wordline reaches 0.99 V at tt,
+0.9 V, code 7).
+
+Code 7 too slow for a real trim
+-------------------------------
+
+With the replica driven from its early copy of WLEN and code 7 on the second chain node, code 7
+still gave 22 mV at tt, 0.9 V and 43 mV at ss, 0.9 V, -40 C, which no die with a 4 mV offset
+sigma would fail. The fixed part of the tap path (tap inverter, three transmission gates and
+the SAE buffer) is about 450 ps at tt, 0.9 V, most of the time from the replica's rise to SAE
+at code 7. Code 7 now takes the replica wordline itself and the other taps move down by one
+step, so the chain has 14 stages instead of 16. Code 7 gives 7 mV at tt, 0.9 V.
+
+One code's step is set by the chain, not by the stage size
+----------------------------------------------------------
+
+The plan asks for about 16 to 19 mV a code, and the chain gives about 25 mV on average at tt,
+0.9 V. In a deck of the sense timer alone (tt, 0.9 V) we tried seven stage sizings, among them
+the cell copy at twice its width, plain inverters for the rising stages, and a stage without
+the series pull-down. Two stages moved between 103 ps and 116 ps in every case, because the
+minimum stages are loaded mostly by their own junctions and the next gate. A step of one stage
+would need taps of both polarities with unequal buffers, so we kept two stages a code and
+sized the guard from the measured table instead (see the split table).
+
+Access overran the cycle at ss, 0.9 V
+-------------------------------------
+
+With completion in place of the fixed SAE_N release, the first run at ss, 0.9 V, 27 C ended an
+access 10.3 ns after its clock edge, so the next access started before the bitlines were
+restored and its split dropped from 200 mV to 160 mV. The end-of-access path was two slow
+delay stages, a weak access latch with about 10 fF on ACTIVE, and a release of SAE_N through
+IDLE and BUSY. We took the slow stages out (the path from completion to SAE_N is still eight
+gates, which covers the output latch), doubled the pull-downs of the access latch and the
+sense latch, released the sense latch from ACTIVE, and gave SAE_N a 2 um pull-down. PRE_N now
+also waits for SAE_N, so the data-line precharge cannot come on while an amplifier is enabled.
+The margin is still small at ss, 0.9 V, -40 C. At code 0 SAE_N rises 9.4 ns after the edge and
+PRE_N falls just after the next edge, and at code 7 the 6 mV split takes about 3.7 ns to
+resolve, so the release moves past the next edge. Every read of that run was right and the two
+reads at each code agreed within 2.4 mV. The next access's start pulse comes about 3 ns after
+its edge, which leaves the precharge that long.
+
+Access latch left half set
+--------------------------
+
+Widening the pull-down of the ACTIVE gate to 1.2 um, to end accesses sooner, broke the set of
+the access latch. When the start pulse ended, ACTIVE_N had not yet fallen, the wide pull-down
+took ACTIVE back to half supply, and the latch sat near 0.5 V for about 1.5 ns at tt, 0.9 V.
+WLEN then rose 1.2 ns late and the two reads at one code gave 134 mV and 149 mV. The ACTIVE
+pull-down is back at 0.6 um and the ACTIVE_N pull-down went from 0.45 um to 0.8 um, so the
+latch closes within the pulse.
+
+Supply ramp ended in 'timestep too small'
+-----------------------------------------
+
+During the 10 ns ramp every node of the control and the timers floats near half supply until
+VDD passes about 0.7 V, and then all of them settle within about 2 ns. Runs stopped in that
+stretch with 'timestep too small' in some runs and passed in others: at tt, 0.9 V with reltol
+1e-4 and a 1 Tohm node shunt, at ss, 0.9 V, -40 C with reltol 1e-4 and no shunt (at the first
+input change), and at tt, 0.9 V with reltol 1e-3 either way. The supply source now has a breakpoint every 0.25 ns up to 10 ns, which
+keeps the step short through the settling without slowing the ramp, and every node carries
+the 1 Tohm shunt. The whole-macro benches run the ramp and the idle time before the first access
+at the header's reltol of 1e-4 and the accesses at 1e-3.
+
+Read gates open after the wordline (open)
+-----------------------------------------
+
+RSEL_N may fall only once PRE_N has risen, and then through a stack of four NMOS into about
+55 fF and the drain of the 6 um close pull-up. At tt, 0.9 V the gate passes half supply about
+0.35 ns after the wordline, so the bitline has already moved when the data line joins it. The
+split table is measured with this timing and the guard is sized from it. Opening the gates with
+READ alone, through a three-high stack, would start the split with the wordline. That change
+needs a new split table and is not made yet.
+
+Split collapses after SAE_N
+---------------------------
+
+At tt, 0.9 V and code 4 the data lines held 70 mV when SAE_N fell, and 0.6 ns later DL was
+about 9 mV below DLB. The amplifier draws its current from the data lines, and the side that
+wins draws the most. The decision had already been taken, so every read in the run was right,
+but a bench that samples the split after SAE_N would read a wrong sign. split_at_sense takes
+the split at SAE_N's fall, and split_max stops at SAE_N's rise.
+
+Offset bench at the slow corners
+--------------------------------
+
+At ss, 0.9 V, -40 C the offset bench stopped at its second step, because the data lines held
+28.8 mV of a 30 mV trial when SAE rose. Through the ss read gate at -40 C the bitline sources
+needed more than the 2.4 ns they had. SAE now comes 1 ns later in every access. The bench
+then stopped at the 11th step, where the latch had not resolved within the fixed 4 ns of
+SAE_N low and Q was left at 0.24 V. This is still open: the bench releases SAE_N at a fixed
+time, while the control now waits for the amplifiers to resolve.
+
+Read energy over its limit at typ (open)
+----------------------------------------
+
+The pattern bench at typ gave 2.31 pJ a read with the revised sense timing, against 1.89 pJ in
+the first cut and the specification's 2 pJ (2.95 pJ at fast). The new parts that swing in every read are the
+replica wordline with a row's load, the 6 um close pull-up on RSEL_N and its gate, the
+completion tree and a larger SAE_N driver. We have not yet split the 0.42 pJ between them.

@@ -2,19 +2,66 @@ Simulation cost
 ===============
 
 Every whole-macro bench simulates about 2,800 sg13_lv devices (1,536 of them in the array) with
-Gear integration, reltol 1e-4 and the KLU solver. Device evaluation takes over 90% of the run
-(matrix load 92.5 s of 100 s in a two-access run with ``rusage``), about 7 to 8 us a device and
-iteration, with about four Newton iterations a time point. A time point therefore costs about
-100 to 120 ms of one core, three times the plan's estimate of 40 ms.
+Gear integration and the KLU solver. Device evaluation takes over 90% of the run (matrix load
+92.5 s of 100 s in a two-access run with ``rusage``), about 7 to 8 us a device and iteration,
+with about four Newton iterations a time point. A time point therefore costs about 100 to
+120 ms of one core, three times the plan's estimate of 40 ms.
+
+The benches start from a 10 ns supply ramp and run it, and the idle time up to 50 ns, at the
+header's reltol of 1e-4. The supply source has a breakpoint every 0.25 ns of the ramp and every
+node carries a 1 Tohm shunt, because the settling of all latches near 0.7 V otherwise ended
+some runs with 'timestep too small' (see the design failure notes). After 50 ns the deck can
+set its own reltol (``option reltol`` before ``resume`` in benches/macro_probe.sp). It stays at
+1e-4, because the looser values below moved the small splits by more than 5%.
+
+Tolerance after the start-up
+----------------------------
+
+The test deck holds the trim search's 18 accesses (the far row's two words written, then both
+read at codes 0 to 7) at tt, 0.9 V, 27 C on the schematic. It was run from a scratch folder with
+the same netlists, stimulus and probe as the split_column bench. The machine was shared with up
+to eight ngspice runs, so the times are longer than on an idle machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - reltol after 50 ns
+     - Accepted points
+     - Rejected points
+     - Analysis time
+     - Bits
+     - Splits against 1e-4
+   * - 1e-4
+     - 4,872
+     - 1,884
+     - 530 s
+     - all read
+     - reference
+   * - 3e-4
+     - 3,185
+     - 1,034
+     - 348 s
+     - all read
+     - codes 0 to 4 (70 to 179 mV) within 3.6%, codes 5 to 7 (38 mV and below) 4% to 28% low
+   * - 1e-3
+     - 2,020
+     - 509
+     - 302 s
+     - all read
+     - code 4 27% low (51.6 mV against 70.3 mV), clock-to-data 0.5 ns longer
+
+The pattern bench reads only at code 0, where 3e-4 stays within 3%, so it would cut a pattern
+run to about two thirds. That alone does not bring a run under 30 minutes, and it was not
+checked at the slow and fast corners, so we kept 1e-4. A run with trtol 20 was stopped before
+it finished. The first cut's trial of trtol 20 gave 20% fewer points and moved the split by 4%.
 
 Measured runs
 -------------
 
-All runs are schematic runs of the CI configuration on this machine (8 cores, one ngspice
-thread a run, up to eight runs at once).
+All runs are schematic runs on this machine (8 cores, one ngspice thread a run).
 
-The pattern bench (128 accesses, a 10 ns period, from a supply ramp and with a 100 ns standby
-window after it) in the CI run:
+The first cut's pattern bench (128 accesses, a 10 ns period, from a supply ramp and with a
+100 ns standby window after it) in its CI run:
 
 .. list-table::
    :header-rows: 1
@@ -40,13 +87,43 @@ window after it) in the CI run:
      - 46,475
      - 4,054 s (68 min)
 
-The whole CI run (make test from a clean clone, with an empty HOME) took about 75 minutes of
-wall time on 8 cores, bounded by these three runs.
+The revised macro's pattern bench at reltol 1e-4 (``signoff sim signoff/bowlatch.toml pattern
+--corner typ``, ``slow`` and ``fast``, each run beside up to seven other ngspice runs):
 
-The trim bench's search deck (18 accesses from a supply ramp, at 0.9 V and 27 C) took 5,717
-time points and 24,936 iterations, 523 to 579 s of analysis. A whole trim point, search and
-measurement, took 531 to 817 s. The split-window bench (7 accesses) took 2,677 time points and
-237 s at the fast corner.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Accepted time points
+     - Points a cycle
+     - Time points tried
+     - Analysis time (one core)
+   * - typ (tt, 1.2 V, 27 C)
+     - 37,306
+     - 291
+     - 52,402
+     - 4,035 s (67 min)
+   * - slow (ss, 0.9 V, -40 C)
+     - 30,629
+     - 239
+     - 44,105
+     - 3,610 s (60 min)
+   * - fast (ff, 1.32 V, 85 C)
+     - 35,538
+     - 278
+     - 49,182
+     - 3,845 s (64 min)
+
+The revised sense timing adds the replica wordline, the completion tree and the read-gate
+drivers and drops the first cut's timer start and its copied driver. The 18-access search deck
+at tt, 0.9 V took 4,872 accepted and 1,884 rejected points, about 270 accepted points an access,
+which is the first cut's rate.
+
+The trim bench at the slow corner (``signoff sim signoff/bowlatch.toml trim --corner slow``)
+took 17.5 minutes of wall time: the search deck (18 accesses at 0.9 V, 27 C) 6,925 time points
+and 708 s of analysis, and the measurement deck (7 accesses) 3,053 time points and 236 s. That
+is over the aim of well under 10 minutes. Note that the trim bench runs twice at the typical and
+fast corners, once at the corner's supply and once at 0.9 V for clock_to_data.
 
 What we tried
 -------------
@@ -56,11 +133,13 @@ Change                               Result
 ===================================  =============================================================
 KLU in place of the default solver   7% faster, same figures
 Device bypass on or off              no change (84.7 s against 83.6 s on the two-access run)
-trtol 20                             20% fewer points, split moved by 4%, not taken
-reltol 1e-3                          twice as fast, but 'timestep too small' in the supply ramp at
-                                     the slow corner and wrong reads at typ, not taken
+trtol 20                             20% fewer points, split moved by 4% (first cut), not taken
+reltol 1e-3 from time zero           'timestep too small' in the supply ramp (first cut at slow,
+                                     revised macro at tt, 0.9 V)
+reltol 1e-3 after the start-up       2.4 times fewer points, splits off by up to 27%, not taken
+reltol 3e-4 after the start-up       1.5 times fewer points, code-0 splits within 3%, small
+                                     splits off by up to 28%, not taken
 ===================================  =============================================================
 
-One pattern run is therefore over the 30-minute bound for a single run on one core, and stands
-in signoff/pending as pattern_runtime. The CI run is bounded by the three pattern runs, which
-run side by side.
+One pattern run is therefore still over the 30-minute bound for a single run on one core, and
+stands in signoff/pending as pattern_runtime.

@@ -47,9 +47,22 @@ xmna Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1 m=1
 xmnb Y B VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1 m=1
 .ends ctl_nor2
 
-.subckt control CLK CS WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 TRIM0 TRIM1 TRIM2 WL_OFF SAE WRITE_END
+* Read gate driver. The three open conditions pull RSEL_N down through a stack of four, and the
+* wide OPEN pull-up closes the gates fast into about 55 fF of read-gate load.
+.subckt ctl_read_gate READ PRE_N SELECT OPEN RSEL_N VDD VSS
+xmpr RSEL_N READ VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+xmpp RSEL_N PRE_N VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+xmps RSEL_N SELECT VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+xmpo RSEL_N OPEN VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 m=1
+xmno RSEL_N OPEN STACK1 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
+xmnr STACK1 READ STACK2 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
+xmnp STACK2 PRE_N STACK3 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
+xmns STACK3 SELECT VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
+.ends ctl_read_gate
+
+.subckt control CLK CS WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 TRIM0 TRIM1 TRIM2 RESOLVED SAE WRITE_END
 + PRE_N WLEN RSEL_N0 RSEL_N1 WSEL0 WSEL1 WEN SAE_N RA1 RA2 RA3 RA4 DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7
-+ TQ0 TQ1 TQ2 SSTART WSTART VDD VSS
++ TQ0 TQ1 TQ2 WLEN_EARLY WSTART VDD VSS
 
 * clock buffer
 xclock1 CLK CLOCK_N VDD VSS ctl_inv wn=0.6u wp=1.2u lp=0.13u
@@ -91,13 +104,14 @@ xwidth5 WIDTH4 CLOCK_LATE_N VDD VSS ctl_slow
 xset CLOCK_LATE CLOCK_LATE_N CS_Q SET_N VDD VSS ctl_nand3 wn=0.45u wp=0.3u lp=0.13u
 
 * access state, set by the start pulse and cleared by the reset delay
-xactive SET_N ACTIVE_N ACTIVE VDD VSS ctl_nand2 wn=0.3u wp=1u lp=0.25u
-xactive_n ACTIVE RESET_N ACTIVE_N VDD VSS ctl_nand2 wn=0.45u wp=0.3u lp=0.13u
+xactive SET_N ACTIVE_N ACTIVE VDD VSS ctl_nand2 wn=0.6u wp=1u lp=0.25u
+* ACTIVE_N must fall within the start pulse, or the latch is left half set.
+xactive_n ACTIVE RESET_N ACTIVE_N VDD VSS ctl_nand2 wn=0.8u wp=0.6u lp=0.13u
 * Power-up bias. The gate load holds ACTIVE_N at VDD while the supply ramps, so the state comes up idle.
 xactive_bias VDD ACTIVE_N VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 m=1
 xidle ACTIVE IDLE VDD VSS ctl_inv wn=0.6u wp=1.2u lp=0.13u
 xidle_fast ACTIVE IDLE_FAST VDD VSS ctl_inv wn=0.6u wp=1.2u lp=0.13u
-xbusy IDLE BUSY VDD VSS ctl_inv wn=0.3u wp=0.6u lp=0.25u
+xbusy IDLE BUSY VDD VSS ctl_inv wn=0.45u wp=1.2u lp=0.25u
 
 * operation
 xwe_n WE_Q WE_N VDD VSS ctl_inv wn=0.3u wp=0.6u lp=0.13u
@@ -105,27 +119,16 @@ xa0_n A0_Q A0_N VDD VSS ctl_inv wn=0.3u wp=0.6u lp=0.13u
 xread IDLE WE_Q READ VDD VSS ctl_nor2 wn=0.3u wp=0.9u lp=0.25u
 xwrite IDLE WE_N WRITE VDD VSS ctl_nor2 wn=0.3u wp=0.9u lp=0.25u
 
-* Sense timer start. The timer is started at every clock edge, well ahead of WLEN, so that
-* its lead cancels the fixed delay of the tap mux and the wordline path. The start pulse
-* aborts it unless the access is a read, and a run that ends with no access clears itself.
-xedge CLOCK LATE3 EDGE_N VDD VSS ctl_nand2 wn=0.3u wp=0.3u lp=0.13u
-xnot_read CS_Q WE_N NOT_READ VDD VSS ctl_nand2 wn=0.3u wp=0.3u lp=0.13u
-xabort CLOCK_LATE CLOCK_LATE_N NOT_READ ABORT_N VDD VSS ctl_nand3 wn=0.45u wp=0.3u lp=0.13u
-xorphan SAE IDLE ORPHAN_N VDD VSS ctl_nand2 wn=0.3u wp=0.3u lp=0.13u
-xtimer EDGE_N TIMER_N TIMER VDD VSS ctl_nand2 wn=0.3u wp=0.6u lp=0.25u
-xtimer_n TIMER ABORT_N RESET_N ORPHAN_N TIMER_N VDD VSS ctl_nand4 wn=0.6u wp=0.3u lp=0.13u
-xsstart TIMER_N SSTART VDD VSS ctl_inv wn=0.3u wp=0.9u lp=0.25u
-xtimer_bias VDD TIMER_N VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 m=1
-
-
-* precharge, released at once and restored last
+* precharge, released at once and restored last, never while the amplifiers are enabled
 xidle_late1 IDLE IDLE_LATE1 VDD VSS ctl_slow
 xidle_late2 IDLE_LATE1 IDLE_LATE VDD VSS ctl_slow
-xpre IDLE_FAST IDLE_LATE PRE_N VDD VSS ctl_nand2 wn=1u wp=2.5u lp=0.25u
+xpre IDLE_FAST IDLE_LATE SAE_N PRE_N VDD VSS ctl_nand3 wn=2.5u wp=2.5u lp=0.25u
 
-* column gates, opened after PRE_N and closed with the access state
-xrsel0 READ PRE_N A0_N RSEL_N0 VDD VSS ctl_nand3 wn=1u wp=0.6u lp=0.13u
-xrsel1 READ PRE_N A0_Q RSEL_N1 VDD VSS ctl_nand3 wn=1u wp=0.6u lp=0.13u
+* read gates, opened after PRE_N and closed by the sense enable
+xrsel0 READ PRE_N A0_N OPEN RSEL_N0 VDD VSS ctl_read_gate
+xrsel1 READ PRE_N A0_Q OPEN RSEL_N1 VDD VSS ctl_read_gate
+
+* write gates
 xwsel0_n WRITE PRE_N A0_N WSEL0_N VDD VSS ctl_nand3 wn=0.45u wp=0.3u lp=0.13u
 xwsel0 WSEL0_N WSEL0 VDD VSS ctl_inv wn=0.6u wp=1.5u lp=0.25u
 xwsel1_n WRITE PRE_N A0_Q WSEL1_N VDD VSS ctl_nand3 wn=0.45u wp=0.3u lp=0.13u
@@ -136,23 +139,58 @@ xwen WEN_N WEN VDD VSS ctl_inv wn=0.6u wp=1.5u lp=0.25u
 * The write timer starts with the driver, so that its delay is all overlap of WEN and the wordline.
 xwstart WEN_N WSTART VDD VSS ctl_inv wn=0.3u wp=0.9u lp=0.25u
 
-* Wordline enable, until WL_OFF in a read or WRITE_END in a write. The start pulse already
-* waits for the registers, so the row address has crossed the predecoder before WLEN rises.
-xstop_read WL_OFF WE_N RUN_READ VDD VSS ctl_nand2 wn=0.6u wp=0.6u lp=0.13u
+* Wordline enable, until the sense enable in a read or WRITE_END in a write. The start pulse
+* already waits for the registers, so the row address has crossed the predecoder before WLEN rises.
+xsensing OPEN SENSING VDD VSS ctl_inv wn=0.3u wp=0.6u lp=0.13u
+xstop_read SENSING WE_N RUN_READ VDD VSS ctl_nand2 wn=0.6u wp=0.6u lp=0.13u
 xstop_write WRITE_END RUN_WRITE VDD VSS ctl_inv wn=0.3u wp=0.6u lp=0.13u
 xwlen_n ACTIVE RUN_READ RUN_WRITE WLEN_N VDD VSS ctl_nand3 wn=1.5u wp=1.5u lp=0.13u
 xwlen WLEN_N WLEN VDD VSS ctl_inv wn=3u wp=8u lp=0.25u
 
-* Sense enable, reads only. It is released two gates after the read gates close.
-xsense_n SAE BUSY WE_N SENSE_N VDD VSS ctl_nand3 wn=0.45u wp=0.3u lp=0.13u
-xsense SENSE_N SENSE VDD VSS ctl_inv wn=0.3u wp=0.9u lp=0.25u
-xsae_n SENSE SAE_N VDD VSS ctl_inv wn=0.6u wp=1.5u lp=0.13u
+* The replica wordline takes its own copy of WLEN, which is not loaded by the 16 row drivers
+* and so leads WLEN. The lead brings code 7 close to zero split.
+xwlen_early WLEN_N WLEN_EARLY VDD VSS ctl_inv wn=0.6u wp=1.5u lp=0.13u
 
-* reset delay from SAE or WRITE_END, then clear the access state
-xdone SENSE WRITE_END DONE_N VDD VSS ctl_nor2 wn=0.3u wp=0.6u lp=0.13u
-xreset1 DONE_N RESET1 VDD VSS ctl_slow
-xreset2 RESET1 RESET2 VDD VSS ctl_slow
-xreset3 RESET2 DONE_LATE VDD VSS ctl_slow
-xreset DONE_LATE BUSY RESET_N VDD VSS ctl_nand2 wn=0.3u wp=0.3u lp=0.13u
+* Sense state, set by SAE in a read and held until the access ends. SAE itself is not held:
+* ending WLEN drops the replica wordline, and the timer resets stage by stage.
+xsense_set SAE ACTIVE WE_N SENSE_SET_N VDD VSS ctl_nand3 wn=1u wp=0.3u lp=0.13u
+xsense SENSE_SET_N SENSE_HOLD_N SENSE VDD VSS ctl_nand2 wn=1.2u wp=1u lp=0.13u
+xsense_hold SENSE ACTIVE SENSE_HOLD_N VDD VSS ctl_nand2 wn=0.3u wp=1u lp=0.13u
+* SAE_N carries eight amplifiers and the wire, about 50 fF.
+xsae_n SENSE SAE_N VDD VSS ctl_inv wn=2u wp=3u lp=0.13u
+
+* Gate close, straight from SAE and then from the held state. OPEN drives the gates of the
+* two 6 um close pull-ups.
+xopen SAE SENSE OPEN VDD VSS ctl_nor2 wn=2.5u wp=1.5u lp=0.13u
+
+* End of access, once every amplifier has resolved in a read or at WRITE_END in a write. The
+* path on to SAE_N is eight gates, which leaves the output latches time to settle.
+xread_done SENSE RESOLVED READ_DONE_N VDD VSS ctl_nand2 wn=0.45u wp=0.3u lp=0.13u
+xdone READ_DONE_N RUN_WRITE DONE VDD VSS ctl_nand2 wn=0.3u wp=0.6u lp=0.13u
+xreset DONE BUSY RESET_N VDD VSS ctl_nand2 wn=0.6u wp=0.3u lp=0.13u
 
 .ends control
+
+* Completion of the eight amplifiers, high once OUT or OUTB of each is high
+.subckt sense_done OUT0 OUTB0 OUT1 OUTB1 OUT2 OUTB2 OUT3 OUTB3 OUT4 OUTB4 OUT5 OUTB5 OUT6 OUTB6 OUT7 OUTB7 RESOLVED VDD VSS
+
+* one pending flag per amplifier, small gates to keep the load on OUT and OUTB light
+xpending0 OUT0 OUTB0 PENDING0 VDD VSS ctl_nor2 wn=0.15u wp=0.3u lp=0.13u
+xpending1 OUT1 OUTB1 PENDING1 VDD VSS ctl_nor2 wn=0.15u wp=0.3u lp=0.13u
+xpending2 OUT2 OUTB2 PENDING2 VDD VSS ctl_nor2 wn=0.15u wp=0.3u lp=0.13u
+xpending3 OUT3 OUTB3 PENDING3 VDD VSS ctl_nor2 wn=0.15u wp=0.3u lp=0.13u
+xpending4 OUT4 OUTB4 PENDING4 VDD VSS ctl_nor2 wn=0.15u wp=0.3u lp=0.13u
+xpending5 OUT5 OUTB5 PENDING5 VDD VSS ctl_nor2 wn=0.15u wp=0.3u lp=0.13u
+xpending6 OUT6 OUTB6 PENDING6 VDD VSS ctl_nor2 wn=0.15u wp=0.3u lp=0.13u
+xpending7 OUT7 OUTB7 PENDING7 VDD VSS ctl_nor2 wn=0.15u wp=0.3u lp=0.13u
+
+* tree
+xpair0 PENDING0 PENDING1 PAIR0 VDD VSS ctl_nor2 wn=0.15u wp=1u lp=0.13u
+xpair1 PENDING2 PENDING3 PAIR1 VDD VSS ctl_nor2 wn=0.15u wp=1u lp=0.13u
+xpair2 PENDING4 PENDING5 PAIR2 VDD VSS ctl_nor2 wn=0.15u wp=1u lp=0.13u
+xpair3 PENDING6 PENDING7 PAIR3 VDD VSS ctl_nor2 wn=0.15u wp=1u lp=0.13u
+xquad0 PAIR0 PAIR1 QUAD0_N VDD VSS ctl_nand2 wn=0.3u wp=0.3u lp=0.13u
+xquad1 PAIR2 PAIR3 QUAD1_N VDD VSS ctl_nand2 wn=0.3u wp=0.3u lp=0.13u
+xall QUAD0_N QUAD1_N RESOLVED VDD VSS ctl_nor2 wn=0.3u wp=1.5u lp=0.13u
+
+.ends sense_done

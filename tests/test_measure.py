@@ -17,7 +17,7 @@ STEP = 10e-12
 
 def blank(accesses):
     time = numpy.arange(0, edge_time(len(accesses)) + PERIOD, STEP)
-    table = {"time": time, "clk": numpy.zeros_like(time), "i(vsup)": numpy.zeros_like(time),
+    table = {"time": time, "clk": numpy.zeros_like(time), "vdd": numpy.full_like(time, VDD), "i(vsup)": numpy.zeros_like(time),
              "rsel_n0": numpy.full_like(time, VDD), "rsel_n1": numpy.full_like(time, VDD), "sae_n": numpy.full_like(time, VDD)}
     for bit in range(8):
         for name in ("q", "out", "outb"):
@@ -75,27 +75,79 @@ def test_right_q_without_a_firing_amplifier_is_an_error():
     assert measure.read_errors(table, accesses, VDD) == {0: 0, 1: 8}
 
 
-def test_split_max_counts_only_an_open_read_gate():
+def sense(table, index, start=1e-9, stop=2e-9):
+    """SAE_N low from start to stop after the edge of access index."""
+    edge = edge_time(index)
+    table["sae_n"][between(table, edge + start, edge + stop)] = 0
+
+
+def test_split_max_counts_each_read_until_sae_n_rises():
     table = blank(READS)
-    table["rsel_n0"][between(table, edge_time(1), edge_time(1) + 2e-9)] = 0
-    table["dlb2"][between(table, edge_time(1) + 1e-9, edge_time(1) + 1.5e-9)] = VDD - 0.120
-    table["dl5"][between(table, edge_time(2), edge_time(2) + 1e-9)] = VDD - 0.400
-    assert measure.split_max(table, VDD) == pytest.approx(0.120, abs=1e-9)
+    sense(table, 1)
+    sense(table, 2)
+    table["dlb2"][between(table, edge_time(1) + 1.5e-9, edge_time(1) + 1.9e-9)] = VDD - 0.120
+    # after the release, during the pre-discharge and the precharge
+    table["dl5"][between(table, edge_time(1) + 2.2e-9, edge_time(1) + 4e-9)] = VDD - 0.400
+    # in the write
+    table["dl6"][between(table, edge_time(0) + 1e-9, edge_time(0) + 3e-9)] = 0.0
+    assert measure.split_max(table, READS) == pytest.approx(0.120, abs=1e-9)
 
 
 @pytest.mark.parametrize("first, second", [(0.050, 0.090), (0.090, 0.050)])
 def test_split_max_takes_the_largest_in_either_order(first, second):
     table = blank(READS)
-    table["rsel_n1"][between(table, edge_time(1), edge_time(1) + 2e-9)] = 0
-    window = between(table, edge_time(1) + 0.5e-9, edge_time(1) + 1e-9)
-    table["dl0"][window] = VDD - first
-    table["dlb7"][window] = VDD - second
-    assert measure.split_max(table, VDD) == pytest.approx(max(first, second), abs=1e-9)
+    sense(table, 1)
+    sense(table, 2)
+    table["dl0"][between(table, edge_time(1) + 0.5e-9, edge_time(1) + 1e-9)] = VDD - first
+    table["dlb7"][between(table, edge_time(2) + 0.5e-9, edge_time(2) + 1e-9)] = VDD - second
+    assert measure.split_max(table, READS) == pytest.approx(max(first, second), abs=1e-9)
+
+
+def test_split_max_ignores_the_supply_ramp():
+    accesses = [Access(False, 2, 0xFF)]
+    table = blank(accesses)
+    ramp = table["time"] < 10e-9
+    table["vdd"][ramp] = table["time"][ramp] * VDD / 10e-9
+    for bit in range(8):
+        table[f"dl{bit}"][ramp] = table["vdd"][ramp]
+        table[f"dlb{bit}"][ramp] = 0.5 * table["vdd"][ramp]
+    # RSEL_N low early in the ramp, which the old window took for an open read gate
+    table["rsel_n0"][ramp] = 0.0
+    sense(table, 0)
+    table["dl3"][between(table, edge_time(0) + 1.2e-9, edge_time(0) + 1.8e-9)] = VDD - 0.070
+    assert measure.split_max(table, accesses) == pytest.approx(0.070, abs=1e-9)
+
+
+def test_release_follows_the_actual_supply():
+    accesses = [Access(False, 2, 0xFF)]
+    table = blank(accesses)
+    table["vdd"][:] = 0.9
+    table["sae_n"][:] = 0.9
+    sense(table, 0, 1e-9, 2e-9)
+    # rises to 0.55 V, above half the actual supply but below half the 1.2 V nominal
+    table["sae_n"][between(table, edge_time(0) + 2e-9, edge_time(0) + 3e-9)] = 0.55
+    assert measure.release_time(table, 0) == pytest.approx(edge_time(0) + 2e-9, abs=2 * STEP)
+
+
+def test_a_read_never_released_counts_to_the_next_edge():
+    table = blank(READS)
+    table["sae_n"][between(table, edge_time(1) + 1e-9, edge_time(2) + 0.5e-9)] = 0
+    sense(table, 2)
+    table["dl4"][between(table, edge_time(1) + 6e-9, edge_time(1) + 7e-9)] = VDD - 0.200
+    assert measure.release_time(table, 1) is None
+    assert measure.split_max(table, READS) == pytest.approx(0.200, abs=1e-9)
 
 
 def test_split_max_without_a_read_fails():
     with pytest.raises(measure.MeasureError):
-        measure.split_max(blank(READS), VDD)
+        measure.split_max(blank(READS), [Access(True, 0, 0x00)])
+
+
+def test_split_max_without_the_supply_fails():
+    table = blank(READS)
+    del table["vdd"]
+    with pytest.raises(measure.MeasureError):
+        measure.split_max(table, READS)
 
 
 def test_split_at_sense_is_signed_toward_the_data():
@@ -195,12 +247,30 @@ def test_missing_signal_fails():
         measure.signal({"time": numpy.zeros(2)}, "q0")
 
 
-def test_checkerboard_words_alternate_in_read_order():
-    words = [sequence.checkerboard_word(address) for address in sequence.read_order()]
-    assert sorted(sequence.read_order()) == list(range(32))
+@pytest.mark.parametrize("inverse", [False, True])
+def test_checkerboard_words_alternate_in_read_order(inverse):
+    words = [sequence.checkerboard_word(address, inverse) for address in sequence.read_order(inverse)]
+    assert sorted(sequence.read_order(inverse)) == list(range(32))
+    assert sorted(sequence.write_order(inverse)) == list(range(32))
     assert set(words) == {0x00, 0xFF}
     assert all(a != b for a, b in zip(words, words[1:]))
     assert sequence.checkerboard_word(0) ^ sequence.checkerboard_word(0, inverse=True) == 0xFF
+
+
+def test_every_read_of_the_pattern_differs_from_the_one_before():
+    reads = [access.word for access in sequence.pattern() if not access.write]
+    assert len(reads) == 64
+    assert all(a != b for a, b in zip(reads, reads[1:]))
+
+
+def test_first_read_of_each_pass_flips_the_column_of_the_last_write():
+    accesses = sequence.pattern()
+    firsts = [index for index in range(1, len(accesses)) if accesses[index - 1].write and not accesses[index].write]
+    assert len(firsts) == 2
+    for index in firsts:
+        last_write, first_read = accesses[index - 1], accesses[index]
+        assert last_write.address & 1 == first_read.address & 1
+        assert last_write.word ^ first_read.word == 0xFF
 
 
 def test_checkerboard_cells_differ_from_their_neighbours():

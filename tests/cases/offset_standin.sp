@@ -1,66 +1,78 @@
-* offset search on behavioural comparators with known thresholds
+* offset search on a behavioural comparator with a known threshold and hysteresis
 
-* thr_a and thr_b are the flip points in mV; garble=1 leaves both outputs at mid-rail
-.param thr_a=17.3 thr_b=-23.9 garble=0
+* The comparator flips at thr + hys after a read of 0 and at thr - hys after a read of 1.
+* garble=1 leaves both outputs at mid-rail, and within lag mV of the flip they stay there
+* until release while Q still takes the right value.
+.param thr=17.3 hys=0 garble=0 lag=0
 .param vdd=0.9
-.param stress_split_a=-70 test_split_a=0 stress_split_b=-70 test_split_b=0
+.param split_low=-100 split_high=100 trial_rise=0 trial_fall=0
 
 * same phase timing as the offset bench
-.param edge=100p tinit=1.5n tphase=9n
-.param tsel=0.1n tsource=0.2n tramp=0.2n tsae=2.6n tdec=6.6n trelease=6.8n tprecharge=7.0n thold=8.3n
-.param ts0={tinit} ts1={tinit+tphase}
-.csparam t_dec_stress={ts0+tdec}
-.csparam t_hold_stress={ts0+thold}
-.csparam t_dec_test={ts1+tdec}
-.csparam t_hold_test={ts1+thold}
-.csparam t_sae_test={ts1+tsae}
-.csparam t_stop={ts1+tphase}
+.param edge=100p tinit=1.5n tphase=10n
+.param tsource=0.2n tramp=0.2n tsae=3.6n tsae_width=1n tdec=7.6n trelease=7.8n tprecharge=8.0n thold=9.3n
+.param ts1={tinit} ts2={tinit+tphase} ts3={tinit+2*tphase} ts4={tinit+3*tphase}
+.csparam t_dec_1={ts1+tdec}
+.csparam t_dec_2={ts2+tdec}
+.csparam t_dec_3={ts3+tdec}
+.csparam t_dec_4={ts4+tdec}
+.csparam t_hold_1={ts1+thold}
+.csparam t_hold_2={ts2+thold}
+.csparam t_hold_3={ts3+thold}
+.csparam t_hold_4={ts4+thold}
+.csparam t_sae_2={ts2+tsae}
+.csparam t_sae_4={ts4+tsae}
+.csparam t_stop={ts4+tphase}
 
 vdd vdd 0 {vdd}
+
+* SAE_N low from just after the gates close until release
+.param tfire={tsae+0.2n}
 vsae sae_n 0 pwl(0 {vdd}
-+ {ts0+tsae} {vdd} {ts0+tsae+edge} 0 {ts0+trelease} 0 {ts0+trelease+edge} {vdd}
-+ {ts1+tsae} {vdd} {ts1+tsae+edge} 0 {ts1+trelease} 0 {ts1+trelease+edge} {vdd})
++ {ts1+tfire} {vdd} {ts1+tfire+edge} 0 {ts1+trelease} 0 {ts1+trelease+edge} {vdd}
++ {ts2+tfire} {vdd} {ts2+tfire+edge} 0 {ts2+trelease} 0 {ts2+trelease+edge} {vdd}
++ {ts3+tfire} {vdd} {ts3+tfire+edge} 0 {ts3+trelease} 0 {ts3+trelease+edge} {vdd}
++ {ts4+tfire} {vdd} {ts4+tfire+edge} 0 {ts4+trelease} 0 {ts4+trelease+edge} {vdd})
 
-.param bl_a0={vdd-max(0,-stress_split_a)*1m} blb_a0={vdd-max(0,stress_split_a)*1m}
-.param bl_a1={vdd-max(0,-test_split_a)*1m} blb_a1={vdd-max(0,test_split_a)*1m}
-.param bl_b0={vdd-max(0,-stress_split_b)*1m} blb_b0={vdd-max(0,stress_split_b)*1m}
-.param bl_b1={vdd-max(0,-test_split_b)*1m} blb_b1={vdd-max(0,test_split_b)*1m}
-vbl_a bl_src_a 0 pwl(0 {vdd}
-+ {ts0+tsource} {vdd} {ts0+tsource+tramp} {bl_a0} {ts0+tprecharge} {bl_a0} {ts0+tprecharge+edge} {vdd}
-+ {ts1+tsource} {vdd} {ts1+tsource+tramp} {bl_a1} {ts1+tprecharge} {bl_a1} {ts1+tprecharge+edge} {vdd})
-vblb_a blb_src_a 0 pwl(0 {vdd}
-+ {ts0+tsource} {vdd} {ts0+tsource+tramp} {blb_a0} {ts0+tprecharge} {blb_a0} {ts0+tprecharge+edge} {vdd}
-+ {ts1+tsource} {vdd} {ts1+tsource+tramp} {blb_a1} {ts1+tprecharge} {blb_a1} {ts1+tprecharge+edge} {vdd})
-vbl_b bl_src_b 0 pwl(0 {vdd}
-+ {ts0+tsource} {vdd} {ts0+tsource+tramp} {bl_b0} {ts0+tprecharge} {bl_b0} {ts0+tprecharge+edge} {vdd}
-+ {ts1+tsource} {vdd} {ts1+tsource+tramp} {bl_b1} {ts1+tprecharge} {bl_b1} {ts1+tprecharge+edge} {vdd})
-vblb_b blb_src_b 0 pwl(0 {vdd}
-+ {ts0+tsource} {vdd} {ts0+tsource+tramp} {blb_b0} {ts0+tprecharge} {blb_b0} {ts0+tprecharge+edge} {vdd}
-+ {ts1+tsource} {vdd} {ts1+tsource+tramp} {blb_b1} {ts1+tprecharge} {blb_b1} {ts1+tprecharge+edge} {vdd})
+.param bl1={vdd-max(0,-split_low)*1m} blb1={vdd-max(0,split_low)*1m}
+.param bl2={vdd-max(0,-trial_rise)*1m} blb2={vdd-max(0,trial_rise)*1m}
+.param bl3={vdd-max(0,-split_high)*1m} blb3={vdd-max(0,split_high)*1m}
+.param bl4={vdd-max(0,-trial_fall)*1m} blb4={vdd-max(0,trial_fall)*1m}
+vbl bl_src 0 pwl(0 {vdd}
++ {ts1+tsource} {vdd} {ts1+tsource+tramp} {bl1} {ts1+tprecharge} {bl1} {ts1+tprecharge+edge} {vdd}
++ {ts2+tsource} {vdd} {ts2+tsource+tramp} {bl2} {ts2+tprecharge} {bl2} {ts2+tprecharge+edge} {vdd}
++ {ts3+tsource} {vdd} {ts3+tsource+tramp} {bl3} {ts3+tprecharge} {bl3} {ts3+tprecharge+edge} {vdd}
++ {ts4+tsource} {vdd} {ts4+tsource+tramp} {bl4} {ts4+tprecharge} {bl4} {ts4+tprecharge+edge} {vdd})
+vblb blb_src 0 pwl(0 {vdd}
++ {ts1+tsource} {vdd} {ts1+tsource+tramp} {blb1} {ts1+tprecharge} {blb1} {ts1+tprecharge+edge} {vdd}
++ {ts2+tsource} {vdd} {ts2+tsource+tramp} {blb2} {ts2+tprecharge} {blb2} {ts2+tprecharge+edge} {vdd}
++ {ts3+tsource} {vdd} {ts3+tsource+tramp} {blb3} {ts3+tprecharge} {blb3} {ts3+tprecharge+edge} {vdd}
++ {ts4+tsource} {vdd} {ts4+tsource+tramp} {blb4} {ts4+tprecharge} {blb4} {ts4+tprecharge+edge} {vdd})
 
-* data lines: 2 kOhm into 100 fF
-rdl_a bl_src_a dl_a 2k
-rdlb_a blb_src_a dlb_a 2k
-cdl_a dl_a 0 100f
-cdlb_a dlb_a 0 100f
-rdl_b bl_src_b dl_b 2k
-rdlb_b blb_src_b dlb_b 2k
-cdl_b dl_b 0 100f
-cdlb_b dlb_b 0 100f
+* data lines, 2 kOhm into 100 fF, under the bench's node names
+.subckt lines BL BLB
+rdl BL DL 2k
+rdlb BLB DLB 2k
+cdl DL 0 100f
+cdlb DLB 0 100f
+.ends lines
+xslice bl_src blb_src lines
 
-* comparators: decide while SAE_N is low, Q tracks the winner and holds after release
-bout_a out_a 0 v = garble > 0.5 ? 0.45 : (v(sae_n) < 0.45 && 1000*(v(dl_a)-v(dlb_a)) > thr_a ? 0.9 : 0)
-boutb_a outb_a 0 v = garble > 0.5 ? 0.45 : (v(sae_n) < 0.45 && 1000*(v(dl_a)-v(dlb_a)) < thr_a ? 0.9 : 0)
-bq_a 0 q_a i = v(sae_n) < 0.45 ? 1e-4*((v(out_a) > v(outb_a) ? 0.9 : 0) - v(q_a)) : 0
-cq_a q_a 0 10f
-rq_a q_a 0 1G
-bout_b out_b 0 v = garble > 0.5 ? 0.45 : (v(sae_n) < 0.45 && 1000*(v(dl_b)-v(dlb_b)) > thr_b ? 0.9 : 0)
-boutb_b outb_b 0 v = garble > 0.5 ? 0.45 : (v(sae_n) < 0.45 && 1000*(v(dl_b)-v(dlb_b)) < thr_b ? 0.9 : 0)
-bq_b 0 q_b i = v(sae_n) < 0.45 ? 1e-4*((v(out_b) > v(outb_b) ? 0.9 : 0) - v(q_b)) : 0
-cq_b q_b 0 10f
-rq_b q_b 0 1G
+* last read, taken from Q while SAE_N is high and held while it is low
+bmemory 0 last i = v(sae_n) > 0.45 ? 1e-4*(v(q)-v(last)) : 0
+clast last 0 10f
+rlast last 0 1G
 
-.save v(vdd) v(dl_a) v(dlb_a) v(out_a) v(outb_a) v(q_a) v(dl_b) v(dlb_b) v(out_b) v(outb_b) v(q_b)
+* comparator: decides while SAE_N is low, Q tracks the winner and holds after release
+.func split() {1000*(v(xslice.dl)-v(xslice.dlb))}
+.func flip() {thr + (v(last) < 0.45 ? hys : -hys)}
+.func near() {abs(split() - flip()) < lag}
+bout out 0 v = garble > 0.5 || near() ? 0.45 : (v(sae_n) < 0.45 && split() > flip() ? 0.9 : 0)
+boutb outb 0 v = garble > 0.5 || near() ? 0.45 : (v(sae_n) < 0.45 && split() < flip() ? 0.9 : 0)
+bq 0 q i = v(sae_n) < 0.45 ? 1e-4*((split() > flip() ? 0.9 : 0) - v(q)) : 0
+cq q 0 10f
+rq q 0 1G
+
+.save v(vdd) v(xslice.dl) v(xslice.dlb) v(out) v(outb) v(q)
 
 .include ../../benches/bisect.ctl
 .end

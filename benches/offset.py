@@ -1,0 +1,129 @@
+"""Offset bench: the body-biased and the tied amplifier, bisected on the same mismatch draw."""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+DECK = BENCHES / "offset.sp"
+SLICE = ROOT / "spice" / "column_slice.sp"
+CONTROL = ROOT / "spice" / "control.sp"
+
+# The control's sense-enable and read-gate instances, and every net that the bench provides them
+SENSE_PATH = ["xsense_set", "xsense", "xsense_hold", "xsae_n", "xopen", "xrsel0", "xrsel1", "xsensing"]
+BENCH_NETS = {"sae", "active", "busy", "read", "we_n", "pre_n", "a0_n", "a0_q", "vdd", "vss",
+              "sense_set_n", "sense_hold_n", "sense", "sae_n", "open", "rsel_n0", "rsel_n1", "sensing"}
+
+AMPLIFIER = re.compile(r"(?im)^xsa DL DLB OUT OUTB SAE_N VSS sense_amp$")
+TIED = "xsa DL DLB OUT OUTB SAE_N VDD VSS sense_amp_tied"
+PROBES = ["xp1", "xp3"]
+NAMES = ["offset_mv", "hysteresis_mv", "threshold_rise_mv", "threshold_fall_mv", "late_reads"]
+FIGURE = re.compile(rf"(?m)^({'|'.join(NAMES)}) = (\S+)\s*$")
+PROBE = re.compile(r"(?m)^@n\.xslice\.xsa\.(xp\d)\.nsg13_lv_pmos\[delvto\] = (\S+)\s*$")
+FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|offset search failed")
+
+
+class OffsetError(Exception):
+    pass
+
+
+# Both runs share the seed, the deck and every instance name and differ only in the
+# amplifier's subcircuit, so each device draws the same mismatch. The threshold shift of
+# two PMOS is printed from each run and compared to show it.
+def slice_text(tied):
+    text = SLICE.read_text()
+    if len(AMPLIFIER.findall(text)) != 1:
+        raise OffsetError(f"{SLICE} must hold the line '{AMPLIFIER.pattern[5:-1]}' exactly once")
+    if tied:
+        text = AMPLIFIER.sub(TIED, text)
+    return text
+
+
+def sense_path(text):
+    """The control's instances of SENSE_PATH, each checked to touch only nets that the bench drives or loads."""
+    body = re.search(r"(?ims)^\.subckt control\b.*?$(.*?)^\.ends", text)
+    if not body:
+        raise OffsetError(f"{CONTROL} holds no subcircuit control")
+    cards = re.sub(r"\n\+", " ", body[1]).splitlines()
+    lines = []
+    for name in SENSE_PATH:
+        found = [card for card in cards if card.split()[:1] == [name] or card.lower().split()[:1] == [name]]
+        if len(found) != 1:
+            raise OffsetError(f"the control holds {len(found)} instances {name}, expected one")
+        words = found[0].split()
+        nets = [word for word in words[1:] if "=" not in word][:-1]
+        if unknown := sorted({net.lower() for net in nets} - BENCH_NETS):
+            raise OffsetError(f"{name} in the control uses {', '.join(unknown)}, which the offset bench does not drive")
+        lines.append(found[0])
+    return "\n".join(lines) + "\n"
+
+
+def deck_body(folder, tied):
+    """The bench deck with every include made absolute and the slice of this well tie."""
+    slice_path = folder / "column_slice.sp"
+    slice_path.write_text(slice_text(tied))
+    path_path = folder / "sense_path.sp"
+    path_path.write_text(sense_path(CONTROL.read_text()))
+    made = {SLICE: slice_path, BENCHES / "sense_path.sp": path_path}
+    lines = []
+    for line in DECK.read_text().splitlines():
+        words = line.split()
+        if words[:1] == [".include"]:
+            path = (BENCHES / words[1]).resolve()
+            line = f".include {made.get(path, path)}"
+        lines.append(line)
+    if lines[-1].strip().lower() != ".end":
+        raise OffsetError(f"{DECK} must end with .end")
+    probes = " ".join(f"@n.xslice.xsa.{name}.nsg13_lv_pmos[delvto]" for name in PROBES)
+    return lines[1:-1] + [".control", f"print {probes}", ".endc"]
+
+
+def run(folder, header, netlist, tied):
+    folder.mkdir(parents=True, exist_ok=True)
+    name = "tied" if tied else "body"
+    deck = [f"* offset bench, {name} wells", header, f".include {netlist}"] + deck_body(folder, tied) + [".end"]
+    (folder / "deck.sp").write_text("\n".join(deck) + "\n")
+    with open(folder / "ngspice.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "ngspice.log").read_text(errors="replace")
+    if done.returncode or FAILURE.search(text):
+        raise OffsetError(f"the {name} run failed in {folder}; see ngspice.log")
+    figures = dict(FIGURE.findall(text))
+    probes = dict(PROBE.findall(text))
+    if sorted(figures) != sorted(NAMES):
+        raise OffsetError(f"the {name} run printed {sorted(figures)}; see {folder}/ngspice.log")
+    if sorted(probes) != sorted(PROBES):
+        raise OffsetError(f"the {name} run printed no threshold shift for {PROBES}; see {folder}/ngspice.log")
+    return {key: float(value) for key, value in figures.items()}, {key: float(value) for key, value in probes.items()}
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    body, body_probes = run(folder / "body", header, netlist, tied=False)
+    tied, tied_probes = run(folder / "tied", header, netlist, tied=True)
+
+    for name in PROBES:
+        print(f"{name}_delvto_body_v: {body_probes[name]:.6e}")
+        print(f"{name}_delvto_tied_v: {tied_probes[name]:.6e}")
+        if body_probes[name] != tied_probes[name]:
+            raise OffsetError(f"{name} drew {body_probes[name]} V and {tied_probes[name]} V in the two runs")
+
+    print(f"offset_mv = {body['offset_mv']:.4f}")
+    print(f"offset_tied_mv = {tied['offset_mv']:.4f}")
+    print(f"hysteresis_mv = {body['hysteresis_mv']:.4f}")
+    print(f"hysteresis_tied_mv = {tied['hysteresis_mv']:.4f}")
+    print(f"late_reads = {body['late_reads']:.0f}")
+    print(f"late_reads_tied = {tied['late_reads']:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except OffsetError as error:
+        print(f"offset bench: {error}", file=sys.stderr)
+        sys.exit(1)

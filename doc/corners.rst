@@ -1,0 +1,83 @@
+Start-up and corner crossings
+=============================
+
+Start-up from a slow supply ramp
+--------------------------------
+
+The control has no reset pin, so it must come up idle from the supply alone. The start-up
+bench (``benches/startup.sp``) ramps the supply from 0 V to the corner's level in 10 us with
+CLK and every input held low through 1 kOhm, and then holds it for 2 us. It contains the
+control with its completion gates, the sense timer, the write timer and the row decoder as the
+top level wires them. Each wordline carries its row (32 access gates and a cap_cmim for the
+Metal1), and each control line to the slices carries the gates of the eight slices and the
+8 fF wire of the top level. The amplifiers' OUT and OUTB are held low through 10 kOhm, as
+their pre-discharge devices hold them while SAE_N is high.
+
+After the ramp every idle signal is judged over the whole hold. PRE_N, WLEN, WEN, WSEL0,
+WSEL1 and the 16 wordlines must stay below 10% of the supply and SAE_N above 90%. The bench
+prints the number of signals that leave their idle level as ``wrong_idle``, which the
+project's own row ``startup_idle`` limits to 0 at the slow and fast corners. The check itself
+lives in ``benches/idle_check.ctl`` and is tested on sources with known faults in
+``tests/test_idle_check.py``.
+
+=========================  ==========
+Corner                     wrong_idle
+=========================  ==========
+slow (ss, 0.9 V, -40 C)    0
+fast (ff, 1.32 V, 85 C)    0
+=========================  ==========
+
+Both figures come from ``signoff sim signoff/bowlatch.toml startup --corner slow,fast`` on the
+schematic, run on 2026-12-24. Every low signal stayed below 10 uV after the ramp and SAE_N
+stayed at the supply.
+
+Crossings
+---------
+
+The specification's corners put the slow devices at the lowest supply and the fast devices at
+the highest. Its ranges also allow the opposite pairs and passives that move against the
+transistors, so ``make corners`` runs each block's shortest bench at four crossings of its own
+(``benches/corners.toml``).
+
+=================  =======  ========  =====  ==============
+Corner             Devices  Supply    Temp   Res, cap
+=================  =======  ========  =====  ==============
+slow_cold_high     ss       1.32 V    -40 C  wcs
+fast_hot_low       ff       0.9 V     85 C   bcs
+fast_rc_slow       ff       1.32 V    85 C   wcs
+slow_rc_fast       ss       0.9 V     -40 C  bcs
+=================  =======  ========  =====  ==============
+
+The offset bench runs on the nominal die at each crossing's own supply, because ``signoff sim``
+takes either no samples or at least two, and the read noise margin likewise. The whole-macro
+pattern at sf (0.9 V, -40 C) and fs (0.9 V, 85 C) and the forced-code split-window bench at
+the crossings are part of the target as well.
+
+The block benches ran on 2026-12-24 on the schematic and the nominal die, as the target's
+second line runs them but in two commands, ``signoff sim benches/corners.toml startup snm
+--corner slow_cold_high,fast_hot_low,fast_rc_slow,slow_rc_fast --samples 0`` and the same for
+``offset``.
+
+================  ==================  =================  ============  ==========
+Corner            Offset, data lines  Offset, VDD wells  Read margin   wrong_idle
+================  ==================  =================  ============  ==========
+slow_cold_high    -0.88 mV            -1.00 mV           273.8 mV      0
+fast_hot_low      -1.61 mV            -1.85 mV           132.7 mV      0
+fast_rc_slow      -4.17 mV            -4.79 mV           152.3 mV      0
+slow_rc_fast      failed, see below   failed             211.8 mV      0
+================  ==================  =================  ============  ==========
+
+The offset bench fails at slow_rc_fast, and also at the slow corner itself, which CI does not
+run for this bench. At the 11th step of the rising search the split lies within about 0.06 mV
+of the threshold. The latch had not resolved when SAE_N rose (OUT 0.54 V, OUTB 0.33 V), and Q
+was left at 0.24 V, so the read has no value. The bench releases SAE_N at a fixed time, 4 ns
+after it fell, while the control now ends the sense phase only when every amplifier has
+resolved. A bench that releases on completion would follow the macro here, and until then
+the offset at the slow crossings is not measured.
+
+The nominal die's offset grows at the fast devices with slow passives, to -4.2 mV, against
+-0.41 mV at tt, 0.9 V. The slice and its loads are symmetric in the schematic, and we have not found the
+cause yet. It is well inside the 10 mV limit but adds to the random offset at that corner.
+
+Not run yet: the pattern at sf and fs, because the sense timing is being repaired, and the
+split-window bench at the crossings, for the same reason.
