@@ -79,5 +79,22 @@ The nominal die's offset grows at the fast devices with slow passives, to -4.2 m
 -0.41 mV at tt, 0.9 V. The slice and its loads are symmetric in the schematic, and we have not found the
 cause yet. It is well inside the 10 mV limit but adds to the random offset at that corner.
 
-Not run yet: the pattern at sf and fs, because the sense timing is being repaired, and the
-split-window bench at the crossings, for the same reason.
+Skewed-corner pattern
+---------------------
+
+The whole macro ran the pattern (checkerboard and its inverse over all 32 words, code 0) at
+sf and fs on the second cut's sense timing, with ``signoff sim benches/corners.toml pattern
+--corner sf,fs`` (the first line of ``make corners``), on the schematic, on 2026-12-24. The
+machine ran the CI configuration at the same time.
+
+=================  ==========  =========  ===========  ========  ===========  =============
+Corner             Bit errors  split_max  Read energy  Standby   Time points  Analysis time
+=================  ==========  =========  ===========  ========  ===========  =============
+sf (0.9 V, -40 C)  0           158.0 mV   1.26 pJ      14.7 nA   31,661       4,253 s
+fs (0.9 V, 85 C)   0           194.1 mV   1.28 pJ      168.9 nA  29,572       3,970 s
+=================  ==========  =========  ===========  ========  ===========  =============
+
+Both skewed corners read every word, and the largest split stays under 300 mV. Each run took
+66 to 71 minutes of one core, over the 30-minute bound of a single run.
+
+Not run yet: the split-window bench at the crossings (the last line of ``make corners``).

@@ -23,8 +23,9 @@ Review of the plan
        one code spreads 3 to 4 in split against the 60 to 300 mV window, and the split kept
        growing until the wordline fell.
      - serious
-     - Delay stages pull down through a copy of the cell's read path, WL_OFF ends the wordline
-       before SAE, and split_max counts the wordline fall.
+     - Delay stages pull down through a copy of the cell's read path. In the second cut the
+       selected tap's SAE closes the read gates before the amplifier fires, so the split is
+       frozen on the data lines, and SAE then ends WLEN.
      - split_max (pattern, code 0, three corners) and split_sae (trim bench). The short bench
        of code 0 at fast and the trimmed code at slow is recorded below.
    * - 2
@@ -57,9 +58,11 @@ Review of the plan
    * - 6
      - The n-well junctions were under-budgeted and missing from Magic's extraction.
      - serious
-     - 7 fF a data line is carried as an estimate in column_slice.sp. The drawn slice's well
-       report is not built yet (pending: slice_layout).
-     - split_sae and clock_to_data once the slice is extracted.
+     - 7 fF a data line is carried as an estimate in column_slice.sp. The drawn slice's
+       well report gives 8.69 fF a data line from the kit's diode figures, and its netlist
+       with those junctions is what signoff/slice.toml simulates.
+     - make slice (well report), slice_read rows on the extracted slice; the macro with the
+       drawn slice does not read yet (pending: slice_in_macro, clock_to_data_extracted).
    * - 7
      - The tester period at 0.9 V was set only by the engine's cells.
      - serious
@@ -120,7 +123,10 @@ writes the far row's two words at a forced code and reads them back three times.
      - 6.51
      - yes, over 60 mV
 
-Code 2 is what a nominal die gets when every code passes (7 less the guard of 5). Both points
+This bench was run on the first cut's timing, before the sense timer was started from the
+replica wordline. The measured table of split against code in doc/split_table.rst replaces it
+for the second cut. Code 2 is what a nominal die got when every code passed (7 less the guard
+of 5 at the time). Both points
 sit inside the 60 to 300 mV window, but not as the plan meant: the code-0 split on the ff die
 is smaller than the code-2 split on the ss die, because the timer's early start is a larger
 share of the short wordline at the fast corner.
@@ -165,10 +171,10 @@ Second reading of the plan
      - Tracking stages on a 15 to 25 fF bitline are too slow for eight taps inside 140 mV of
        split.
      - serious
-     - About 80 fF of cap_cmim on each data line, and the sense timer started at the clock
-       edge ahead of WLEN. The tracked step is now about 110 ps a code at tt, 0.9 V, but codes
-       4 to 7 give no wordline pulse, so the case still stands.
-     - pending: split_sae.
+     - About 80 fF of cap_cmim on each data line, and in the second cut a chain started from
+       the replica wordline with two stages a code (about 105 ps at tt, 0.9 V). The step is 15
+       to 35 mV a code, larger than the plan's 16 to 19 mV.
+     - doc/split_table.rst; pending: split_table_targets.
 
 Review of the changes after the first transistor cut
 ----------------------------------------------------
@@ -194,10 +200,10 @@ and arithmetic. Its cases, and what we did about each:
        failing code is set by the filter. The last passing code is 3, below G = 5, and every
        die is rejected.
      - serious
-     - Still open. The taps or the wordline path must change so that every code gives a
-       pulse, or SAE must be timed from the replica wordline's rise.
-     - trim bench (search bit errors by code: 0 0 0 0 8 8 8 8 at tt, 0.9 V); pending:
-       split_sae, clock_to_data.
+     - Fixed in the second cut. The chain starts from a replica wordline, SAE ends WLEN, and
+       code 7 taps the replica itself, so every code gives a whole wordline pulse.
+     - trim bench at slow (search reads every code on the ss die, code 4 chosen); the split
+       table at six points.
    * - R2
      - The planned model takes the split as slew times wordline-to-sense time, and knows no
        pulse filter, so it would pass codes that the transistors fail.
@@ -222,8 +228,7 @@ and arithmetic. Its cases, and what we did about each:
    * - R5
      - One pattern run takes about 68 minutes of one core, over the 30-minute bound.
      - serious
-     - Still open. reltol 1e-3 fails the supply ramp at the slow corner and reads wrongly at
-       typ; KLU and device bypass gave 0 to 7%. See doc/simulation_cost.rst.
+     - Still open after the second cut: 60 to 67 minutes a run. See doc/simulation_cost.rst.
      - pending: pattern_runtime.
    * - R6
      - The step is 0.207 mV/ps times 110 ps, about 23 mV, so code 0 on the tt die would be
@@ -236,9 +241,9 @@ and arithmetic. Its cases, and what we did about each:
      - The last checkerboard read (address 31) and the first inverse read (address 2) are both
        0x00, so an output latch that missed that capture would go unseen.
      - minor
-     - Still open: the inverse writes should end at an address whose first read is unlike the
-       last checkerboard read.
-     - pending: pattern_order.
+     - Fixed: the last checkerboard read is 0xFF and the first inverse read 0x00, and every
+       pair of consecutive reads differs.
+     - tests/test_measure.py (read order), pattern bench.
    * - R8
      - Clock to WLEN alone is 2.8 ns at ss, 0.9 V, -40 C, so code-0 clock-to-data is about
        6.3 ns there, not the 4.2 ns of the path table.
@@ -248,11 +253,195 @@ and arithmetic. Its cases, and what we did about each:
    * - R9
      - WLEN alone costs about 0.22 pJ a read against 0.15 pJ for decoder and wordline.
      - minor
-     - The energy table is replaced by the measured 1.8 pJ, still under the 2 pJ limit.
+     - The energy table was replaced by the measured 1.89 pJ of the first cut. The second cut
+       reads 2.31 pJ, over the limit (see C1 below).
      - read_energy.
    * - R10
      - Start-up relies on gate loads coupling the ramp, which a slow ramp (over about 40 us)
        does not give, and no ramp range is stated.
      - minor
-     - Still open: the benches use a 10 ns ramp; a slow-ramp start-up run is needed.
-     - pending: slow_ramp_startup.
+     - The control and timers come up idle from a 10 us ramp at slow and fast (0 wrong idle
+       signals, schematic). The registers now have a gate load that brings their slave up
+       with Q low.
+     - startup_idle (startup bench, slow and fast), doc/corners.rst.
+
+Second round of the plan's review
+---------------------------------
+
+After the first transistor cut the plan's sense timing was revised and reviewed once more by
+a reviewer who received only the specification and the revised plan. Its five cases, and what
+covers each in the second cut:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The CPU table counted one pattern corner, so CI would take about 350 core-minutes and
+       170 minutes on a 2-core machine.
+     - serious
+     - Still open. The race behind the first cut's misread at reltol 1e-3 (the timer started
+       at the clock edge racing WLEN, and the fixed SAE_N release) is gone from the circuit,
+       and the supply ramp no longer ends in 'timestep too small'. Looser tolerances after the
+       start-up still moved the small splits by up to 27%, so reltol stays at 1e-4 and a
+       pattern run takes 60 to 67 minutes.
+     - doc/simulation_cost.rst; pending: pattern_runtime, trim_runtime, ci_budget.
+   * - 2
+     - With about 22 mV a code, code 0 sits far above code 7 and reaches 320 to 366 mV at ff,
+       1.32 V, 85 C.
+     - serious
+     - Taps placed from the measured table. Code 0 gives 172.5 mV on the tt die at 0.9 V,
+       above the plan's 140 mV, but 236 mV at fast, under the 300 mV of split_max.
+     - split_max (pattern, code 0, three corners), doc/split_table.rst; pending:
+       split_table_targets.
+   * - 3
+     - If code 7 still gives about 22 mV, no die ever fails and the trim returns a fixed code.
+     - serious
+     - Code 7 taps the replica wordline, driven from WLEN_EARLY, and gives 2.7 mV on the tt die
+       at 0.9 V, 27 C, below the amplifier's offset sigma of about 4 mV.
+     - doc/split_table.rst; the engine's bench on the model is not built yet (pending:
+       trim_engine).
+   * - 4
+     - A data-line precharge gated by the read gates erases the held split while the latch
+       resolves.
+     - serious
+     - The data-line precharge follows PRE_N alone, and PRE_N now also waits for SAE_N, so it
+       stays off until the amplifier is released.
+     - pattern at typ, slow and fast (0 bit errors), trim bench at slow.
+   * - 5
+     - After the gates close, the bitlines keep falling until the wordline is down, and
+       unselected bitlines fall faster, about 0.55 pJ against a 0.15 pJ line.
+     - minor
+     - Not fixed. With the longer code-0 wordline of the second cut the read energy at typ is
+       2.31 pJ, over the 2 pJ limit.
+     - read_energy (pattern, typ); pending: read_energy.
+
+Review of the first cut's netlists
+----------------------------------
+
+A reviewer read the first cut's cells, levels and benches, by reading and arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - N1
+     - The offset sigma of 4.0 mV is below what the PMOS mismatch of P3 and P4 allows, and
+       the stress always opposed the trial's sign, so with hysteresis h the search returned
+       T + h sign(T) or 0.
+     - serious
+     - Two bisections a die, one always after a read of 0 and one after a read of 1; the
+       offset is their mean and the hysteresis half their difference. A known shift of 5 mV on
+       P3 reads back only 2.09 mV (P4, -2.08 mV), which is not explained yet.
+     - tests/test_offset_bisect.py (stand-in with T = 3 mV, h = 5 mV reads 3.003 mV; the
+       known-answer case on the real amplifier); pending: offset_known_answer.
+   * - N2
+     - Every checkerboard word is 0x00 or 0xFF, so a stuck row-address bit or a swapped OUT to
+       Q pair reads back with zero errors.
+     - serious
+     - Not built yet. The address-unique pass (walking ones over A2 to A4) was not added to
+       the pattern in this cut.
+     - pending: pattern_address_pass.
+   * - N3
+     - SAE_N was released after a fixed delay, so a small split could be pre-discharged before
+       it resolved and the NOR output latch could leave its both-set state by a race.
+     - moderate
+     - The sense phase ends on completion: a gate tree raises RESOLVED once OUT or OUTB of
+       every amplifier is high. The offset bench uses the control's own SAE_N gates but still
+       releases at a fixed time.
+     - pattern at typ, slow and fast; pending: offset_slow_corners.
+   * - N4
+     - split_max compared RSEL_N with half the nominal supply, so the supply ramp counted as a
+       read.
+     - moderate
+     - Each read is windowed from its clock edge to SAE_N's rise, against the supply in the
+       trace.
+     - tests/test_measure.py, split_max (pattern).
+   * - N5
+     - RSEL_N0 carried about 55 fF behind one 0.6 um PMOS, 0.3 to 0.5 ns to close the read
+       gates.
+     - moderate
+     - SAE drives two 6 um close pull-ups through OPEN, ahead of SAE_N.
+     - doc/split_table.rst (code 7 gives 2.1 to 6.2 mV at the six points).
+
+Review of the changes after the second cut
+------------------------------------------
+
+The second cut changed the sense timing and the control beyond the revised plan (the held
+sense state, the close path, the completion tree, PRE_N waiting for SAE_N, the registers'
+power-up bias, the guard of 3). A reviewer who received only the specification and the plan
+with these changes written into it worked by reading and arithmetic. Its cases, each checked
+against the netlists:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - Read energy is 2.31 pJ at typ on the schematic, and the drawn slice adds 24 to 64 fF
+       to each of PRE_N, RSEL_N and SAE_N, about 0.1 to 0.28 pJ more.
+     - serious
+     - Still open. The share of each block is to be measured from its own supply current
+       before the energy is cut.
+     - read_energy (pattern, typ); pending: read_energy, slice_in_macro.
+   * - C2
+     - The longest run breaks the CPU table: 330 to 351 core-minutes against 200, at least
+       165 minutes on a 2-core machine.
+     - serious
+     - Still open. Splitting the pattern into independent decks that each start from the
+       supply ramp is the reviewer's proposal beside a faster circuit; neither is built.
+     - doc/simulation_cost.rst; pending: pattern_runtime, ci_budget.
+   * - C3
+     - The end of a read has no time bound. Where an amplifier's offset equals the split (the
+       trim's fastest codes on a real die), OUT and OUTB rise together toward balance, and
+       sense_done either ends an undecided access or never ends it, and PRE_N waits for SAE_N
+       with no reset pin to recover.
+     - serious
+     - Not fixed. A detector that needs OUT and OUTB apart, and a timeout from SAE into the
+       access reset, are the proposed repair; a bench with a device shift equal to the code-7
+       split must show that the access ends.
+     - pending: sense_completion_bound.
+   * - C4
+     - Two drivers fight on RSEL_N: the NAND of READ, PRE_N and the column holds it low while
+       the 6 um pull-ups from OPEN pull it up.
+     - serious
+     - Not a fault as built. ctl_read_gate has OPEN in its NMOS stack as well, so the pull-down
+       is cut when the pull-ups turn on. The plan's text left that out.
+     - spice/control.sp (ctl_read_gate), pattern at three corners.
+   * - C5
+     - The model's rule, split as bitline slew times the wordline-to-sense time, overstates
+       every code by 58 to 81 mV, because the split starts when the read gate opens, about
+       0.35 ns after the wordline.
+     - moderate
+     - Taken for the model, which is not built yet: its split will start at the gate's opening
+       and use the data-line slope, from figures the transistor benches print.
+     - pending: model, model_agreement.
+   * - C6
+     - SAE_N fires in writes, because the chain runs on every WLEN and OPEN is not qualified by
+       READ, so Q changes on every write.
+     - moderate
+     - Not a fault as built. The held sense state is set by SAE with ACTIVE and WE_N, so SENSE
+       and SAE_N stay idle in a write, and RUN_READ ignores OPEN while WE_N is low. OPEN does
+       pulse in a write, on read gates that are already closed.
+     - pattern (writes followed by reads at typ, slow and fast, 0 bit errors).
+   * - C7
+     - Dropping one delay stage flips the polarity of every later tap, so the planted fault
+       breaks every read instead of moving one code's delay.
+     - minor
+     - Already so in the patch: it drops stages 3 and 4 together.
+     - tests/faults/dropped_delay_stage.patch; its [[fault]] comes with the model.

@@ -143,3 +143,28 @@ reltol 3e-4 after the start-up       1.5 times fewer points, code-0 splits withi
 
 One pattern run is therefore still over the 30-minute bound for a single run on one core, and
 stands in signoff/pending as pattern_runtime.
+
+The CI run of the second cut
+----------------------------
+
+``make test`` from a clean clone with an empty HOME (``bash .ci/run``) on 2026-12-24 ended
+SIGNOFF OPEN with exit 0 after 84 minutes of wall time on 8 cores. Two pattern runs of
+``make corners`` (sf and fs) ran beside it on the same machine. The analysis times below are
+ngspice's own figures from the run logs. The offset, snm and start-up benches print no
+analysis time, so their share is the span of each run folder's files.
+
+========================  ====  =================  ==============
+Bench                     Runs  Time points a run  Core-minutes
+========================  ====  =================  ==============
+pattern                   3     44,105 to 52,402   215 (analysis)
+trim                      6     search and read    106 (analysis)
+offset                    40    two decks a run    about 45
+snm                       300                      about 4
+startup                   2                        under 1
+slice (DRC, LVS, rows)    3                        under 2
+========================  ====  =================  ==============
+
+The total is about 370 core-minutes against the plan's 200. The pattern runs took 4,572 s at
+typ, 4,095 s at slow and 4,224 s at fast, so each is more than twice the 30-minute bound, and
+the trim bench, which runs at each corner's own supply and again at 0.9 V for clock_to_data,
+is four times its line.

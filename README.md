@@ -7,12 +7,14 @@ bowlatch is a 256-bit synchronous SRAM hard macro (32 words of 8 bits) for a low
 ```
             CLK CS WE A[4:0] D[7:0] TRIM[2:0]
                           |
-                +---------v---------+      +-------------+
-                |      control      |----->| sense_timer |  8 taps, tracking stages
-                | 18 registers,     |<-----|  WL_OFF SAE |
-                | access state,     |      +-------------+
-                | reset delay       |----->| write_timer |
-                +--+-----+-----+----+<-----+-------------+
+                +---------v---------+ WLEN_EARLY +------------------+
+                |      control      |----------->| sense_timer      |
+                | 18 registers,     |<-----------| replica wordline,|
+                | access and sense  |    SAE     | 14 stages, 8 taps|
+                | state, read gates |            +------------------+
+                |                   |----------->| write_timer      |
+                |                   |<-----------+------------------+
+                +--+-----+-----+----+<---- RESOLVED (sense_done)
            RA[4:1] |     |     | PRE_N RSEL_N WSEL WEN SAE_N DQ[7:0]
           +--------v--+  |  +--v---------------------------------------+
           | row_decoder|  |  |  8 column slices (2 columns each):        |
@@ -25,43 +27,39 @@ bowlatch is a 256-bit synchronous SRAM hard macro (32 words of 8 bits) for a low
           +-------------------------+     output_latch x 8 --> Q[7:0]
 ```
 
+A read works as follows. The clock edge starts the access, PRE_N releases the precharge, the selected column's read gate opens and WLEN raises the selected wordline. An early copy of WLEN raises a replica wordline that carries the load of one row, and the replica starts a chain of tracking stages, each second stage pulling down through a copy of the cell's read path. The tap that TRIM selects raises SAE. SAE closes the read gates, so the data lines hold the split that the cell made, then fires SAE_N and ends WLEN. The access ends when every amplifier has resolved (RESOLVED from sense_done), and only then are the latches pre-discharged and the precharge turned on again. Code 0 is the slowest tap and code 7 the replica itself. The trim's guard is 3 codes (rtl/trim_pkg.sv), taken from the measured table of split against code in doc/split_table.rst.
+
 ## Results
 
-"Schematic" means leaf cells from xschem and the levels above in SPICE, with estimated wire loads.
+"Schematic" means leaf cells from xschem and the levels above in SPICE, with estimated wire loads. The column slice is also drawn (doc/slice.rst), but the macro's benches still use its schematic, because the macro does not yet read with the drawn slice (signoff/pending, slice_in_macro). There is no model yet.
 
-All figures come from the CI configuration's `signoff run` on this machine (run of 2026-12-24),
-on the schematic. Nothing is extracted and there is no model yet.
+Each figure comes from CI's `make test` on this machine (run of 2026-12-24, from a clean clone with an empty HOME), through `signoff run signoff/bowlatch.toml` on the schematic, and for the slice's own rows through `signoff run signoff/slice.toml` on the extracted slice. Both ended SIGNOFF OPEN, with every failing item in signoff/pending.
 
-| Row | Limit | Figure | Where | Status |
+| Row | Limit | Figure | Bench and corner | Status |
 |---|---|---|---|---|
 | function_typ (bit errors) | 0 | 0 | pattern, typ | met |
-| function (bit errors) | 0 at typ, slow, fast | 0 at typ, slow and fast | pattern | 0 at typ, slow and fast_STATUS |
-| split_max | at most 300 mV | 141.8 mV (slow), 108.5 mV (typ), 76.1 mV (fast) | pattern, code 0 | 141.8 mV (slow), 108.5 mV (typ), 76.1 mV (fast)_STATUS |
-| read_energy | at most 2 pJ | 1.89 pJ | pattern, typ | 1.89 pJ_STATUS |
-| standby_leakage | at most 800 nA | 696 nA | pattern, fast | 696 nA_STATUS |
-| offset_sigma | at most 10 mV | 4.04 mV | offset, 40 samples, tt, 0.9 V | met |
-| offset_sigma_tied (stretch) | ratio at most 0.90 | 3.71 mV, ratio 1.09 | offset, same 40 runs | not met, see below |
-| read_noise_margin | at least 60 mV | 92.0 mV (mean 120.7, sigma 9.6) | snm, ff, 85 C, 30 samples | met at all ten conditions |
-| split_sae | at least 60 mV | none | trim | not measured: the search rejects the tt and ss dies |
-| clock_to_data | at most 8 ns | 4.09 ns at ff, 0.9 V only | trim | not measured at tt and ss |
+| function (bit errors) | 0 at typ, slow, fast | 0 at typ, slow and fast | pattern | met |
+| split_max | at most 300 mV | 222.3 mV (typ), 180.2 mV (slow), 241.1 mV (fast) | pattern, code 0 | met |
+| read_energy | at most 2 pJ | 2.31 pJ | pattern, typ | not met, in signoff/pending |
+| standby_leakage | at most 800 nA | 752 nA | pattern, fast | met |
+| split_sae | at least 60 mV | 83.02 mV (typ), 97.11 mV (slow), 88.14 mV (fast) | trim, code 4 at each corner | met |
+| clock_to_data | at most 8 ns at 0.9 V | 4.58 ns (typ), 6.40 ns (slow), 3.44 ns (fast) | trim, code 4, 0.9 V | met on the schematic slice; the specification asks for the slice extracted, which is pending |
+| clock_to_data_typ (stretch) | at most 2.5 ns | 2.26 ns | trim, typ, 1.2 V | met |
+| offset_sigma | at most 10 mV | 4.05 mV | offset, 40 samples, typ, 0.9 V | met |
+| offset_sigma_tied (stretch) | ratio at most 0.90 | 4.64 mV, ratio 0.872 | offset, the same 40 draws | met |
+| read_noise_margin | at least 60 mV | 92.0 mV worst (ff, 0.9 V, 85 C) | snm, 30 samples at ten conditions | met at all ten conditions |
+| startup_idle (own row) | 0 wrong idle signals | 0 at slow and fast | startup, slow and fast, 10 us ramp | met |
+| slice_read_errors (own row) | 0 | 0 at typ, slow and fast | slice_read, extracted slice | met |
+| slice_sense_delay (own row) | at most 0.8 ns | 0.504 ns (typ), 1.648 ns (slow), 0.354 ns (fast) | slice_read, extracted slice | not met at slow, in signoff/pending |
 | model_agreement, trim_* | | | | not built yet |
 
-The trim bench's search at 0.9 V and 27 C passes codes 0 to 3 on the tt die, 0 to 4 on the ss
-die and all eight on the ff die. Codes 4 to 7 give no wordline pulse on the tt die, because WLEN
-and the wordline driver filter pulses under about 300 ps, so with the guard of 5 the tt and ss
-dies are rejected. On the ff die the chosen code 2 reads correctly at 0.9 V (clock-to-data
-4.09 ns, 3.46 ns at code 0), but the split that the bench reads at sense enable is -0.04 mV,
-which we have not explained yet, and the read at code 2 fails at 1.32 V and 85 C. These rows
-stand in signoff/pending.
+The trim bench's short search at 0.9 V and 27 C reads every code on the tt, ss and ff dies, so each die picks code 4 (the last passing code 7 less the guard of 3). At the fast corner's 85 C but 0.9 V, code 4 gives 56.48 mV, under 60 mV. The locked row judges the fast corner at 1.32 V, and that point is listed in signoff/pending. Clock-to-data at code 0 is 7.04 ns on the slow corner, one of the two figures from which the tester period will be derived.
 
-The stretch comparison of the two well ties is not yet on the same device draws: the tied
-amplifier is a second instance in the offset deck and draws its own mismatch. With the draws
-swapped between the two amplifiers the body-biased sigma came out 0.88 of the tied one, which
-suggests the technique works, but that figure is not from the bench that CI runs.
+The offset bench now runs the body-biased and the tied amplifier in two ngspice runs on the same seed and device order, and prints the threshold shift of P1 and P3 from both, so the stretch ratio is taken on identical draws. `make mc` gave a sigma of 4.17 mV and 4.78 mV (ratio 0.873) over 200 seeds, on an earlier version of that bench, and a read noise margin of 86.4 mV (mean minus 3 sigma) over 100 seeds at fs, 0.9 V, 85 C (doc/mismatch.rst).
 
-A split-window run outside CI gave 70 mV at code 0 on the ff die (1.32 V, 85 C) and 107 mV at
-code 2 on the ss die (0.9 V, -40 C), with clock-to-data of 1.73 ns and 6.51 ns (see the design
-review).
+Outside CI, `make corners` ran the pattern at sf (0.9 V, -40 C) and fs (0.9 V, 85 C) with 0 bit errors and a largest split of 158.0 mV and 194.1 mV (doc/corners.rst, schematic).
+
+Open items are in signoff/pending. The largest are the read energy, which rose from 1.89 pJ to 2.31 pJ with the new sense timing, the run time (one pattern run takes about an hour of one core, so CI would not end inside 120 minutes on a 2-core machine), the macro with the drawn slice, and a read whose end has no time bound when an amplifier's offset equals the split.
 
 ## Using it
 
@@ -70,23 +68,27 @@ review).
 | `make typical` | Writes the checkerboard and its inverse to all 32 words at 1.2 V and 27 C on transistors and reads both back, printing bit_errors, split_max_mv, read_energy_pj and standby_na. |
 | `make test` | Builds everything from source, runs the project's own tests, runs `signoff run` on each configuration in signoff/ and prints signoff/pending. CI runs this. |
 | `make cells` | Netlists the xschem leaf cells into build/cells/. |
+| `make slice` | Draws the column slice in Magic, reports the n-well capacitance on each bitline and data line, runs the project's own LU.b and wide-metal scripts and `signoff run signoff/slice.toml` (DRC, LVS, extraction and the slice's rows). |
+| `make corners` | Runs the pattern at sf and fs and each block's shortest bench at the crossings of the specification's ranges (benches/corners.toml), outside CI. Results are in doc/corners.rst. |
+| `make mc` | Runs the offset over 200 seeds and the read noise margin over 100 seeds at fs, outside CI, and draws the offset histogram. Results are in doc/mismatch.rst. |
 
-`make corners`, `make mc`, `make slice`, `make trim` and `make model` come with their parts and stand in signoff/pending until then.
+`make trim` and `make model` come with their parts and stand in signoff/pending until then.
 
 ## Sign-off
 
-The project needs the `signoff` command, installed on the build machine, which judges the benches against the specification's locked rows (signoff/bowlatch.limits.toml, copied unchanged). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints, and no release is cut while a row stands there.
+The project needs the `signoff` command, installed on the build machine, which judges the benches against the specification's locked rows (signoff/bowlatch.limits.toml, copied unchanged). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints, and no release is cut while a row stands there. signoff/slice.toml judges the drawn slice on its own, with limits of the project's own.
 
 ## Layout of the sources
 
 | Path | Content |
 |---|---|
-| cells/ | Leaf cells in xschem, each device with the reason for its size. |
+| cells/ | Leaf cells in xschem, each device with the reason for its size. register, delay_stage and tap_mux are typed out by cells/control_cells.py. |
 | spice/ | The levels above the leaves, in SPICE. spice/array.sp is generated by spice/array.py. |
-| benches/ | ngspice decks, the trim command bench and the measurement code. |
+| layout/ | The Magic Tcl script of the column slice, its well report and the project's own LU.b and wide-metal spacing scripts. |
+| benches/ | ngspice decks, the trim and offset command benches, the measurement code and the configurations run outside CI. |
 | rtl/ | The trim engine's package, which holds the guard. |
-| signoff/ | The locked limits, the configuration and the pending list. |
-| tests/ | Tests of the project's own measurement code, with tests/cases/ for inputs we write. |
-| doc/ | Design review table, design notes, design failure notes and measured costs. |
+| signoff/ | The locked limits, the configurations and the pending list. |
+| tests/ | Tests of the project's own measurement and rule code, tests/cases/ for inputs we write and tests/faults/ for planted faults. |
+| doc/ | Design review, split table, slice, mismatch and corner records, design failure notes and measured costs, with the plots and their generators in doc/plots/. |
 
-Tools used: ngspice 45, xschem, Python 3 with NumPy and pytest, GNU make, on the IHP SG13G2 kit under $PDK_ROOT.
+Tools used: ngspice 45, xschem, Magic, netgen, KLayout with its Python module, Python 3 with NumPy and pytest (matplotlib for the plots), GNU make, on the IHP SG13G2 kit under $PDK_ROOT.
