@@ -68,7 +68,7 @@ P4 (mirror of P3) +5 mV    -2.49         -2.08
 P1 +5 mV                   1.08          +1.49
 =========================  ============  ===========================
 
-The P1 row comes from the same helper as the test, run by hand. The sign and the symmetry are
+The P1 row was run once outside the test, through the test's own bisection function. The sign and the symmetry are
 as expected, but a device shift reads back at about 0.4 of its size on P3 and 0.3 on P1, not at
 its full size. Our explanation, which no separate run has checked yet, is the pre-discharge
 phase. While SAE_N falls, P3 and P4 already conduct into the held outputs and draw charge from
