@@ -41,9 +41,9 @@ save v(xmem.out4) v(xmem.outb4) v(xmem.xslice4.dl) v(xmem.xslice4.dlb)
 save v(xmem.out5) v(xmem.outb5) v(xmem.xslice5.dl) v(xmem.xslice5.dlb)
 save v(xmem.out6) v(xmem.outb6) v(xmem.xslice6.dl) v(xmem.xslice6.dlb)
 save v(xmem.out7) v(xmem.outb7) v(xmem.xslice7.dl) v(xmem.xslice7.dlb)
-* Start-up at the header's tolerance, then the accesses at reltol 1e-3. The first access's
-* inputs change at 55 ns. Both tolerances read the same bits and splits within 5% (see the
-* simulation cost notes).
+* Start-up, then the accesses from 50 ns, before the first access's inputs change at 55 ns.
+* The accesses stay at reltol 1e-4, because 1e-3 and 3e-4 moved the small splits by more
+* than 5% (see the simulation cost notes).
 stop when time > 50n
 run
 delete all
