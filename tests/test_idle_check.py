@@ -1,10 +1,10 @@
 """Idle check of benches/idle_check.ctl, run on sources with known faults."""
 
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
+from standin import run_standin
 
 ROOT = Path(__file__).resolve().parent.parent
 STANDIN = ROOT / "tests" / "cases" / "startup_standin.sp"
@@ -14,18 +14,9 @@ FIGURE = re.compile(r"^wrong_idle = (\S+)\s*$", re.M)
 
 
 def run_check(tmp_path, drop=(), **faults):
-    text = STANDIN.read_text()
     settings = {"bad_pre": 0, "wl_glitch": 0, "sae_dip": 0, "droop": 0} | faults
     line = ".param " + " ".join(f"{name}={value}" for name, value in settings.items())
-    text, count = re.subn(r"^\.param bad_pre=.*$", line, text, flags=re.M)
-    assert count == 1
-    text, count = re.subn(r"^\.include .*idle_check\.ctl$", f".include {CHECK}", text, flags=re.M)
-    assert count == 1
-    if drop:
-        text = "".join(line for line in text.splitlines(True) if not line.startswith(drop))
-    deck = tmp_path / "standin.sp"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    result = run_standin(tmp_path, STANDIN, line, CHECK, drop)
     found = FIGURE.findall(result.stdout)
     return result, [float(value) for value in found]
 

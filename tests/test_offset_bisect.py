@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 import pytest
+from standin import run_standin
 
 ROOT = Path(__file__).resolve().parent.parent
 STANDIN = ROOT / "tests" / "cases" / "offset_standin.sp"
@@ -24,24 +25,16 @@ FIGURE = re.compile(r"^(offset_mv|hysteresis_mv|threshold_rise_mv|threshold_fall
 STEP = re.compile(r"^step (\d+) rising trial (\S+) mV read (\S+), falling trial (\S+) mV read (\S+)$", re.M)
 
 
-def run_standin(tmp_path, thr, hys=0.0, garble=0, lag=0.0, drop=()):
-    text = STANDIN.read_text()
-    text, count = re.subn(r"^\.param thr=.*$", f".param thr={thr} hys={hys} garble={garble} lag={lag}", text, flags=re.M)
-    assert count == 1
-    text, count = re.subn(r"^\.include .*bisect\.ctl$", f".include {SEARCH}", text, flags=re.M)
-    assert count == 1
-    if drop:
-        text = "".join(line for line in text.splitlines(True) if not line.startswith(drop))
-    deck = tmp_path / "standin.sp"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+def run_search(tmp_path, thr, hys=0.0, garble=0, lag=0.0, drop=()):
+    line = f".param thr={thr} hys={hys} garble={garble} lag={lag}"
+    result = run_standin(tmp_path, STANDIN, line, SEARCH, drop)
     figures = {name: float(value) for name, value in FIGURE.findall(result.stdout)}
     return result, figures
 
 
 @pytest.mark.parametrize("thr, hys", [(17.3, 0.0), (-23.9, 0.0), (3.0, 5.0), (-4.1, 2.5), (9.7, -1.5)])
 def test_finds_known_threshold_and_hysteresis(tmp_path, thr, hys):
-    result, figures = run_standin(tmp_path, thr, hys)
+    result, figures = run_search(tmp_path, thr, hys)
     assert result.returncode == 0, result.stdout + result.stderr
     assert figures["offset_mv"] == pytest.approx(thr, abs=TOLERANCE_MV)
     assert figures["hysteresis_mv"] == pytest.approx(hys, abs=TOLERANCE_MV)
@@ -51,7 +44,7 @@ def test_finds_known_threshold_and_hysteresis(tmp_path, thr, hys):
 
 def test_each_search_keeps_its_own_history(tmp_path):
     # A search whose stress always opposed the trial would return 0 here, inside the hysteresis.
-    result, _ = run_standin(tmp_path, 3.0, 5.0)
+    result, _ = run_search(tmp_path, 3.0, 5.0)
     steps = STEP.findall(result.stdout)
     assert len(steps) == 12
     rises = [float(rise) for _, rise, _, _, _ in steps]
@@ -61,31 +54,31 @@ def test_each_search_keeps_its_own_history(tmp_path):
 
 
 def test_late_reads_follow_q_and_are_counted(tmp_path):
-    result, figures = run_standin(tmp_path, 17.3, 1.0, lag=0.5)
+    result, figures = run_search(tmp_path, 17.3, 1.0, lag=0.5)
     assert result.returncode == 0, result.stdout + result.stderr
     assert figures["offset_mv"] == pytest.approx(17.3, abs=TOLERANCE_MV)
     assert figures["hysteresis_mv"] == pytest.approx(1.0, abs=TOLERANCE_MV)
     assert 4 <= figures["late_reads"] <= 14
-    _, figures = run_standin(tmp_path, 17.3, 1.0)
+    _, figures = run_search(tmp_path, 17.3, 1.0)
     assert figures["late_reads"] == 0
 
 
 def test_unclear_read_fails(tmp_path):
-    result, figures = run_standin(tmp_path, 17.3, garble=1)
+    result, figures = run_search(tmp_path, 17.3, garble=1)
     assert result.returncode != 0
     assert "no clear read" in result.stdout
     assert not figures
 
 
 def test_missing_output_fails(tmp_path):
-    result, figures = run_standin(tmp_path, 17.3, drop=("bq ", "cq ", "rq "))
+    result, figures = run_search(tmp_path, 17.3, drop=("bq ", "cq ", "rq "))
     assert result.returncode != 0
     assert not figures
 
 
 @pytest.mark.parametrize("thr", [75.0, -75.0])
 def test_threshold_outside_window_fails(tmp_path, thr):
-    result, figures = run_standin(tmp_path, thr)
+    result, figures = run_search(tmp_path, thr)
     assert result.returncode != 0
     assert "offset search failed" in result.stdout
     assert not figures
