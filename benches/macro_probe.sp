@@ -41,13 +41,13 @@ save v(xmem.out4) v(xmem.outb4) v(xmem.xslice4.dl) v(xmem.xslice4.dlb)
 save v(xmem.out5) v(xmem.outb5) v(xmem.xslice5.dl) v(xmem.xslice5.dlb)
 save v(xmem.out6) v(xmem.outb6) v(xmem.xslice6.dl) v(xmem.xslice6.dlb)
 save v(xmem.out7) v(xmem.outb7) v(xmem.xslice7.dl) v(xmem.xslice7.dlb)
-* Start-up, then the accesses from 50 ns, before the first access's inputs change at 55 ns.
-* The accesses stay at reltol 1e-4, because 1e-3 and 3e-4 moved the small splits by more
-* than 5% (see the simulation cost notes).
+* Start-up at the header's reltol, then the accesses from 50 ns at the deck's access_reltol,
+* before the first access's inputs change at 55 ns. Each bench takes the loosest value whose
+* splits stay within 5% of reltol 1e-4 (see the simulation cost notes).
 stop when time > 50n
 run
 delete all
-option reltol=1e-4
+option reltol=$&access_reltol
 resume
 let rsel_n0 = v(xmem.rsel_n0)
 let rsel_n1 = v(xmem.rsel_n1)

@@ -56,12 +56,25 @@ def read_order(inverse=False):
     return [base + step for base in range(0, WORDS, 4) for step in steps]
 
 
+# Address pass: word 0 and the words that differ from it in one row-address bit (A2, A3, A4), each
+# with its own value. The checkerboard repeats every second row, so a stuck A2 to A4 reads back
+# clean without it, and its words give every data bit a different set of values across the four,
+# so two bits swapped on the way to Q do not either. The last write and the first read are the
+# two opposite words of column 0.
+ADDRESS_PASS = [(0, 0x0F), (4, 0x33), (8, 0x55), (16, 0xF0)]
+
+
+def address_pass():
+    accesses = [Access(True, address, word) for address, word in ADDRESS_PASS]
+    return accesses + [Access(False, address, word) for address, word in ADDRESS_PASS]
+
+
 def pattern():
     accesses = []
     for inverse in (False, True):
         accesses += [Access(True, address, checkerboard_word(address, inverse)) for address in write_order(inverse)]
         accesses += [Access(False, address, checkerboard_word(address, inverse)) for address in read_order(inverse)]
-    return accesses
+    return accesses + address_pass()
 
 
 def edge_time(index):

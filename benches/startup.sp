@@ -7,7 +7,7 @@
 
 vsup vdd 0 pwl(0 0 {tramp} {vdd})
 
-* inputs held low through 1 kOhm
+* inputs held low through 1 kOhm, each with the 5 fF of wire that the whole-macro benches give it
 vlow low 0 0
 rclk low clk 1k
 rcs low cs 1k
@@ -28,6 +28,25 @@ rd7 low d7 1k
 rtrim0 low trim0 1k
 rtrim1 low trim1 1k
 rtrim2 low trim2 1k
+cin_clk clk 0 5f
+cin_cs cs 0 5f
+cin_we we 0 5f
+cin_a0 a0 0 5f
+cin_a1 a1 0 5f
+cin_a2 a2 0 5f
+cin_a3 a3 0 5f
+cin_a4 a4 0 5f
+cin_d0 d0 0 5f
+cin_d1 d1 0 5f
+cin_d2 d2 0 5f
+cin_d3 d3 0 5f
+cin_d4 d4 0 5f
+cin_d5 d5 0 5f
+cin_d6 d6 0 5f
+cin_d7 d7 0 5f
+cin_trim0 trim0 0 5f
+cin_trim1 trim1 0 5f
+cin_trim2 trim2 0 5f
 
 * control and timers as the top level wires them
 xcontrol clk cs we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 trim0 trim1 trim2 resolved sae write_end

@@ -1,8 +1,11 @@
 """Trim bench: the short search at 0.9 V and 27 C, then a read at the chosen code at the point."""
 
+import fcntl
+import hashlib
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 
@@ -16,6 +19,9 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 SEARCH_VDD = 0.9
 SEARCH_TEMP = 27
 FAR_ROW = 15
+# Above 1 V the split at the chosen code stays within 3% of reltol 1e-4 at 3e-4. At 0.9 V the
+# slow tracking chain moved the code-0 split by 6% at 3e-4, so that supply keeps 1e-4.
+ACCESS_RELTOL = "{vdd > 1 ? 3e-4 : 1e-4}"
 ONE, ZERO = 2 * FAR_ROW, 2 * FAR_ROW + 1
 
 
@@ -85,7 +91,35 @@ def header(vdd=None, temp=None):
     return text
 
 
+def deck_key(text, folder, depth=0):
+    """A digest of what a deck simulates: its lines without comments, with each .include and .lib
+    replaced by the digest of the file it names, so the same deck in another run folder has the
+    same key."""
+    digest = hashlib.sha256()
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        card = words[0].lower()
+        if card in (".include", ".lib") and len(words) >= 2 and not (card == ".lib" and len(words) == 2):
+            path = pathlib.Path(folder, words[1].strip("'\""))
+            if not path.is_file():
+                raise TrimError(f"the deck includes {path}, which does not exist")
+            inner = path.read_text(errors="replace")
+            if depth < 2:
+                inner = deck_key(inner, path.parent, depth + 1)
+            line = " ".join([card, hashlib.sha256(inner.encode()).hexdigest()] + words[2:])
+        digest.update(line.encode() + b"\n")
+    return digest.hexdigest()[:20]
+
+
 def simulate(name, accesses, header_text):
+    """Runs one deck, or takes the trace of an identical deck that an earlier point of this bench ran.
+
+    The slow corner's own point and its 0.9 V point are the same simulation, and every corner's
+    search deck is the same at both points, so each distinct deck runs once. A lock makes a second
+    point wait for the first rather than run the deck again.
+    """
     folder = measure.run_folder() / name
     folder.mkdir(parents=True, exist_ok=True)
     deck = "\n".join([
@@ -95,15 +129,28 @@ def simulate(name, accesses, header_text):
         f".include {ROOT}/spice/bowlatch.sp",
         sequence.stimulus(accesses),
         sequence.tran_card(len(accesses)),
+        f".csparam access_reltol={ACCESS_RELTOL}",
         f".include {ROOT}/benches/macro_probe.sp",
         ".end",
     ])
     (folder / "deck.sp").write_text(deck + "\n")
-    with open(folder / "ngspice.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "ngspice.log").read_text(errors="replace")
-    if done.returncode or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", text):
-        raise TrimError(f"ngspice failed in {folder}; see ngspice.log")
+    store = ROOT / "build" / "trim_decks" / deck_key(deck, folder)
+    store.mkdir(parents=True, exist_ok=True)
+    with open(store / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if (store / "trace.txt").is_file() and (store / "ngspice.log").is_file():
+            print(f"{name}: the same deck already ran for this bench ({store.name}); its trace is used")
+        else:
+            with open(folder / "ngspice.log", "w") as log:
+                done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+            text = (folder / "ngspice.log").read_text(errors="replace")
+            if done.returncode or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", text):
+                raise TrimError(f"ngspice failed in {folder}; see ngspice.log")
+            shutil.copy(folder / "trace.txt", store / "trace.txt")
+            shutil.copy(folder / "ngspice.log", store / "ngspice.log")
+    if not (folder / "trace.txt").is_file():
+        shutil.copy(store / "trace.txt", folder / "trace.txt")
+        shutil.copy(store / "ngspice.log", folder / "ngspice.log")
     return measure.read_table(folder / "trace.txt")
 
 

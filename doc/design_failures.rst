@@ -228,7 +228,8 @@ stretch with 'timestep too small' in some runs and passed in others: at tt, 0.9 
 input change), and at tt, 0.9 V with reltol 1e-3 either way. The supply source now has a breakpoint every 0.25 ns up to 10 ns, which
 keeps the step short through the settling without slowing the ramp, and every node carries
 the 1 Tohm shunt. The whole-macro benches run the ramp and the idle time before the first access
-at the header's reltol of 1e-4 and the accesses at 1e-3.
+at the header's reltol of 1e-4, and each bench sets its own reltol for the accesses (see the
+simulation cost notes).
 
 Read gates open after the wordline (open)
 -----------------------------------------
@@ -266,3 +267,41 @@ The pattern bench at typ gave 2.31 pJ a read with the revised sense timing, agai
 the first cut and the specification's 2 pJ (2.95 pJ at fast). The new parts that swing in every read are the
 replica wordline with a row's load, the 6 um close pull-up on RSEL_N and its gate, the
 completion tree and a larger SAE_N driver. We have not yet split the 0.42 pJ between them.
+
+Access latch still near balance at the end of the start pulse
+-------------------------------------------------------------
+
+With reltol 1e-3 after the start-up, the same short read deck at tt, 0.9 V, 27 C started its
+accesses 0.15 ns to 0.40 ns later than at 1e-4, and the start moved by 0.26 ns from one read
+to the next within the run, while CLOCK_LATE moved by only 70 ps. When SET_N rose again, ACTIVE
+and ACTIVE_N stood at 0.60 V and 0.55 V in the worst access (0.75 V and 0.30 V at 1e-4), so
+the latch was left close to its balance point and took a different time to resolve in every
+access. Its set pull-up was 1 um at 0.25 um length, charging about 20 fF of gates, inside a
+start pulse of five slow stages.
+
+A 1.5 um set pull-up at 0.13 um flipped the latch in time, but its leakage set the latch
+during the 10 us supply ramp of the start-up bench at ff, 85 C (PRE_N high and SAE_N low after
+the ramp). Widening the ACTIVE_N pull-down instead failed the same bench. The pull-up is now
+2 um at 0.25 um and the start pulse has seven width stages. At SET_N's rise the latch now
+stands at 0.92 V and 0.00 V at both tolerances, WLEN rises 0.12 ns sooner at 1e-4 (2.21 ns
+after the edge), and at 1e-3 the accesses start within 26 ps of each other. The control alone
+draws 139.5 nA in standby at ff, 1.32 V, 85 C, against 138.5 nA before. All runs are
+schematic scratch runs of the far row's two words written and then read.
+
+The start-up bench at slow then ended in 'timestep too small' on its CS input, which the bench
+drove through 1 kOhm with no capacitance. Every input of that bench now carries the 5 fF of
+wire that the whole-macro benches give it, and both corners pass.
+
+Split depends on how far the read gates have opened (open)
+----------------------------------------------------------
+
+The read gates still open after PRE_N, and at 0.9 V RSEL_N is still falling when SAE closes the
+gates, so the data line follows the bitline through a gate that is only partly on. At code 4
+on the tt die at 0.9 V the split grows by about 250 mV/ns when the gates close, so a 30 ps
+error in the close gives about 8 mV. This is why the small splits move with the tolerance.
+We tried a driver that opens the gates with the access (GO = READ and SELECT through a two-high
+stack). It raised the code-7 split from about 3 mV to about 67 mV (scratch run at tt, 0.9 V with
+reltol 1e-3 after the start-up), so it needs new tap positions and a new guard, and it was not
+taken in this cut. Its run at 1e-4 stopped with 'timestep too small' in the supply ramp, so we
+have not measured whether it removes the dependence on the tolerance.
+

@@ -168,3 +168,98 @@ The total is about 370 core-minutes against the plan's 200. The pattern runs too
 typ, 4,095 s at slow and 4,224 s at fast, so each is more than twice the 30-minute bound, and
 the trim bench, which runs at each corner's own supply and again at 0.9 V for clock_to_data,
 is four times its line.
+
+Tolerance of the accesses after the latch repair
+------------------------------------------------
+
+A read that moved with the tolerance came first from the access latch, which the start pulse
+left near its balance point (see the design failure notes). With the latch repaired the
+accesses start within 26 ps of each other even at 1e-3, and what still moves is the split
+itself, for two reasons. The data line follows the bitline through read gates that are still
+opening when SAE closes them, so the split is steep at the close, and at 0.9 V the slow edges
+of the tracking chain come later at looser tolerances (chain node 14 at ss, 0.9 V, -40 C came
+1.00 ns after the wordline at 1e-4, 1.07 ns at 3e-4 and 1.19 ns at 5e-4).
+
+Each run below is a scratch deck of the far row's two words written and then read at the codes
+shown, schematic, with the header's reltol of 1e-4 up to 50 ns and the value shown after it.
+Every read of every run returned the right word. Splits are the two reads at each code, at
+SAE_N's fall, in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point and codes
+     - 1e-4
+     - 3e-4
+     - 5e-4
+   * - tt, 0.9 V, 27 C, code 0
+     - 175.7, 174.7
+     - 179.3, 179.1
+     -
+   * - tt, 0.9 V, 27 C, code 4
+     - 70.6, 70.5
+     - 70.3, 70.7
+     -
+   * - tt, 0.9 V, 27 C, code 7
+     - 2.74, 2.82
+     - 2.30, 2.35
+     -
+   * - typ, code 0
+     - 221.5, 221.0
+     - 224.3, 222.9
+     - 226.4, 225.8
+   * - typ, code 4
+     - 82.3, 82.8
+     - 83.6, 82.2
+     - 78.2, 78.9
+   * - slow, code 0
+     - 178.8, 180.2
+     - 185.8, 187.1
+     -
+   * - fast, code 0
+     - 236.7, 236.6
+     - 239.9, 238.7
+     - 240.1, 239.1
+   * - fast, code 4
+     - 87.6, 87.9
+     - 85.0, 85.0
+     - 85.9, 85.6
+
+At slow, 3e-4 came within 3.9% here, but with the first form of the latch repair (a 1.5 um set
+pull-up at 0.13 um, otherwise the same netlist) it gave 184.4 and 189.1 mV against 178.0 and
+177.6 mV, 6.4% high, and 5e-4 gave 192.2 and 190.6 mV. With that netlist reltol 2e-4 gave
+186.4 and 186.2 mV (4.8% over 1e-4) and trapezoidal integration at 1e-4 gave 180.0 and
+185.2 mV. Both are too close to the 5% bound to take. A run at 3e-5 gave
+174.5 mV for both reads, so the split converges from above and 1e-4 is itself 2% high there.
+
+So each bench takes the loosest value that keeps its own figures within 5% of 1e-4 and reads
+the same bits, and sets it in its deck as ``access_reltol``. The pattern bench reads only at
+code 0 and takes 5e-4 above 1 V (typ and fast). The trim bench reports the split at the
+chosen code (code 4 at every corner) and takes 3e-4 above 1 V. Every 0.9 V point keeps 1e-4,
+which covers the slow corner and all three search decks. The code-7 split moves by up to 17% at
+3e-4, but the search only needs its bit, and every read at code 7 was right at both tolerances.
+
+The accepted time points of the eight-access deck at tt, 0.9 V came to 2,419 at 1e-4 and 1,654
+at 3e-4, of the six-access deck at typ to 2,238, 1,575 and 1,352, and at fast to 2,157, 1,550
+and 1,341, at 1e-4, 3e-4 and 5e-4. About 305 of them are the start-up in every deck.
+
+Fewer stages do not mean fewer points
+-------------------------------------
+
+We replaced the start pulse's six-stage and five-stage chains with one slow stage into a gate
+capacitor each (five switching nodes a cycle in place of eleven, delays within 5% from slow to
+fast). The six-access deck at tt, 0.9 V took 2,377 accepted points against 2,401 with the
+chains, so the simulator's steps are set by the analog settling of the bitlines, data lines and
+latches, not by the count of logic edges. The chains were kept.
+
+Trim decks run once
+-------------------
+
+The trim bench runs at each corner's own point and again at 0.9 V for clock_to_data. The search
+deck is the same at both points of a corner (0.9 V, 27 C on that corner's process), and at
+slow the two points are the same simulation. benches/trim.py therefore keys each deck by its
+lines without comments and the contents of every file it includes, runs a deck once, and lets
+a later point of the same bench take its trace, waiting on a lock if the first is still
+running. Its log says when a trace was taken over. Of the twelve decks of a CI run, three
+searches and five measurement decks are simulated.
+

@@ -100,12 +100,20 @@ xwidth1 CLOCK_LATE WIDTH1 VDD VSS ctl_slow
 xwidth2 WIDTH1 WIDTH2 VDD VSS ctl_slow
 xwidth3 WIDTH2 WIDTH3 VDD VSS ctl_slow
 xwidth4 WIDTH3 WIDTH4 VDD VSS ctl_slow
-xwidth5 WIDTH4 CLOCK_LATE_N VDD VSS ctl_slow
+xwidth5 WIDTH4 WIDTH5 VDD VSS ctl_slow
+xwidth6 WIDTH5 WIDTH6 VDD VSS ctl_slow
+xwidth7 WIDTH6 CLOCK_LATE_N VDD VSS ctl_slow
 xset CLOCK_LATE CLOCK_LATE_N CS_Q SET_N VDD VSS ctl_nand3 wn=0.45u wp=0.3u lp=0.13u
 
-* access state, set by the start pulse and cleared by the reset delay
-xactive SET_N ACTIVE_N ACTIVE VDD VSS ctl_nand2 wn=0.6u wp=1u lp=0.25u
-* ACTIVE_N must fall within the start pulse, or the latch is left half set.
+* Access state, set by the start pulse and cleared by the reset delay. The latch must be fully
+* flipped before the start pulse ends, because a latch left near its balance point resolves late,
+* and by an amount that moved with the integration tolerance. Hence seven width stages and a 2 um
+* set pull-up. The pull-up stays at 0.25 um, since at 0.13 um its leakage set the latch during a
+* slow supply ramp at ff, 85 C.
+xactive_set ACTIVE SET_N VDD VDD sg13_lv_pmos w=2u l=0.25u ng=1 m=1
+xactive_hold ACTIVE ACTIVE_N VDD VDD sg13_lv_pmos w=1u l=0.25u ng=1 m=1
+xactive_n1 ACTIVE SET_N ACTIVE_STACK VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+xactive_n2 ACTIVE_STACK ACTIVE_N VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
 xactive_n ACTIVE RESET_N ACTIVE_N VDD VSS ctl_nand2 wn=0.8u wp=0.6u lp=0.13u
 * Power-up bias. The gate load holds ACTIVE_N at VDD while the supply ramps, so the state comes up idle.
 xactive_bias VDD ACTIVE_N VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 m=1

@@ -259,14 +259,14 @@ def test_checkerboard_words_alternate_in_read_order(inverse):
 
 def test_every_read_of_the_pattern_differs_from_the_one_before():
     reads = [access.word for access in sequence.pattern() if not access.write]
-    assert len(reads) == 64
+    assert len(reads) == 68
     assert all(a != b for a, b in zip(reads, reads[1:]))
 
 
 def test_first_read_of_each_pass_flips_the_column_of_the_last_write():
     accesses = sequence.pattern()
     firsts = [index for index in range(1, len(accesses)) if accesses[index - 1].write and not accesses[index].write]
-    assert len(firsts) == 2
+    assert len(firsts) == 3
     for index in firsts:
         last_write, first_read = accesses[index - 1], accesses[index]
         assert last_write.address & 1 == first_read.address & 1
@@ -283,3 +283,39 @@ def test_checkerboard_cells_differ_from_their_neighbours():
         for other in ((row + 1, column), (row, column + 1)):
             if other in cells:
                 assert cells[other] != value
+
+
+def run_pattern(row_bit=None, stuck=0, swap=None):
+    """Reads of the pattern on a memory model whose row address has one stuck bit, or whose Q has two bits swapped."""
+    cells = {}
+    reads = []
+    for access in sequence.pattern():
+        address = access.address
+        if row_bit is not None:
+            address = address | (1 << row_bit) if stuck else address & ~(1 << row_bit)
+        if access.write:
+            cells[address] = access.word
+            continue
+        word = cells.get(address, 0)
+        if swap:
+            first, second = swap
+            if (word >> first) & 1 != (word >> second) & 1:
+                word ^= (1 << first) | (1 << second)
+        reads.append(word != access.word)
+    return reads
+
+
+def test_the_pattern_reads_clean_on_a_good_memory():
+    assert not any(run_pattern())
+
+
+@pytest.mark.parametrize("row_bit", [1, 2, 3, 4])
+@pytest.mark.parametrize("stuck", [0, 1])
+def test_a_stuck_row_address_bit_is_read_wrong(row_bit, stuck):
+    assert any(run_pattern(row_bit=row_bit, stuck=stuck))
+
+
+@pytest.mark.parametrize("swap", [(first, second) for first in range(8) for second in range(first + 1, 8)])
+def test_two_swapped_bits_are_read_wrong(swap):
+    assert any(run_pattern(swap=swap))
+
