@@ -266,3 +266,33 @@ The pattern bench at typ gave 2.31 pJ a read with the revised sense timing, agai
 the first cut and the specification's 2 pJ (2.95 pJ at fast). The new parts that swing in every read are the
 replica wordline with a row's load, the 6 um close pull-up on RSEL_N and its gate, the
 completion tree and a larger SAE_N driver. We have not yet split the 0.42 pJ between them.
+
+Rising taps behind a two-high pull-down
+---------------------------------------
+
+To get one stage a code, the taps now sit on every chain node, and a falling node needs one more
+inversion than a rising one. We first gave the rising taps an inverter with a two-high NMOS
+pull-down, so that they would match the two inverters of the falling taps. At tt, 0.9 V, 27 C
+(split_column bench) the table came out as 165.7, 133.8, 141.0, 92.7, 101.2, 44.1, 52.5 and
+23.0 mV for codes 0 to 7, so it was not monotonic and code 7 was far from zero. The tap inverter
+drives the tap mux and the SAE buffer, and through two minimum NMOS in series it added about two
+stages. The rising taps are back to one minimum inverter. The falling taps keep two inverters,
+the first with a 0.5 um pull-up so that it trips early on the slow falling edge.
+
+Supply ramp stopped with a 0.6 um tap pull-up
+---------------------------------------------
+
+With a 0.6 um pull-up in the first inverter of the falling taps, the split_column bench at tt,
+0.9 V, 27 C stopped at 12.19 ns with 'timestep too small' at node clk, inside the settling after
+the supply ramp. With 0.5 um it ran through. We did not find the cause, so the settling after the
+ramp is still sensitive to small netlist changes.
+
+Read energy after the short code 0 (open)
+-----------------------------------------
+
+Metering each block through its own supply (see Read energy by block) showed that the sense timer, the
+replica and the completion tree take 0.21 pJ of the 2.27 pJ at typ, and that the longer code-0
+wordline was not the cause either. Cutting code 0 from 14 stages to 8 saved only 0.05 pJ, and the
+bitline restore did not change. The read energy of the short deck is now 2.22 pJ. The rest lies in
+the fixed access path (registers and clock, WLEN, PRE_N, start pulse, sense state and SAE_N) and
+in the column slices, so it is still over the specification's 2 pJ.

@@ -4,11 +4,14 @@ Split at sense enable
 The sense timer starts from a replica wordline, a wordline driver with the gate and wire load of
 one row, which takes its own copy of WLEN (WLEN_EARLY). That copy does not carry the 16 row
 drivers, so the replica rises a little ahead of the selected wordline. The replica drives a
-chain of 14 delay stages, and every second stage pulls down through a copy of the cell's access
-and pull-down devices. Code 7 takes the replica itself and code k takes chain node 14 - 2k, so
-each code adds two stages. The selected tap raises SAE, which closes the read gates through a
-6 um pull-up on RSEL_N, then fires SAE_N and ends WLEN. The split that the amplifier sees is
-frozen on the data lines when the read gates close.
+chain of 8 delay stages, and every second stage pulls down through a copy of the cell's access
+and pull-down devices. Code 7 takes the replica itself, code 6 chain node 2 and codes 5 to 0
+chain nodes 3 to 8, so from code 6 on each code adds one stage. The rising nodes (the replica,
+2, 4, 6, 8) reach the tap mux through one minimum inverter. The falling nodes (3, 5, 7) need two
+inverters for the same edge, and the first has a wide pull-up so that it trips early on the slow
+falling edge. The selected tap raises SAE, which closes the read gates through a 6 um pull-up on
+RSEL_N, then fires SAE_N and ends WLEN. The split that the amplifier sees is frozen on the data
+lines when the read gates close.
 
 How the table is made
 ---------------------
@@ -18,155 +21,204 @@ are written and then both are read at codes 0 to 7. Each entry is the smaller of
 splits, taken between DL and DLB at SAE_N's fall and signed toward the data. Every read in
 every column returned the right word. All figures are schematic figures with reltol 1e-4.
 
-The two corner columns at their own supply and temperature come from the split_column bench::
+The tt column comes from the split_column bench::
+
+    signoff sim benches/outside_ci.toml split_column --corner typ --at vdd=0.9 --at temp=27
+
+The ss and ff columns are the search runs of the trim bench, which reads exactly these accesses
+at 0.9 V and 27 C on the corner's process::
+
+    signoff sim signoff/bowlatch.toml trim --corner slow
+    signoff sim signoff/bowlatch.toml trim --corner fast
+
+Their splits were taken from each search's trace with the same measurement code
+(measure.split_at_sense). The typ and fast columns are the split_column bench at the corner's
+own point::
 
     signoff sim benches/outside_ci.toml split_column --corner typ
     signoff sim benches/outside_ci.toml split_column --corner fast
-
-The four 0.9 V columns were run from a scratch folder with the same netlists, stimulus and
-probe as that bench, and can be repeated with ``--corner slow`` and with
-``--at vdd=0.9 --at temp=27`` at each corner. The ss columns were run before the supply ramp got
-its 0.25 ns breakpoints, which changes only the start-up.
 
 .. list-table:: Split at sense enable (mV)
    :header-rows: 1
 
    * - Code
+     - Chain node
      - tt, 0.9 V, 27 C
      - ss, 0.9 V, 27 C
      - ff, 0.9 V, 27 C
-     - slow (ss, 0.9 V, -40 C)
      - typ (tt, 1.2 V, 27 C)
      - fast (ff, 1.32 V, 85 C)
    * - 0
-     - 172.5
-     - 179.1
-     - 166.8
-     - 178.6
-     - 220.2
-     - 235.9
+     - 8
+     - 133.65
+     - 145.82
+     - 120.19
+     - 168.88
+     - 180.94
    * - 1
-     - 158.0
-     - 166.1
-     - 147.2
-     - 165.5
-     - 199.5
-     - 212.0
+     - 7
+     - 129.90
+     - 141.48
+     - 119.24
+     - 163.68
+     - 174.65
    * - 2
-     - 135.2
-     - 146.8
-     - 121.6
-     - 147.2
-     - 169.4
-     - 179.2
+     - 6
+     - 101.39
+     - 120.18
+     - 87.55
+     - 125.00
+     - 133.01
    * - 3
-     - 104.8
-     - 124.9
-     - 89.1
-     - 126.1
-     - 128.8
-     - 136.6
+     - 5
+     - 89.60
+     - 108.13
+     - 75.85
+     - 107.74
+     - 113.79
    * - 4
-     - 70.3
-     - 94.2
-     - 56.7
-     - 97.4
-     - 83.3
-     - 88.2
+     - 4
+     - 55.69
+     - 76.24
+     - 44.47
+     - 61.71
+     - 65.93
    * - 5
-     - 38.0
-     - 56.8
-     - 30.8
-     - 61.9
-     - 42.3
-     - 47.6
+     - 3
+     - 41.96
+     - 58.34
+     - 34.58
+     - 44.21
+     - 47.43
    * - 6
-     - 14.0
-     - 23.3
-     - 11.1
-     - 29.1
-     - 14.0
-     - 17.4
+     - 2
+     - 15.03
+     - 24.78
+     - 12.57
+     - 14.87
+     - 17.90
    * - 7
-     - 2.7
-     - 4.2
-     - 2.6
-     - 6.2
-     - 2.1
-     - 3.8
+     - replica
+     - 2.74
+     - 4.18
+     - 2.67
+     - 2.06
+     - 3.82
 
 Reading the table
 -----------------
 
 Code 7 gives 2.7 mV on the tt die at 0.9 V, 27 C, below the amplifier's offset sigma of about 4
-mV, so a real die fails near its own offset. The steps are not even. Near code 0 the split grows
-by about 15 mV a code and in the middle by 30 to 35 mV, so the split flattens toward 180 mV at
-0.9 V. We have not separated the causes of that flattening. Code 0 gives 172.5 mV on the tt die,
-above the plan's 140 mV. Two delay stages are the smallest step that keeps every tap on a rising
-node, and their delay (about 105 ps at tt, 0.9 V) did not move with the stage size (see the
-design failure notes). Code 0 still stays below 300 mV at the fast corner, which the pattern
-bench checks as split_max.
+mV, so a real die fails near its own offset. Code 0 gives 133.7 mV, inside the plan's 140 mV.
+The mean step is 18.7 mV a code, but the steps alternate. A falling-node tap lands well past
+the middle of its stage, so the step onto a falling node is 27 to 34 mV and the step from it to
+the next rising node 12 to 14 mV (3.8 mV from code 1 to code 0). On the ff die codes 0 and 1 are
+only 1 mV apart.
 
 The nominal die reads every code at 0.9 V, 27 C on all three processes, so the search's last
-passing code is 7. The guard is 3 (rtl/trim_pkg.sv), and the trim picks code 4 on each die.
-At code 4 the split is 97.4 mV at slow, 83.3 mV at typ and 88.2 mV at fast, against the 60 mV
-of split_sae. Code 5 gives 42.3 mV at typ, so a guard of 2 would miss the row there.
+passing code is 7. The guard is 4 (rtl/trim_pkg.sv), and the trim picks code 3 on each die.
+Code 3 gives 89.6 mV on the tt die, close to the plan's 90 mV for code 7 − G. Code 4 gives
+55.7 mV there and 44.5 mV on the ff die, under 60 mV, so we took a guard of 4.
 
-The chosen code was then run at each corner's own point:
+The trim bench then reads at code 3 at each corner's own point:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Command
-     - Split at code 4
-     - Clock-to-data at code 4
+     - Split at code 3
+     - Clock-to-data at code 3
+     - Clock-to-data at code 0
    * - slow (ss, 0.9 V, -40 C)
-     - ``signoff sim signoff/bowlatch.toml trim --corner slow`` (search picked code 4)
-     - 97.11 mV
-     - 6.40 ns (7.04 ns at code 0)
+     - ``signoff sim signoff/bowlatch.toml trim --corner slow``
+     - 112.66 mV
+     - 6.48 ns
+     - 6.75 ns
    * - typ (tt, 1.2 V, 27 C)
-     - ``signoff sim benches/outside_ci.toml split_window --corner typ --at code=4``
-     - 83.02 mV
-     - 2.26 ns
+     - ``signoff sim signoff/bowlatch.toml trim --corner typ``
+     - 107.31 mV
+     - 2.29 ns
+     - 2.36 ns
+   * - tt, 0.9 V, 27 C
+     - the same run, at ``vdd=0.9``
+     - 88.66 mV
+     - 4.62 ns
+     - 4.77 ns
    * - fast (ff, 1.32 V, 85 C)
-     - ``signoff sim benches/outside_ci.toml split_window --corner fast --at code=4``
-     - 88.14 mV
-     - 1.72 ns
+     - ``signoff sim signoff/bowlatch.toml trim --corner fast``
+     - 113.62 mV
+     - 1.74 ns
+     - 1.80 ns
+   * - ff, 0.9 V, 85 C
+     - the same run, at ``vdd=0.9``
+     - 74.44 mV
+     - 3.47 ns
+     - 3.57 ns
 
-The trim bench itself was not run at typ and fast. Its search at 0.9 V, 27 C would read the
-same deck as the tt and ff columns above, where every code read back.
+Every search read all eight codes without error and every measured read was right. On the ff
+die at 0.9 V and 85 C, which the split row does not judge, code 3 still gives 74.4 mV. The
+clock-to-data at code 0 on the slow corner, 6.75 ns, is the figure that the tester period at
+0.9 V is derived from.
 
-The spreads that the tracking stages are meant to hold, taken at code 4 and code 3:
+The spreads that the tracking stages are meant to hold, from the columns above:
 
 .. list-table::
    :header-rows: 1
 
-   * - Spread of one code
-     - Code 4
+   * - Spread of one code at 0.9 V, 27 C
      - Code 3
+     - Code 4
+     - Code 0
      - Aim
-   * - ff die, 0.9 V, 27 C to 1.32 V, 85 C
-     - 1.56
-     - 1.53
-     - at most 1.6
-   * - fast corner against tt, 0.9 V, 27 C
-     - 1.25
-     - 1.30
-     - at most 1.6
-   * - ss against tt at 0.9 V, 27 C
-     - 1.34
-     - 1.19
+   * - ss against tt
+     - 1.21
+     - 1.37
+     - 1.09
      - at most 1.3
-   * - tt against ff at 0.9 V, 27 C
-     - 1.24
+   * - tt against ff
      - 1.18
+     - 1.25
+     - 1.11
      - at most 1.3
 
-The ss die runs 34% above the tt die at code 4 and more at the faster codes. The likely cause is
-the part of the path that does not track the cell (the tap mux, the SAE buffer and the read-gate
-drivers), which we have not checked stage by stage. The spread between the slow and fast corners
-at code 4 stays inside the split window, so the guard of 3 still holds 60 mV everywhere.
+From the ff die at 0.9 V, 27 C to the fast corner the spread is 1.50 at code 3 and 1.51 at code 0,
+inside the plan's 1.6. Code 0 gives 180.9 mV at the fast corner, against 235.9 mV with the
+14-stage chain, which leaves more room under split_max's 300 mV.
+
+At the chosen code 3 both spreads are inside 1.3. Code 4 still runs 37% higher on the ss die
+than on the tt die, and the faster codes more, because the fixed part of the tap path (tap
+inverters, tap mux, SAE buffer and read-gate close) does not track the cell.
+
+Attempts at one stage a code
+----------------------------
+
+The plan asks for code 0 at most 140 mV and about 16 to 19 mV a code on the tt die at 0.9 V,
+27 C. Two stages of the chain take about 105 ps there, whatever their size, which gives 30 to
+35 mV in the middle of the range. These were the attempts, each run with the split_column bench
+at tt, 0.9 V, 27 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Code 0 to code 7 (mV)
+     - Result
+   * - 14 stages, taps on the even nodes only, two stages a code
+     - 172.5, 158.0, 135.2, 104.8, 70.3, 38.0, 14.0, 2.7
+     - monotonic, code 0 over 140 mV, steps of 15 to 35 mV
+   * - 8 stages, taps on every node from node 2, rising taps through an inverter with a two-high
+       pull-down, falling taps through two inverters (0.45 um first pull-up)
+     - 165.7, 133.8, 141.0, 92.7, 101.2, 44.1, 52.5, 23.0
+     - not monotonic, and code 7 far from zero (see the design failure notes)
+   * - 8 stages as above, rising taps through one minimum inverter, falling taps through a
+       0.5 um pull-up and a minimum inverter
+     - 133.7, 129.9, 101.4, 89.6, 55.7, 42.0, 15.0, 2.7
+     - monotonic, code 0 inside 140 mV, mean step 18.7 mV but alternating between about 12 and
+       30 mV
+
+The third is the netlist. An even step needs the falling taps about a quarter of a stage
+earlier, which the size of their first inverter has not given so far, so the step stays open.
 
 Note that the read gates open only as RSEL_N falls through its four-high stack after PRE_N
 rises, about 0.35 ns after the wordline at tt, 0.9 V. Opening the gates with READ alone would

@@ -2,6 +2,6 @@
 package trim_pkg;
 
   // Codes backed off from the last passing code toward slower.
-  localparam int unsigned GUARD = 3;
+  localparam int unsigned GUARD = 4;
 
 endpackage

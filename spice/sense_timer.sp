@@ -18,32 +18,37 @@ xstage5 CHAIN4 CHAIN5 VDD VSS delay_stage
 xstage6 CHAIN5 CHAIN6 VDD VSS delay_stage
 xstage7 CHAIN6 CHAIN7 VDD VSS delay_stage
 xstage8 CHAIN7 CHAIN8 VDD VSS delay_stage
-xstage9 CHAIN8 CHAIN9 VDD VSS delay_stage
-xstage10 CHAIN9 CHAIN10 VDD VSS delay_stage
-xstage11 CHAIN10 CHAIN11 VDD VSS delay_stage
-xstage12 CHAIN11 CHAIN12 VDD VSS delay_stage
-xstage13 CHAIN12 CHAIN13 VDD VSS delay_stage
-xstage14 CHAIN13 CHAIN14 VDD VSS delay_stage
 
-* Taps on the replica and the even nodes, which rise with it. Code 7 takes the replica itself,
-* so that it closes the read gates at nearly zero split. Each tap has its own small inverter so
-* that the chain never drives the mux tree.
-xtap0_p TAP0_N CHAIN14 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-xtap0_n TAP0_N CHAIN14 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-xtap1_p TAP1_N CHAIN12 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-xtap1_n TAP1_N CHAIN12 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-xtap2_p TAP2_N CHAIN10 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-xtap2_n TAP2_N CHAIN10 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-xtap3_p TAP3_N CHAIN8 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-xtap3_n TAP3_N CHAIN8 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-xtap4_p TAP4_N CHAIN6 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-xtap4_n TAP4_N CHAIN6 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-xtap5_p TAP5_N CHAIN4 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-xtap5_n TAP5_N CHAIN4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-xtap6_p TAP6_N CHAIN2 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-xtap6_n TAP6_N CHAIN2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+* Taps. Code 7 takes the replica itself and code 6 the second node, and from there each code
+* steps back one stage, so codes 5 to 0 take CHAIN3 to CHAIN8. A falling node needs a second
+* inverter to give TAP_N the same edge. Its first inverter has a wide pull-up, so that it trips
+* early on the slow falling edge and adds less than a stage.
+
+* rising nodes, minimum inverters that keep the mux tree off the chain
 xtap7_p TAP7_N REPLICA_WL VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 xtap7_n TAP7_N REPLICA_WL VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xtap6_p TAP6_N CHAIN2 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+xtap6_n TAP6_N CHAIN2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xtap4_p TAP4_N CHAIN4 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+xtap4_n TAP4_N CHAIN4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xtap2_p TAP2_N CHAIN6 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+xtap2_n TAP2_N CHAIN6 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xtap0_p TAP0_N CHAIN8 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+xtap0_n TAP0_N CHAIN8 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+
+* falling nodes, a high-threshold inverter into a minimum one
+xtap5_p1 TAP5 CHAIN3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+xtap5_n1 TAP5 CHAIN3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xtap5_p2 TAP5_N TAP5 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+xtap5_n2 TAP5_N TAP5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xtap3_p1 TAP3 CHAIN5 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+xtap3_n1 TAP3 CHAIN5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xtap3_p2 TAP3_N TAP3 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+xtap3_n2 TAP3_N TAP3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xtap1_p1 TAP1 CHAIN7 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+xtap1_n1 TAP1 CHAIN7 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xtap1_p2 TAP1_N TAP1 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+xtap1_n2 TAP1_N TAP1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 
 xtaps TAP0_N TAP1_N TAP2_N TAP3_N TAP4_N TAP5_N TAP6_N TAP7_N TRIM0 TRIM1 TRIM2 TAP_N VDD VSS tap_mux
 
