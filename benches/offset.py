@@ -20,9 +20,11 @@ BENCH_NETS = {"sae", "active", "busy", "read", "we_n", "pre_n", "a0_n", "a0_q", 
 AMPLIFIER = re.compile(r"(?im)^xsa DL DLB OUT OUTB SAE_N VSS sense_amp$")
 TIED = "xsa DL DLB OUT OUTB SAE_N VDD VSS sense_amp_tied"
 PROBES = ["xp1", "xp3"]
+SCHEMATIC_PROBES = {name: f"xslice.xsa.{name}" for name in PROBES}
 NAMES = ["offset_mv", "hysteresis_mv", "threshold_rise_mv", "threshold_fall_mv", "late_reads"]
 FIGURE = re.compile(rf"(?m)^({'|'.join(NAMES)}) = (\S+)\s*$")
-PROBE = re.compile(r"(?m)^@n\.xslice\.xsa\.(xp\d)\.nsg13_lv_pmos\[delvto\] = (\S+)\s*$")
+PROBE = re.compile(r"(?m)^@n\.(\S+)\.nsg13_lv_pmos\[delvto\] = (\S+)\s*$")
+GIVEN = re.compile(r"(?ims)^\.subckt\s+column_slice\s.*?^\.ends\b[^\n]*$")
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|offset search failed")
 
 
@@ -40,6 +42,54 @@ def slice_text(tied):
     if tied:
         text = AMPLIFIER.sub(TIED, text)
     return text
+
+
+def given_slice(netlist_text):
+    """The column slice that signoff hands over (the extracted one), or None when the bench builds its own."""
+    found = GIVEN.findall(netlist_text)
+    if len(found) > 1:
+        raise OffsetError("the netlist defines column_slice more than once")
+    return found[0] if found else None
+
+
+def amplifier_pmos(given):
+    """Cards of the four amplifier PMOS of a flat slice, found by their wells on DL and DLB."""
+    cards = {}
+    for line in given.splitlines():
+        words = line.split()
+        if len(words) > 5 and words[0][:1].lower() == "x" and words[5].lower() == "sg13_lv_pmos" \
+                and words[4].lower() in ("dl", "dlb"):
+            cards[words[0]] = words
+    if len(cards) != 4:
+        raise OffsetError(f"the given slice has {len(cards)} PMOS in a data-line well, expected four")
+    return cards
+
+
+def given_probes(given):
+    """P1 (gate OUTB) and P3 (gate SAE_N), both in a DLB well, by their instance names in the flat slice."""
+    probes = {}
+    for name, gate in (("xp1", "outb"), ("xp3", "sae_n")):
+        found = [card[0] for card in amplifier_pmos(given).values() if card[2].lower() == gate and card[4].lower() == "dlb"]
+        if len(found) != 1:
+            raise OffsetError(f"the given slice has {len(found)} PMOS with gate {gate.upper()} in a DLB well")
+        probes[name] = f"xslice.{found[0].lower()}"
+    return probes
+
+
+def tied_given(given):
+    """The given slice with its amplifier wells, and their junctions, on VDD, as sense_amp_tied has them."""
+    pmos = amplifier_pmos(given)
+    lines = []
+    for line in given.splitlines():
+        words = line.split()
+        if words[:1] and words[0] in pmos:
+            words[4] = "VDD"
+            line = " ".join(words)
+        elif words[:1] and words[0].lower().startswith("cwell") and words[1].lower() in ("dl", "dlb"):
+            words[1] = "VDD"
+            line = " ".join(words)
+        lines.append(line)
+    return "\n".join(lines)
 
 
 def sense_path(text):
@@ -61,30 +111,47 @@ def sense_path(text):
     return "\n".join(lines) + "\n"
 
 
-def deck_body(folder, tied):
-    """The bench deck with every include made absolute and the slice of this well tie."""
-    slice_path = folder / "column_slice.sp"
-    slice_path.write_text(slice_text(tied))
+def deck_body(folder, tied, probe_paths=SCHEMATIC_PROBES, own_slice=True):
+    """The bench deck with every include made absolute and the slice of this well tie.
+
+    With own_slice false the slice comes from the netlist that signoff hands over, so the deck
+    drops its own.
+    """
     path_path = folder / "sense_path.sp"
     path_path.write_text(sense_path(CONTROL.read_text()))
-    made = {SLICE: slice_path, BENCHES / "sense_path.sp": path_path}
+    made = {BENCHES / "sense_path.sp": path_path}
+    if own_slice:
+        slice_path = folder / "column_slice.sp"
+        slice_path.write_text(slice_text(tied))
+        made[SLICE] = slice_path
     lines = []
     for line in DECK.read_text().splitlines():
         words = line.split()
         if words[:1] == [".include"]:
             path = (BENCHES / words[1]).resolve()
+            if path == SLICE and not own_slice:
+                continue
             line = f".include {made.get(path, path)}"
         lines.append(line)
     if lines[-1].strip().lower() != ".end":
         raise OffsetError(f"{DECK} must end with .end")
-    probes = " ".join(f"@n.xslice.xsa.{name}.nsg13_lv_pmos[delvto]" for name in PROBES)
+    probes = " ".join(f"@n.{probe_paths[name]}.nsg13_lv_pmos[delvto]" for name in PROBES)
     return lines[1:-1] + [".control", f"print {probes}", ".endc"]
 
 
 def run(folder, header, netlist, tied):
     folder.mkdir(parents=True, exist_ok=True)
     name = "tied" if tied else "body"
-    deck = [f"* offset bench, {name} wells", header, f".include {netlist}"] + deck_body(folder, tied) + [".end"]
+    text = pathlib.Path(netlist).read_text()
+    given = given_slice(text)
+    probe_paths = SCHEMATIC_PROBES
+    if given:
+        probe_paths = given_probes(given)
+        if tied:
+            netlist = folder / "netlist_tied.spice"
+            netlist.write_text(text.replace(given, tied_given(given)))
+    body = deck_body(folder, tied, probe_paths, own_slice=not given)
+    deck = [f"* offset bench, {name} wells", header, f".include {netlist}"] + body + [".end"]
     (folder / "deck.sp").write_text("\n".join(deck) + "\n")
     with open(folder / "ngspice.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
@@ -92,7 +159,8 @@ def run(folder, header, netlist, tied):
     if done.returncode or FAILURE.search(text):
         raise OffsetError(f"the {name} run failed in {folder}; see ngspice.log")
     figures = dict(FIGURE.findall(text))
-    probes = dict(PROBE.findall(text))
+    printed = dict(PROBE.findall(text))
+    probes = {name: printed[path] for name, path in probe_paths.items() if path in printed}
     if sorted(figures) != sorted(NAMES):
         raise OffsetError(f"the {name} run printed {sorted(figures)}; see {folder}/ngspice.log")
     if sorted(probes) != sorted(PROBES):

@@ -85,14 +85,30 @@ def header(vdd=None, temp=None):
     return text
 
 
+def macro_text(netlist_text):
+    """spice/bowlatch.sp with absolute includes, less its own column slice when signoff hands one over."""
+    given = re.search(r"(?im)^\.subckt\s+column_slice\s", netlist_text)
+    lines = []
+    for line in (ROOT / "spice" / "bowlatch.sp").read_text().splitlines():
+        words = line.split()
+        if words[:1] == [".include"]:
+            if given and words[1] == "column_slice.sp":
+                continue
+            line = f".include {ROOT / 'spice' / words[1]}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def simulate(name, accesses, header_text):
     folder = measure.run_folder() / name
     folder.mkdir(parents=True, exist_ok=True)
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    (folder / "bowlatch.sp").write_text(macro_text(pathlib.Path(netlist).read_text()))
     deck = "\n".join([
         f"* bowlatch trim bench, {name}",
         header_text,
-        f".include {os.environ['SIGNOFF_NETLIST']}",
-        f".include {ROOT}/spice/bowlatch.sp",
+        f".include {netlist}",
+        f".include {folder / 'bowlatch.sp'}",
         sequence.stimulus(accesses),
         sequence.tran_card(len(accesses)),
         f".include {ROOT}/benches/macro_probe.sp",

@@ -266,3 +266,50 @@ The pattern bench at typ gave 2.31 pJ a read with the revised sense timing, agai
 the first cut and the specification's 2 pJ (2.95 pJ at fast). The new parts that swing in every read are the
 replica wordline with a row's load, the 6 um close pull-up on RSEL_N and its gate, the
 completion tree and a larger SAE_N driver. We have not yet split the 0.42 pJ between them.
+
+Macro misread every bit with the drawn slice
+--------------------------------------------
+
+With the extracted slice in all eight places, the pattern read 256 of 512 bits wrong at typ
+and slow, and every word came back as 0xFF. A short scratch deck (writes of 0x55, 0xAA and
+0x0F and their reads, tt, 1.2 V, code 0) showed two causes, both in the drivers of the lines
+into the slices. The slices load every control line with 3 to 8 fF of track besides their gates,
+against the 8 fF estimated for the whole macro.
+
+- Read. RSEL_N0 passed half supply 0.2 ns later than in the schematic macro (1.80 ns against
+  1.60 ns after the clock edge), and SAE came at the same time in both, so the read gates were
+  barely open (RSEL_N0 reached only 0.36 V) and the data lines held about 30 mV. PRE_N, which
+  the pull-down stack waits for, rose 50 ps later, and its coupling of 1.3 fF a slice kicked
+  RSEL_N0 up to 1.3 V just as the stack turned on. The stack of ctl_read_gate went from 1.2 um
+  to 2.4 um, and RSEL_N0 now passes half supply 1.65 ns after the edge.
+- Write. The write timer starts from WEN_N, so the write lasts as long as WEN and WSEL overlap
+  the wordline. WEN rose 0.1 ns later with the drawn load and the writes that had to flip a
+  cell did not. WEN's inverter went from 1.5 um to 4 um of PMOS, WSEL's from 1.5 um to 3 um, and
+  the NAND gates that drive them from 0.45 um to 0.9 um of NMOS. All PMOS stay at 0.25 um,
+  because they are off and leak in standby.
+
+After both changes the scratch deck reads 0x55, 0xAA and 0x0F with the drawn slice, with splits
+of 107 mV to 176 mV at SAE_N. The schematic macro gives 242 mV in the same deck. Before the
+change RSEL_N0 fell to 0.36 V in this deck, not to the 1.13 V of the earlier run, and the
+extracted netlist has exactly the schematic's two read gates on each of RSEL_N0 and RSEL_N1, so
+we found no short or swapped port.
+
+Bitlines coupled into the data lines
+------------------------------------
+
+In the drawn slice DL ran 22 um beside BLB1 and DLB beside BL1 on neighbouring Metal3 tracks, at
+4.8 fF each, the largest couplings of either data line, and both columns' bitlines fall in every
+read. In the scratch deck the split of a read depended on the data of the slice by about 35 mV
+either way (176 mV and 108 mV in one read of 0x0F). In the trim bench (tt, 0.9 V search) the
+reads of column 1 at code 4 held +2 mV where those of column 0 held +40 mV, so codes 4 to 7
+failed and the die took code 0. DL and DLB now run in Metal4 over their columns with a Metal3
+pad under each via, and the two couplings are 1.18 fF and 1.12 fF.
+
+Slow die overran the period
+---------------------------
+
+With the Metal3 data lines the trim bench at ss, 0.9 V, -40 C (code 1) read every word at code
+1 but 8 wrong bits in its second code-0 read. Each read ended at or after the next clock edge,
+so the data lines started the next read near 0.7 V and the amplifier resolved too slowly on
+them. The Metal4 data lines let the die take code 2 and read every word, at 7.632 ns
+clock-to-data (8.215 ns at code 0).

@@ -21,9 +21,11 @@ column in signal order. Each net runs vertically on a Metal3 track in one of ele
 0.42 um pitch. A device reaches its tracks through short Metal2 stubs. Its left diffusion goes
 to a column on the left, its right diffusion to a column on the right and its gate to any
 column. Tracks that share a column cover rows that do not overlap, and the script stops with an
-error if two of them come closer than 0.21 um. Metal4 is used for a few straps that join two
-tracks of one net (VDD, VSS, FOOT and the read selects) and for the VDD bridge from the
-precharge well down to the write driver.
+error if two of them come closer than 0.21 um. The data lines are the exception. DL and DLB run
+in Metal4 over columns 3 and 7, with a Metal3 pad under each via, so that they do not run beside
+the bitlines of column 1 (see Unselected bitline on the data lines). Metal4 also carries a few
+straps that join two tracks of one net (VDD, VSS, FOOT and the read selects) and the VDD bridge
+from the precharge well down to the write driver.
 
 ================================  =====================================================
 Rows, from the bitline edge       Content
@@ -122,105 +124,194 @@ which is not judged.
 ======  ===========  ===============  ==========  ================  ==============  ====================
 Corner  Read errors  Held split (mV)  Sense (ns)  Sense, schematic  Amplifier (ns)  Amplifier, schematic
 ======  ===========  ===============  ==========  ================  ==============  ====================
-typ     0            +59.6 / -59.5    0.504       0.383             0.168           0.098
-slow    0            +59.0 / -58.9    1.649       1.144             0.410           0.208
-fast    0            +58.9 / -59.0    0.354       0.277             0.127           0.077
+typ     0            +60.2 / -58.8    0.485       0.383             0.154           0.098
+slow    0            +59.7 / -58.5    1.606       1.144             0.369           0.208
+fast    0            +59.5 / -58.1    0.341       0.277             0.117           0.077
 ======  ===========  ===============  ==========  ================  ==============  ====================
 
 The slice reads every split correctly, but the sense delay misses 0.8 ns at the slow corner,
 on the schematic too. Most of it is the output latch (0.94 ns of the 1.14 ns on the schematic).
-The extracted slice is 0.5 ns slower there, 0.2 ns in the amplifier and 0.3 ns in the latch
-behind slower OUT and OUTB edges, because OUT and OUTB carry 7.8 fF and 8.0 fF of wiring.
+The extracted slice is 0.46 ns slower there, 0.16 ns in the amplifier and 0.3 ns in the latch
+behind slower OUT and OUTB edges. Before the data lines moved to Metal4 the figures were
+0.504 ns, 1.649 ns and 0.354 ns.
 
-The data lines carry 28.3 fF and 27.7 fF of parasitics (8.69 fF of wells, the rest wiring under
-the capacitor plates and beside the bitlines) against 9.2 fF of estimated load in the schematic,
-so with the same 80 fF capacitors the split that a read develops in a given time is about 18%
-smaller than in the schematic. Each bitline gets 14 fF to 15 fF of wiring inside the slice.
+The data lines carry 22.8 fF and 23.7 fF of parasitics (8.69 fF of wells, the rest wiring,
+mostly to the capacitor plates) against 9.2 fF of estimated load in the schematic, so with the
+same 80 fF capacitors the split that a read develops in a given time is about 13% smaller than
+in the schematic. Each bitline gets 14 fF to 15 fF of wiring inside the slice.
 
-A scratch configuration that added the drawn slice as a cell to signoff/bowlatch.toml ran the
-offset deck of that time with its ``.include`` of the schematic slice removed (nominal die, typ
-corner at 1.2 V). It gave an offset of -3.19 mV, against -1.58 mV for the schematic slice in
-the same deck.
+Before the data lines moved to Metal4, a scratch configuration that added the drawn slice as a
+cell to signoff/bowlatch.toml ran the offset deck of that time with its ``.include`` of the
+schematic slice removed (nominal die, typ corner at 1.2 V). It gave an offset of -3.19 mV,
+against -1.58 mV for the schematic slice in the same deck. On the present layout the offset
+bench itself (``signoff sim signoff/bowlatch.toml offset --corner typ --samples 2``, 0.9 V)
+gave -2.59 mV and +3.41 mV on its first two draws (tied wells -2.96 mV and +3.84 mV, equal
+draws in both runs), with 8 and 9 late reads in the body-biased runs. Two draws say nothing of
+the sigma, and the late reads are not explained yet.
 
 Whole macro with the drawn slice
 --------------------------------
 
-We ran the pattern bench with the drawn slice in all eight slices, through a scratch
-configuration that adds the slice as a cell to signoff/bowlatch.toml (``signoff sim`` at the typ
-and slow corners). Both runs read back 256 wrong bits of 512. Every read saw DL above DLB, by 78
-mV to 114 mV, so every word came back as 0xFF. A shorter run of the first 36 cycles at the typ
-corner, once with the drawn slice and once with the schematic slice on the same files, shows the
-difference. The schematic macro reads the first four words correctly with splits of -218 mV and
-+216 mV. With the drawn slice the same reads give +34 mV and +21 mV, and RSEL_N0 dips only to
-1.13 V where it falls to 0.78 V in the schematic macro, so the read gates hardly open.
+signoff/bowlatch.toml lists the drawn slice as a cell, so every bench that holds
+``column_slice`` simulates build/slice/column_slice_wells.spice. The pattern deck gets it from
+signoff in place of its own copy. The trim and offset benches list the slice in their cells and
+take it from the netlist that signoff hands them: benches/trim.py then leaves out the
+``.include`` of spice/column_slice.sp, and benches/offset.py uses the given slice for the body
+run and a copy with the four amplifier wells and their junctions moved to VDD for the tied run,
+so both runs keep the same instances and draws. With ``--schematic``, or without the cell
+entry, the benches run the schematic slice.
 
-The drawn slice puts more load on the control lines than the estimate that the control was sized
-for. Each slice adds 7.7 fF on PRE_N, 8.2 fF on SAE_N, 3.1 fF and 3.4 fF on RSEL_N0 and RSEL_N1,
-3.2 fF on WEN and 5.3 fF on D, from its vertical Metal3 tracks, against 8 fF of estimated wire
-for each control line across the whole macro. The read gate opens only while PRE_N is high, and
-a slower PRE_N rise probably closes that window, but we have not probed it.
+The first runs with the drawn slice read every word as 0xFF. A scratch deck of three writes and
+three reads (tt, 1.2 V, code 0) found two causes in the drivers of the control lines, which the
+slices load with 3 to 8 fF of track each on top of their gates. The read gates opened 0.2 ns
+later and closed at the same time, so the data lines held about 30 mV, and the writes that had
+to flip a cell did not, because WEN rose late against a write timer that starts from WEN_N. We
+doubled the read-gate pull-down stack and widened the WEN and WSEL drivers (spice/control.sp,
+with the figures in Design failures). The wire loads of spice/bowlatch.sp stay, because they
+stand for the horizontal lines across the eight slices, which the slice does not draw yet.
 
-We do not know whether the writes work in the macro, because the reads never open the gates far
-enough to tell. A write of one cell through the slice alone (a scratch bench with 16 cells on
-the bitline, slow corner, 3 ns pulse) took 0.854 ns from WSEL0 to the cell's flip on the drawn
-slice against 0.597 ns on the schematic, so a write pulse timed on the schematic has less margin
-there.
+=============================  ==================  ==================================
+Scratch deck, tt, 1.2 V        Schematic slice     Drawn slice, Metal3 data lines
+=============================  ==================  ==================================
+RSEL_N0 at half supply         1.50 ns             1.65 ns (1.80 ns before the fix)
+Split at SAE_N, 0x55 and 0xAA  +242 / -242 mV      +163 / -164 mV and -109 / +107 mV
+Words read back                0x55, 0xAA, 0x0F    0x55, 0xAA, 0x0F
+=============================  ==================  ==================================
 
-Using it
+The times run from the clock edge. The drawn slice's splits depend by about 35 mV on the data of
+the slice, which Unselected bitline on the data lines below explains.
+
+With both fixes in, the macro reads with the drawn slice. The runs below are all ``signoff sim
+signoff/bowlatch.toml BENCH``, with the extracted slice and every other block from its
+schematic. The pattern ran on the slice with Metal3 data lines, before the change described in
+the next section, and there was no time to run it again. The trim bench ran at 0.9 V (``trim
+--corner C --at vdd=0.9``), where the clock_to_data row is judged.
+
+=======================  =============  ====================================================
+Run                      Data lines     Result
+=======================  =============  ====================================================
+pattern, typ             Metal3         0 bit errors of 512, split_max 164.0 mV, read energy
+                                        2.906 pJ, standby 38.71 nA (at typ)
+trim, typ, 0.9 V         Metal3         search errors by code 0 0 0 0 8 8 8 8, code 0,
+                                        split_sae 89.31 mV, clock-to-data 5.647 ns
+trim, typ, 0.9 V         Metal4         search errors by code 0 0 0 0 0 8 8 8, code 1,
+                                        split_sae 102.43 mV, clock-to-data 5.375 ns
+                                        (5.459 ns at code 0)
+trim, slow, 0.9 V        Metal3         search errors by code 0 0 0 0 0 8 0 8, code 1, then
+                                        8 wrong bits in the code-0 read, so the bench failed
+trim, slow, 0.9 V        Metal4         search errors by code 0 0 0 0 0 0 8 8, code 2,
+                                        split_sae 94.55 mV, clock-to-data 7.632 ns
+                                        (8.215 ns at code 0)
+trim, fast, 0.9 V        Metal4         search errors by code 0 0 0 0 0 8 8 8, code 1,
+                                        split_sae 94.03 mV, clock-to-data 3.975 ns
+                                        (4.034 ns at code 0)
+=======================  =============  ====================================================
+
+With the Metal4 data lines clock_to_data holds its 8 ns at all three corners, at the code each
+die picks. On the schematic slice CI gave code 4 on every die and a clock-to-data of 4.58 ns
+(typ), 6.40 ns (slow) and 3.44 ns (fast). With the drawn slice the dies take slower codes,
+because the read gates open later against the same SAE and the data lines carry more load, and
+the read energy rises from 2.31 pJ to 2.91 pJ with the wiring of the slice and the wider
+drivers.
+
+At the slow corner (ss, 0.9 V, -40 C) with Metal3 data lines the reads at codes 0 and 1 ended
+at or after the next clock edge of the bench's 10 ns period (SAE_N rose up to 1 ns after it), so
+the data-line precharge had no time and the next read started with DL and DLB near 0.7 V. The
+amplifier then resolved slowly on its low data lines, and the second code-0 read was still
+undecided when Q was sampled. Taken from that run's trace with the bench's own measure
+functions, the clock-to-data of the reads at code 1 was 8.08 ns to 8.66 ns. With Metal4 data
+lines the slow die takes code 2 and reads every word, but its code-0 clock-to-data of 8.215 ns
+still leaves little of the 10 ns period for the precharge.
+
+The fast corner of this table is ff at 85 C and 0.9 V. The split_sae row judges the fast corner
+at 1.32 V and the clock_to_data_typ row typ at 1.2 V, and neither was run. The pattern bench
+has not been run on the present layout, and the startup bench not since the control change.
+
+Unselected bitline on the data lines
+------------------------------------
+
+In the first drawn slice DL ran 22 um beside BLB1 and DLB beside BL1 on neighbouring Metal3
+tracks, at 4.8 fF each. In a read the wordline is up on both columns, so both columns' bitlines
+fall, by up to the supply, and 4.8 fF against about 110 fF on the data line is 40 mV for a
+swing of 0.9 V. In the trim bench at tt, 0.9 V the reads of column 1 at code 4 held +2 mV where
+those of column 0 held +40 mV, so codes 4 to 7 failed and the die took code 0 (search bit
+errors by code 0 0 0 0 8 8 8 8, against no failing code with the schematic slice).
+
+DL and DLB now run in Metal4 over their columns, with a Metal3 pad under each via. The label of
+each sits on a pad, off its via, because Magic moves a label that covers a via onto the via
+layer. The extraction gives:
+
+=====================  =============  ===============
+Coupling               Metal3 tracks  Metal4 tracks
+=====================  =============  ===============
+BLB1 to DL             4.81 fF        1.18 fF
+BL1 to DLB             4.75 fF        1.12 fF
+OUT to DL              3.55 fF        0.86 fF
+DL to DLB              0.60 fF        1.85 fF
+Wiring on DL / DLB     19.6 / 19.0 fF 14.1 / 15.0 fF
+=====================  =============  ===============
+
+The data lines now differ by 0.9 fF of wiring, against 0.6 fF before.
+
+Sense delay and the output latch
+--------------------------------
+
+At slow the sense delay is 1.649 ns against 0.8 ns. In the extracted slice OUTB passes half
+supply 0.41 ns after SAE_N, rises on slowly and stops at 0.81 V, because the amplifier pulls it
+up from the data lines. The NOR latch behind it trips only when its 0.4 um input NMOS wins
+against the on input PMOS, which needs OUTB near 0.6 V, 0.65 ns after SAE_N. QL then falls in
+0.5 ns, QBL rises through the series PMOS in 0.2 ns and Q falls in 0.2 ns. We tried these
+changes of cells/output_latch.sch in a copy of the slice_read deck (ss, 0.9 V, -40 C, extracted
+slice), each with the latch's own standby current at ff, 1.32 V, 85 C with OUT and OUTB low,
+which is 3.8 nA (Q low) and 3.6 nA (Q high) today.
+
+==========================================================  ==========  ======================
+Latch change                                                Sense (ns)  Standby, Q low/high
+==========================================================  ==========  ======================
+None                                                        1.648       3.8 / 3.6 nA
+Input NMOS 0.4 um to 0.8 um                                 1.561       4.6 / 4.4 nA
+Input NMOS 0.8 um, feedback PMOS 0.8 um to 0.4 um           1.587       4.1 / 3.9 nA
+Input NMOS 0.8 um, Q driver 1.2 um PMOS and 0.8 um NMOS     1.552       5.3 / 5.2 nA
+Ratioed latch without input PMOS, feedback 0.3/0.25         2.020       2.8 / 2.6 nA
+Ratioed latch, feedback 0.3/0.18, input NMOS 0.6 um         1.764       3.4 / 3.2 nA
+==========================================================  ==========  ======================
+
+A ratioed latch with 0.5/0.18 feedback PMOS read two of three words wrong.
+
+None comes near 0.8 ns, and the best saves 0.1 ns for 1.5 nA a latch, 12 nA for the macro, so
+the latch is unchanged. The delay is set by the slow, low OUT and OUTB edges, so the next step is
+in the amplifier and its wiring. The Metal4 data lines above cut OUT's coupling to DL from
+3.55 fF to 0.86 fF and give 1.606 ns. A compact amplifier, with both DLB wells side by side and
+both DL wells side by side, would roughly halve the OUT and OUTB tracks.
+
+Abutment
 --------
 
-``make slice`` runs the layout script, extracts the slice through ``signoff extract``, writes the
-well report and the netlist with the wells, runs the own rule scripts and then
-``signoff run signoff/slice.toml``. The own rule scripts are layout/own_rules.py (LU.b and the
-wide-metal spacing of Metal1 to Metal5 and TopMetal2), tested by tests/test_layout_rules.py on
-the cases in tests/cases/.
+Two slices cannot abut yet. For that the slice needs:
 
-Design failures
----------------
-
-**The script drew over its previous output.** Magic loaded the column_slice.mag of the last run
-and painted the new slice on top of it. The script now empties its output folder first.
-
-**First DRC run, 7 rule groups.** Via pads of 0.2 um broke the Metal1 enclosure of Via1 and the
-minimum areas of Metal1 and Metal2, the source and drain vias sat 0.165 um (Metal1) and 0.175 um
-(Metal2) from the gate contact, and the upper VDD well had one tie for 24 um of PMOS (LU.a).
-Pads grew to 0.26 um by 0.36 um, stubs to at least 0.75 um, the source and drain vias moved 0.47
-um below the gate contact and the well got a second tie.
-
-**LVS refused the ideal wire loads.** spice/column_slice.sp holds the estimated data-line, well
-and write-line capacitors. ``make slice`` now writes build/slice/column_slice.sp without them,
-and that file is the slice's schematic for LVS.
-
-**Amplifier wells of 13.2 fF per data line.** The first wells spanned 3 um of the slice and the
-whole row height. Wells that hug the diffusion give 8.69 fF, which is still above the 7 fF
-budget.
-
-**A systematic offset of 26 mV.** The first routing put OUT beside DL over the whole amplifier
-and RSEL_N0 beside DL alone, so OUT carried 1.5 fF more than OUTB and DL 3.1 fF more than DLB.
-The nominal die then needed +26 mV to read a 1 (offset bench in the scratch configuration).
-Mirrored columns, equal rows for each pair and copies of the read selects brought it to
--3.19 mV. The first mirrored version extended X1 and X2 over the whole amplifier as well, which
-raised the slow sense delay from 1.78 ns to 2.43 ns, so those two tracks keep their own rows.
-
-**The well report missed the write driver's well.** KLayout's netlist extraction only joins
-shapes on one layer when the layer is declared conductive to itself, and the VDD bridge meets
-its strap as a second Metal4 shape. Every layer is now declared so.
+- PRE_N, RSEL_N0/1, WSEL0/1, SAE_N and WEN as horizontal lines that reach both side edges, in
+  Metal2 or Metal4 above the rows that use them, with the vertical Metal3 tracks kept only
+  inside the slice. The estimated wire loads of spice/bowlatch.sp then go, because the slices
+  carry the whole line.
+- VDD and VSS rails that reach both edges, and n-wells that meet their neighbour's or keep
+  NW.b1 (1.8 um) from it across the edge. The upper and lower VDD wells span the full width
+  today, so they would merge with the neighbour's, which is legal on one net.
+- A check of the pair, for example a two-slice cell in LVS and DRC, and the array's bitline
+  pitch (2.4 um a column) at the top edge.
 
 Not done
 --------
 
-- The sense delay row (0.8 ns) is not met at the slow corner. It reads 1.649 ns extracted and
-  1.144 ns on the schematic, where the output latch takes 0.94 ns. A more compact amplifier,
-  with the two DLB wells side by side and the two DL wells side by side, would roughly halve
-  the OUT and OUTB tracks.
+- The sense delay row (0.8 ns) is not met at the slow corner: 1.649 ns extracted and 1.144 ns
+  on the schematic (see above).
 - The data-line wells give 8.69 fF at zero bias against the 7 fF budget, and the data-line
-  wiring is about 19 fF against 2.2 fF estimated.
-- The slice cannot abut its neighbours yet, because its control lines are vertical tracks.
+  wiring is 14.1 fF and 15.0 fF against 2.2 fF estimated.
+- The pattern bench has run only at typ and only on the Metal3 data lines, and the standby
+  current at fast with the drawn slice and the wider drivers is not measured. Counting off
+  devices, the wider driver PMOS add about 4 nA at ff, 85 C, 1.32 V.
+- With the drawn slice the dies trim to codes 1 and 2 instead of 4, so the split table and the
+  guard, which were measured on the schematic, need measuring again.
+- The slow die's code-0 read takes 8.215 ns of the bench's 10 ns period.
+- The slice cannot abut its neighbours yet (see above).
 - Wire resistance is not extracted (``parasitics = "c"``).
-- The whole macro does not work with the drawn slice yet (256 bit errors at typ and slow, see
-  above). The control lines need horizontal straps across the slice, or the control's drivers
-  and read-gate timing need sizing against the drawn loads.
-- The whole macro has not been signed off with the drawn slice. A plain deck gets it once the
-  slice is a cell of signoff/bowlatch.toml, because signoff drops the deck's own copy, but the
-  command benches (offset, trim) write spice/column_slice.sp into their decks themselves.
 - No dummy devices, and no guard rings round the amplifier.

@@ -398,15 +398,42 @@ if {$vss_strap_y > $cap2_top || $vss_strap_y < $cap2_top - $plate} {
 set x [column_x 5]
 rect via4 [expr {$x - 0.1}] [expr {$vss_strap_y - 0.1}] [expr {$x + 0.1}] [expr {$vss_strap_y + 0.1}]
 
-# Metal3 tracks, with a check that tracks sharing a column keep apart
+# Metal3 tracks, with a check that tracks sharing a column keep apart. The data lines run in
+# Metal4 over their column instead, with a Metal3 pad under each via, because as Metal3 tracks
+# they ran 22 um beside BLB1 and BL1, and the unselected column's bitline swings fully in every read.
+set metal4_tracks {dl dlb}
 foreach {id net col} $tracks {
     if {[llength $track_ys($id)] == 0} { error "track $id is never used" }
     set low [expr {[tcl::mathfunc::min {*}$track_ys($id)] - 0.15}]
     set high [expr {[tcl::mathfunc::max {*}$track_ys($id)] + 0.15}]
     set track_span($id) [list $low $high]
     set x [column_x $col]
-    rect metal3 [expr {$x - 0.1}] $low [expr {$x + 0.1}] $high
-    lappend column_spans($col) [list $low $high $id]
+    if {$id ni $metal4_tracks} {
+        rect metal3 [expr {$x - 0.1}] $low [expr {$x + 0.1}] $high
+        lappend column_spans($col) [list $low $high $id]
+        continue
+    }
+    rect metal4 [expr {$x - 0.1}] $low [expr {$x + 0.1}] $high
+
+    # Pads closer than the Metal3 spacing merge into one
+    set pads {}
+    foreach y [lsort -real -unique $track_ys($id)] {
+        rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        set pad_low [expr {$y - 0.38}]
+        set pad_high [expr {$y + 0.38}]
+        if {[llength $pads] && $pad_low < [lindex $pads end 1] + 0.21} {
+            lset pads end 1 $pad_high
+        } else {
+            lappend pads [list $pad_low $pad_high]
+        }
+    }
+    foreach pad $pads {
+        lassign $pad pad_low pad_high
+        rect metal3 [expr {$x - 0.1}] $pad_low [expr {$x + 0.1}] $pad_high
+        lappend column_spans($col) [list $pad_low $pad_high $id]
+    }
+    # label off the via, or Magic moves it onto the via layer
+    set label_y($id) [expr {[lindex $pads 0 0] + 0.63}]
 }
 foreach col [array names column_spans] {
     set spans [lsort -real -index 0 $column_spans($col)]
@@ -442,7 +469,7 @@ foreach {id name} $ports {
 foreach {id name} {dl DL dlb DLB x1 X1 x2 X2 wd WD wdb WDB db DB foot_left FOOT} {
     lassign $track_span($id) low high
     set x [column_x $track_col($id)]
-    set yl [expr {($low + $high) / 2.0 + 0.5}]
+    set yl [expr {$id in $metal4_tracks ? $label_y($id) : ($low + $high) / 2.0 + 0.5}]
     box [um [expr {$x - 0.1}]] [um [expr {$yl - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$yl + 0.1}]]
     label $name c metal3
 }

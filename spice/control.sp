@@ -48,16 +48,18 @@ xmnb Y B VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1 m=1
 .ends ctl_nor2
 
 * Read gate driver. The three open conditions pull RSEL_N down through a stack of four, and the
-* wide OPEN pull-up closes the gates fast into about 55 fF of read-gate load.
+* wide OPEN pull-up closes the gates fast. The drawn slices put about 75 fF on RSEL_N, and PRE_N
+* kicks it up by 1.3 fF a slice just as the stack turns on.
 .subckt ctl_read_gate READ PRE_N SELECT OPEN RSEL_N VDD VSS
 xmpr RSEL_N READ VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 xmpp RSEL_N PRE_N VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 xmps RSEL_N SELECT VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 xmpo RSEL_N OPEN VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 m=1
-xmno RSEL_N OPEN STACK1 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
-xmnr STACK1 READ STACK2 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
-xmnp STACK2 PRE_N STACK3 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
-xmns STACK3 SELECT VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
+* stack of 2.4 um, so RSEL_N falls about as fast into the drawn load as 1.2 um did into the estimate
+xmno RSEL_N OPEN STACK1 VSS sg13_lv_nmos w=2.4u l=0.13u ng=1 m=1
+xmnr STACK1 READ STACK2 VSS sg13_lv_nmos w=2.4u l=0.13u ng=1 m=1
+xmnp STACK2 PRE_N STACK3 VSS sg13_lv_nmos w=2.4u l=0.13u ng=1 m=1
+xmns STACK3 SELECT VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1 m=1
 .ends ctl_read_gate
 
 .subckt control CLK CS WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 TRIM0 TRIM1 TRIM2 RESOLVED SAE WRITE_END
@@ -128,13 +130,15 @@ xpre IDLE_FAST IDLE_LATE SAE_N PRE_N VDD VSS ctl_nand3 wn=2.5u wp=2.5u lp=0.25u
 xrsel0 READ PRE_N A0_N OPEN RSEL_N0 VDD VSS ctl_read_gate
 xrsel1 READ PRE_N A0_Q OPEN RSEL_N1 VDD VSS ctl_read_gate
 
-* write gates
-xwsel0_n WRITE PRE_N A0_N WSEL0_N VDD VSS ctl_nand3 wn=0.45u wp=0.3u lp=0.13u
-xwsel0 WSEL0_N WSEL0 VDD VSS ctl_inv wn=0.6u wp=1.5u lp=0.25u
-xwsel1_n WRITE PRE_N A0_Q WSEL1_N VDD VSS ctl_nand3 wn=0.45u wp=0.3u lp=0.13u
-xwsel1 WSEL1_N WSEL1 VDD VSS ctl_inv wn=0.6u wp=1.5u lp=0.25u
-xwen_n WRITE PRE_N WEN_N VDD VSS ctl_nand2 wn=0.45u wp=0.3u lp=0.13u
-xwen WEN_N WEN VDD VSS ctl_inv wn=0.6u wp=1.5u lp=0.25u
+* Write gates. Each drawn slice adds about 3 fF of track to WSEL and WEN besides its gates, and
+* the write timer starts from WEN_N, so a late WEN or WSEL shortens the write. Their PMOS stay
+* long, because they are off and leak in standby.
+xwsel0_n WRITE PRE_N A0_N WSEL0_N VDD VSS ctl_nand3 wn=0.9u wp=0.3u lp=0.13u
+xwsel0 WSEL0_N WSEL0 VDD VSS ctl_inv wn=0.6u wp=3u lp=0.25u
+xwsel1_n WRITE PRE_N A0_Q WSEL1_N VDD VSS ctl_nand3 wn=0.9u wp=0.3u lp=0.13u
+xwsel1 WSEL1_N WSEL1 VDD VSS ctl_inv wn=0.6u wp=3u lp=0.25u
+xwen_n WRITE PRE_N WEN_N VDD VSS ctl_nand2 wn=0.9u wp=0.3u lp=0.13u
+xwen WEN_N WEN VDD VSS ctl_inv wn=0.6u wp=4u lp=0.25u
 
 * The write timer starts with the driver, so that its delay is all overlap of WEN and the wordline.
 xwstart WEN_N WSTART VDD VSS ctl_inv wn=0.3u wp=0.9u lp=0.25u
