@@ -235,9 +235,36 @@ pull-up at 0.13 um, otherwise the same netlist) it gave 184.4 and 189.1 mV again
 So each bench takes the loosest value that keeps its own figures within 5% of 1e-4 and reads
 the same bits, and sets it in its deck as ``access_reltol``. The pattern bench reads only at
 code 0 and takes 5e-4 above 1 V (typ and fast). The trim bench reports the split at the
-chosen code (code 4 at every corner) and takes 3e-4 above 1 V. Every 0.9 V point keeps 1e-4,
+chosen code (code 3 at every corner with the eight-stage timer) and takes 3e-4 above 1 V. Every 0.9 V point keeps 1e-4,
 which covers the slow corner and all three search decks. The code-7 split moves by up to 17% at
 3e-4, but the search only needs its bit, and every read at code 7 was right at both tolerances.
+
+The table above was made with the fourteen-stage sense timer. With the eight-stage timer, where
+the trim picks code 3, the same decks at typ and fast gave (codes 0 and 3, two reads each, mV):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point and codes
+     - 1e-4
+     - 3e-4
+     - 5e-4
+   * - typ, code 0
+     - 169.3, 168.9
+     - 172.1, 173.9
+     - 173.2, 173.2
+   * - typ, code 3
+     - 106.8, 107.2
+     - 108.0, 107.5
+     - 102.8, 103.3
+   * - fast, code 0
+     - 181.7, 181.1
+     - 184.4, 184.1
+     - 183.9, 182.4
+   * - fast, code 3
+     - 111.9, 112.6
+     - 113.0, 113.1
+     - 112.3, 112.0
 
 The accepted time points of the eight-access deck at tt, 0.9 V came to 2,419 at 1e-4 and 1,654
 at 3e-4, of the six-access deck at typ to 2,238, 1,575 and 1,352, and at fast to 2,157, 1,550
