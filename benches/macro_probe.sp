@@ -1,16 +1,20 @@
 * Shared by the whole-macro benches: the macro, its supply, its loads and the trace it writes.
 
-* Supply ramp with CLK low. The points every 0.25 ns keep the time step short while every
-* latch and delay line in the macro settles at once near 0.7 V, where longer steps ended in
-* 'timestep too small'.
+* Supply ramp with CLK low. The points every 0.25 ns up to 20 ns keep the time step short while
+* every latch and delay line in the macro settles, where longer steps ended in 'timestep too
+* small' (at 12.2 ns at tt, 0.9 V with points only every 0.5 ns after the ramp).
 vsup vdd 0 pwl(
 + 0 0 0.25n {vdd*1/40} 0.5n {vdd*2/40} 0.75n {vdd*3/40} 1n {vdd*4/40} 1.25n {vdd*5/40} 1.5n {vdd*6/40} 1.75n {vdd*7/40}
 + 2n {vdd*8/40} 2.25n {vdd*9/40} 2.5n {vdd*10/40} 2.75n {vdd*11/40} 3n {vdd*12/40} 3.25n {vdd*13/40} 3.5n {vdd*14/40} 3.75n {vdd*15/40}
 + 4n {vdd*16/40} 4.25n {vdd*17/40} 4.5n {vdd*18/40} 4.75n {vdd*19/40} 5n {vdd*20/40} 5.25n {vdd*21/40} 5.5n {vdd*22/40} 5.75n {vdd*23/40}
 + 6n {vdd*24/40} 6.25n {vdd*25/40} 6.5n {vdd*26/40} 6.75n {vdd*27/40} 7n {vdd*28/40} 7.25n {vdd*29/40} 7.5n {vdd*30/40} 7.75n {vdd*31/40}
 + 8n {vdd*32/40} 8.25n {vdd*33/40} 8.5n {vdd*34/40} 8.75n {vdd*35/40} 9n {vdd*36/40} 9.25n {vdd*37/40} 9.5n {vdd*38/40} 9.75n {vdd*39/40}
-+ 10n {vdd} 10.5n {vdd} 11n {vdd} 11.5n {vdd} 12n {vdd} 12.5n {vdd} 13n {vdd} 13.5n {vdd}
-+ 14n {vdd} 15n {vdd} 16n {vdd} 18n {vdd} 20n {vdd}
++ 10n {vdd} 10.25n {vdd} 10.5n {vdd} 10.75n {vdd} 11n {vdd} 11.25n {vdd} 11.5n {vdd} 11.75n {vdd}
++ 12n {vdd} 12.25n {vdd} 12.5n {vdd} 12.75n {vdd} 13n {vdd} 13.25n {vdd} 13.5n {vdd} 13.75n {vdd}
++ 14n {vdd} 14.25n {vdd} 14.5n {vdd} 14.75n {vdd} 15n {vdd} 15.25n {vdd} 15.5n {vdd} 15.75n {vdd}
++ 16n {vdd} 16.25n {vdd} 16.5n {vdd} 16.75n {vdd} 17n {vdd} 17.25n {vdd} 17.5n {vdd} 17.75n {vdd}
++ 18n {vdd} 18.25n {vdd} 18.5n {vdd} 18.75n {vdd} 19n {vdd} 19.25n {vdd} 19.5n {vdd} 19.75n {vdd}
++ 20n {vdd}
 + )
 xmem clk cs we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 trim0 trim1 trim2 q0 q1 q2 q3 q4 q5 q6 q7 vdd 0 bowlatch
 

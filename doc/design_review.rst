@@ -172,8 +172,9 @@ Second reading of the plan
        split.
      - serious
      - About 80 fF of cap_cmim on each data line, and in the second cut a chain started from
-       the replica wordline with two stages a code (about 105 ps at tt, 0.9 V). The step is 15
-       to 35 mV a code, larger than the plan's 16 to 19 mV.
+       the replica wordline with two stages a code (about 105 ps at tt, 0.9 V). The step was 15
+       to 35 mV a code. The third cut takes one stage a code over eight stages, and the step
+       averages 18.7 mV but alternates between 12 and 34 mV.
      - doc/split_table.rst; pending: split_table_targets.
 
 Review of the changes after the first transistor cut
@@ -287,16 +288,19 @@ covers each in the second cut:
      - serious
      - Still open. The race behind the first cut's misread at reltol 1e-3 (the timer started
        at the clock edge racing WLEN, and the fixed SAE_N release) is gone from the circuit,
-       and the supply ramp no longer ends in 'timestep too small'. Looser tolerances after the
-       start-up still moved the small splits by up to 27%, so reltol stays at 1e-4 and a
-       pattern run takes 60 to 67 minutes.
+       and the supply ramp no longer ends in 'timestep too small'. In the third cut the access
+       latch, which the start pulse left near balance, no longer moves the access start with the
+       tolerance, and each whole-macro bench loosens reltol only where its figures stay within
+       5% (5e-4 for the pattern and 3e-4 for the trim bench above 1 V). The slow corner keeps
+       1e-4, so its pattern run is still over 30 minutes.
      - doc/simulation_cost.rst; pending: pattern_runtime, trim_runtime, ci_budget.
    * - 2
      - With about 22 mV a code, code 0 sits far above code 7 and reaches 320 to 366 mV at ff,
        1.32 V, 85 C.
      - serious
-     - Taps placed from the measured table. Code 0 gives 172.5 mV on the tt die at 0.9 V,
-       above the plan's 140 mV, but 236 mV at fast, under the 300 mV of split_max.
+     - Taps placed from the measured table. In the second cut code 0 gave 172.5 mV on the tt
+       die at 0.9 V and 236 mV at fast. The third cut's eight-stage chain gives 133.7 mV and
+       180.9 mV, under the plan's 140 mV and the 300 mV of split_max.
      - split_max (pattern, code 0, three corners), doc/split_table.rst; pending:
        split_table_targets.
    * - 3
@@ -445,3 +449,96 @@ against the netlists:
      - minor
      - Already so in the patch: it drops stages 3 and 4 together.
      - tests/faults/dropped_delay_stage.patch; its [[fault]] comes with the model.
+
+Review of the changes after the third cut
+-----------------------------------------
+
+The third cut shortened the sense timer to eight stages with one stage a code and a guard of
+4, made the access latch set fully inside a longer start pulse, widened the drivers of the
+lines into the drawn slice, moved the slice's data lines to Metal4, and changed the benches
+(a tolerance for the accesses set by each bench, trim decks that run once, an address pass in
+the pattern). A reviewer who received only the specification and the plan with these changes
+written into it worked by reading and arithmetic. Its cases, each checked against the
+netlists and the runs:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - Read energy is over 2 pJ on the schematic (2.22 pJ in the metered deck) and 2.91 pJ
+       with an extracted slice, and the figures quoted in the plan summed to only 1.89 pJ.
+     - serious
+     - Still open. The plan's summary left out the start pulse, the row decoder, the write
+       gates and the end of access; the full table in doc/energy.rst adds up to the supply's
+       charge. The metered deck ran at code 0, as the pattern does.
+     - read_energy (pattern, typ); pending: read_energy, slice_in_macro.
+   * - D2
+     - clock_to_data is taken at the nominal die's code (3), but almost every real die fails
+       code 7 and gets code 2 or lower, so the delay row should hold at code 0.
+     - serious
+     - The locked row is at the trim's code on the nominal die, and the bench also prints
+       clock_to_data at code 0 (6.75 ns at slow on the schematic). With the extracted slice and
+       the fourteen-stage timer code 0 gave 8.22 ns at slow, over 8 ns.
+     - trim bench (ctd_code0_ns); pending: clock_to_data_extracted.
+   * - D3
+     - With G = 4 and a three-bit code, a guard applied toward the faster codes gives the same
+       code as the right one (last + 4 and last - 4 agree modulo 8), so the planted logic fault
+       cannot be caught.
+     - serious
+     - Taken for the engine, which is not built yet: it must compute the code in wider
+       arithmetic and saturate, and its bench must have dies whose first failure is exactly at
+       G and at G + 1.
+     - pending: trim_engine, fault_guard_toward_faster.
+   * - D4
+     - Every timing figure of the cut rests on the schematic slice, while the one extracted
+       macro run moved the trim by two or three codes.
+     - serious
+     - Still open. The drawn slice is not yet in signoff/bowlatch.toml.
+     - pending: slice_in_macro, clock_to_data_extracted.
+   * - D5
+     - At 0.9 V the split is set by how far the read gates have opened when SAE closes them,
+       not by the chain alone, which the uneven steps of the split table show.
+     - serious
+     - Confirmed by the runs (doc/design_failures.rst, split depends on how far the read gates
+       have opened). Opening the gates with the access needs new taps and a new guard and was
+       not taken. The suspected fight of the 2.4 um stack with the close pull-ups is not a
+       fault as built: OPEN is in the stack (see C4).
+     - pending: split_table_targets.
+   * - D6
+     - The CPU table is still broken: the trim search and the slow pattern stay at 1e-4.
+     - moderate
+     - Still open. The run times at the new tolerances come from the CI run.
+     - doc/simulation_cost.rst; pending: pattern_runtime, trim_runtime, ci_budget.
+   * - D7
+     - The smallest split at the trim's code is on the ff die at 0.9 V, 85 C (74.4 mV), which
+       CI does not run.
+     - moderate
+     - Not a fault: the locked row judges split_sae at each corner's own point, and 74.4 mV
+       holds the 60 mV there too. The point is recorded in doc/split_table.rst.
+     - trim bench at fast with vdd 0.9 (outside CI).
+   * - D8
+     - The model's one-slew split cannot follow the uneven steps, and the test that the short
+       search equals the full search passes on the model by construction.
+     - moderate
+     - Taken for the model: per-code splits from the transistor benches, and the 32-word
+       search on transistors by make trim as the real evidence.
+     - pending: model, model_agreement, make_trim.
+   * - D9
+     - SAE_N may fire in writes and change Q.
+     - moderate
+     - Not a fault as built (see C6).
+     - pattern.
+   * - D10
+     - ACTIVE was quoted at 0.92 V on a 0.9 V supply, and the latch fix was checked at tt only.
+     - minor
+     - The 0.92 V is ACTIVE lifted by SET_N's rise through the set device's gate capacitance at
+       the moment it was sampled. The start-up bench passes at slow and fast with the new
+       latch, and the trim bench runs it at every corner; the pulse's end against completion
+       at ff, 1.32 V has not been run on its own.
+     - startup (slow, fast), trim bench.

@@ -10,7 +10,7 @@ bowlatch is a 256-bit synchronous SRAM hard macro (32 words of 8 bits) for a low
                 +---------v---------+ WLEN_EARLY +------------------+
                 |      control      |----------->| sense_timer      |
                 | 18 registers,     |<-----------| replica wordline,|
-                | access and sense  |    SAE     | 14 stages, 8 taps|
+                | access and sense  |    SAE     |  8 stages, 8 taps|
                 | state, read gates |            +------------------+
                 |                   |----------->| write_timer      |
                 |                   |<-----------+------------------+
@@ -27,7 +27,7 @@ bowlatch is a 256-bit synchronous SRAM hard macro (32 words of 8 bits) for a low
           +-------------------------+     output_latch x 8 --> Q[7:0]
 ```
 
-A read works as follows. The clock edge starts the access, PRE_N releases the precharge, the selected column's read gate opens and WLEN raises the selected wordline. An early copy of WLEN raises a replica wordline that carries the load of one row, and the replica starts a chain of tracking stages, each second stage pulling down through a copy of the cell's read path. The tap that TRIM selects raises SAE. SAE closes the read gates, so the data lines hold the split that the cell made, then fires SAE_N and ends WLEN. The access ends when every amplifier has resolved (RESOLVED from sense_done), and only then are the latches pre-discharged and the precharge turned on again. Code 0 is the slowest tap and code 7 the replica itself. The trim's guard is 3 codes (rtl/trim_pkg.sv), taken from the measured table of split against code in doc/split_table.rst.
+A read works as follows. The clock edge starts the access, PRE_N releases the precharge, the selected column's read gate opens and WLEN raises the selected wordline. An early copy of WLEN raises a replica wordline that carries the load of one row, and the replica starts a chain of eight tracking stages, each pulling down through a copy of the cell's read path, with one stage a code. The tap that TRIM selects raises SAE. SAE closes the read gates, so the data lines hold the split that the cell made, then fires SAE_N and ends WLEN. The access ends when every amplifier has resolved (RESOLVED from sense_done), and only then are the latches pre-discharged and the precharge turned on again. Code 0 is the slowest tap and code 7 the replica itself. The trim's guard is 4 codes (rtl/trim_pkg.sv), taken from the measured table of split against code in doc/split_table.rst.
 
 ## Results
 
@@ -65,7 +65,7 @@ Open items are in signoff/pending. The largest are the read energy, which rose f
 
 | Target | What it does |
 |---|---|
-| `make typical` | Writes the checkerboard and its inverse to all 32 words at 1.2 V and 27 C on transistors and reads both back, printing bit_errors, split_max_mv, read_energy_pj and standby_na. |
+| `make typical` | Writes the checkerboard and its inverse to all 32 words at 1.2 V and 27 C on transistors and reads both back, then writes and reads four distinct words at addresses 0, 4, 8 and 16, printing bit_errors, split_max_mv, read_energy_pj and standby_na. |
 | `make test` | Builds everything from source, runs the project's own tests, runs `signoff run` on each configuration in signoff/ and prints signoff/pending. CI runs this. |
 | `make cells` | Netlists the xschem leaf cells into build/cells/. |
 | `make slice` | Draws the column slice in Magic, reports the n-well capacitance on each bitline and data line, runs the project's own LU.b and wide-metal scripts and `signoff run signoff/slice.toml` (DRC, LVS, extraction and the slice's rows). |
