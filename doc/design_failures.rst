@@ -381,3 +381,14 @@ With the Metal3 data lines the trim bench at ss, 0.9 V, -40 C (code 1) read ever
 so the data lines started the next read near 0.7 V and the amplifier resolved too slowly on
 them. The Metal4 data lines let the die take code 2 and read every word, at 7.632 ns
 clock-to-data (8.215 ns at code 0).
+
+Supply ramp stopped again after the merge
+-----------------------------------------
+
+With the eight-stage timer, the wider slice drivers and the new access latch together, the trim
+bench's search deck at tt, 0.9 V stopped at 12.2 ns with 'timestep too small' on CLK, where the
+supply source had a point only every 0.5 ns after the ramp. Each change had run through alone.
+Points every 0.25 ns up to 20 ns, a tighter reltol of 1e-5 for the start-up, and looser abstol
+and vntol each carried the same deck through. We took the points, which change neither the
+tolerances nor the circuit, and the search then read every code at typ. The settling after the
+ramp stays sensitive to small netlist changes.

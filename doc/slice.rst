@@ -299,6 +299,28 @@ Two slices cannot abut yet. For that the slice needs:
 - A check of the pair, for example a two-slice cell in LVS and DRC, and the array's bitline
   pitch (2.4 um a column) at the top edge.
 
+The macro with the drawn slice
+------------------------------
+
+With the ``[[cell]]`` block of the slice added to a copy of signoff/bowlatch.toml, the trim
+bench runs the macro with all eight slices extracted and every other block on its schematic.
+On the eight-stage sense timer with G = 4 (``signoff sim signoff/bowlatch.toml trim --corner
+slow`` and ``--corner typ`` in that copy):
+
+=====================  =======================  =====  =========  ===================
+Point                  Search errors, code 0-7  Code   split_sae  clock_to_data
+=====================  =======================  =====  =========  ===================
+slow (ss, 0.9 V)       0 0 0 0 0 0 0 8          2      80.14 mV   7.327 ns
+typ (tt, 1.2 V)        0 0 0 0 0 0 8 8          1      98.46 mV   2.540 ns
+tt, 0.9 V, 27 C        0 0 0 0 0 0 8 8          1      83.31 mV   5.157 ns
+=====================  =======================  =====  =========  ===================
+
+Code 0 gives 7.536 ns at slow. The extracted data lines and the slower opening of the read
+gates take split from the fastest codes, so the nominal dies fail code 6 or 7 and trim two to
+three codes slower than on the schematic. The stretch row clock_to_data_typ (2.5 ns) is missed
+by 40 ps. The fast corner and the pattern were not run with the Metal4 slice, so the layout key
+is not yet in signoff/bowlatch.toml.
+
 Not done
 --------
 
@@ -309,9 +331,8 @@ Not done
 - The pattern bench has run only at typ and only on the Metal3 data lines, and the standby
   current at fast with the drawn slice and the wider drivers is not measured. Counting off
   devices, the wider driver PMOS add about 4 nA at ff, 85 C, 1.32 V.
-- With the drawn slice the dies trim to codes 1 and 2 instead of 4, so the split table and the
-  guard, which were measured on the schematic, need measuring again.
-- The slow die's code-0 read takes 8.215 ns of the bench's 10 ns period.
+- With the drawn slice the dies trim to codes 1 and 2 (see above), so the split table and the
+  guard, which were measured on the schematic, need measuring again with it.
 - The slice cannot abut its neighbours yet (see above).
 - Wire resistance is not extracted (``parasitics = "c"``).
 - No dummy devices, and no guard rings round the amplifier.
