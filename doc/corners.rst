@@ -97,4 +97,27 @@ fs (0.9 V, 85 C)   0           194.1 mV   1.28 pJ      168.9 nA  29,572       3,
 Both skewed corners read every word, and the largest split stays under 300 mV. Each run took
 66 to 71 minutes of one core, over the 30-minute bound of a single run.
 
-Not run yet: the split-window bench at the crossings (the last line of ``make corners``).
+These runs were made on the second cut's sense timing. The skewed-corner pattern has not been
+run on the third cut's eight-stage timer.
+
+Split window at the crossings
+-----------------------------
+
+The split-window bench forces a code and runs the trim bench's measurement accesses (the far
+row's two words written, three reads at the code, two at code 0) at the crossing's own point.
+It ran at code 0, the pattern's code, with ``signoff sim benches/corners.toml split_window
+--corner slow_cold_high,fast_hot_low,fast_rc_slow,slow_rc_fast --at code=0`` (the last line of
+``make corners``) on the third cut (eight-stage timer), schematic, on 2026-12-24, beside the CI
+run.
+
+==============  ==========  ================  ================  =============
+Corner          Bit errors  Smallest split    Largest split     Clock to data
+==============  ==========  ================  ================  =============
+slow_cold_high  0           211.99 mV         212.51 mV         2.136 ns
+fast_hot_low    0           159.37 mV         159.65 mV         3.472 ns
+fast_rc_slow    0           191.89 mV         192.74 mV         1.775 ns
+slow_rc_fast    0           184.54 mV         184.82 mV         6.647 ns
+==============  ==========  ================  ================  =============
+
+Every read is right and code 0 stays under the 300 mV of split_max at every crossing, with the
+largest split (212 mV) on the slow devices at 1.32 V and -40 C.
