@@ -45,9 +45,11 @@ save v(xmem.out4) v(xmem.outb4) v(xmem.xslice4.dl) v(xmem.xslice4.dlb)
 save v(xmem.out5) v(xmem.outb5) v(xmem.xslice5.dl) v(xmem.xslice5.dlb)
 save v(xmem.out6) v(xmem.outb6) v(xmem.xslice6.dl) v(xmem.xslice6.dlb)
 save v(xmem.out7) v(xmem.outb7) v(xmem.xslice7.dl) v(xmem.xslice7.dlb)
-* Start-up at the header's reltol, then the accesses from 50 ns at the deck's access_reltol,
-* before the first access's inputs change at 55 ns. Each bench takes the loosest value whose
-* splits stay within 5% of reltol 1e-4 (see the simulation cost notes).
+* Start-up at reltol 1e-5, then the accesses from 50 ns at the deck's access_reltol, before the
+* first access's inputs change at 55 ns. The start-up ended in 'timestep too small' at 1e-4 in
+* some decks. Each bench takes the loosest access_reltol whose splits stay within 5% of 1e-4
+* (see the simulation cost notes).
+option reltol=1e-5
 stop when time > 50n
 run
 delete all

@@ -228,8 +228,8 @@ stretch with 'timestep too small' in some runs and passed in others: at tt, 0.9 
 input change), and at tt, 0.9 V with reltol 1e-3 either way. The supply source now has a breakpoint every 0.25 ns up to 10 ns, which
 keeps the step short through the settling without slowing the ramp, and every node carries
 the 1 Tohm shunt. The whole-macro benches run the ramp and the idle time before the first access
-at the header's reltol of 1e-4, and each bench sets its own reltol for the accesses (see the
-simulation cost notes).
+at a tighter reltol than the accesses, and each bench sets its own reltol for the accesses (see
+the simulation cost notes).
 
 Read gates open after the wordline (open)
 -----------------------------------------
@@ -389,6 +389,9 @@ With the eight-stage timer, the wider slice drivers and the new access latch tog
 bench's search deck at tt, 0.9 V stopped at 12.2 ns with 'timestep too small' on CLK, where the
 supply source had a point only every 0.5 ns after the ramp. Each change had run through alone.
 Points every 0.25 ns up to 20 ns, a tighter reltol of 1e-5 for the start-up, and looser abstol
-and vntol each carried the same deck through. We took the points, which change neither the
-tolerances nor the circuit, and the search then read every code at typ. The settling after the
-ramp stays sensitive to small netlist changes.
+and vntol each carried the same deck through. We took the points first, and the search then
+read every code at typ, but in the CI run the search deck on the ss die at 0.9 V, 27 C stopped
+the same way at 23.1 ns. The probe now also runs the start-up (the first 50 ns) at reltol 1e-5.
+With both, the start-ups of the search decks on tt, ss and ff and of the measurement decks at
+typ, slow and fast all ran through. The accesses keep their own tolerance, so no figure of a
+read moves, but the settling after the ramp stays sensitive to small netlist changes.

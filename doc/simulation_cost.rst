@@ -7,12 +7,12 @@ Gear integration and the KLU solver. Device evaluation takes over 90% of the run
 with about four Newton iterations a time point. A time point therefore costs about 100 to
 120 ms of one core, three times the plan's estimate of 40 ms.
 
-The benches start from a 10 ns supply ramp and run it, and the idle time up to 50 ns, at the
-header's reltol of 1e-4. The supply source has a breakpoint every 0.25 ns of the ramp and every
-node carries a 1 Tohm shunt, because the settling of all latches near 0.7 V otherwise ended
-some runs with 'timestep too small' (see the design failure notes). After 50 ns the deck can
-set its own reltol (``option reltol`` before ``resume`` in benches/macro_probe.sp). It stays at
-1e-4, because the looser values below moved the small splits by more than 5%.
+The benches start from a 10 ns supply ramp and run it, and the idle time up to 50 ns, at
+reltol 1e-5. The supply source has a breakpoint every 0.25 ns up to 20 ns and every node carries
+a 1 Tohm shunt, because the settling of all latches near 0.7 V otherwise ended some runs with
+'timestep too small' (see the design failure notes). After 50 ns each deck sets its own reltol
+for the accesses (``access_reltol``, read by ``option reltol`` before ``resume`` in
+benches/macro_probe.sp), as the sections below explain.
 
 Tolerance after the start-up
 ----------------------------
