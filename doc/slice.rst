@@ -305,7 +305,7 @@ The macro with the drawn slice
 With the ``[[cell]]`` block of the slice added to a copy of signoff/bowlatch.toml, the trim
 bench runs the macro with all eight slices extracted and every other block on its schematic.
 On the eight-stage sense timer with G = 4 (``signoff sim signoff/bowlatch.toml trim --corner
-slow`` and ``--corner typ`` in that copy):
+slow``, ``--corner typ`` and ``--corner fast --at vdd=0.9`` in that copy):
 
 =====================  =======================  =====  =========  ===================
 Point                  Search errors, code 0-7  Code   split_sae  clock_to_data
@@ -313,13 +313,16 @@ Point                  Search errors, code 0-7  Code   split_sae  clock_to_data
 slow (ss, 0.9 V)       0 0 0 0 0 0 0 8          2      80.14 mV   7.327 ns
 typ (tt, 1.2 V)        0 0 0 0 0 0 8 8          1      98.46 mV   2.540 ns
 tt, 0.9 V, 27 C        0 0 0 0 0 0 8 8          1      83.31 mV   5.157 ns
+ff, 0.9 V, 85 C        0 0 0 0 0 8 8 8          0      74.39 mV   3.823 ns
 =====================  =======================  =====  =========  ===================
 
 Code 0 gives 7.536 ns at slow. The extracted data lines and the slower opening of the read
-gates take split from the fastest codes, so the nominal dies fail code 6 or 7 and trim two to
-three codes slower than on the schematic. The stretch row clock_to_data_typ (2.5 ns) is missed
-by 40 ps. The fast corner and the pattern were not run with the Metal4 slice, so the layout key
-is not yet in signoff/bowlatch.toml.
+gates take split from the fastest codes, so the nominal dies fail code 5, 6 or 7 and trim
+two to three codes slower than on the schematic. The ff die's last passing code is 4, exactly
+the guard, so it trims to code 0 and one more failing code would reject it: G = 4, sized on the
+schematic, is too large for the drawn slice. The stretch row clock_to_data_typ (2.5 ns) is
+missed by 40 ps. The fast corner at 1.32 V and the pattern were not run with the Metal4 slice,
+so the layout key is not yet in signoff/bowlatch.toml.
 
 Not done
 --------
