@@ -290,3 +290,28 @@ a later point of the same bench take its trace, waiting on a lock if the first i
 running. Its log says when a trace was taken over. Of the twelve decks of a CI run, three
 searches and five measurement decks are simulated.
 
+
+The CI run of the third cut
+---------------------------
+
+``make test`` from a clean clone with an empty HOME (``bash .ci/run``) on 2026-12-24 ended
+SIGNOFF OPEN with exit 0 after 73 minutes of wall time on 8 cores, with nothing else running
+for most of it. The analysis times are ngspice's own figures from the run logs; the offset,
+snm and start-up benches print none, so their share is the span of their run folders.
+
+========================  ====  ========================================  ==============
+Bench                     Runs  Figures                                   Core-minutes
+========================  ====  ========================================  ==============
+pattern, typ (5e-4)       1     20,314 points, 149 a cycle, 2,645 s       44
+pattern, slow (1e-4)      1     32,872 points, 242 a cycle, 3,935 s       66
+pattern, fast (5e-4)      1     20,154 points, 148 a cycle, 2,487 s       41
+trim                      8     three searches of 542 to 603 s, five      49
+                                measurement decks of 198 to 277 s
+offset                    40    two decks a run                           about 45
+snm, startup, slice                                                       about 7
+========================  ====  ========================================  ==============
+
+The pattern now has 136 accesses (the address pass adds eight). The total is about 250
+core-minutes against the plan's 200, down from about 370, and the slow corner's pattern run is
+still 66 minutes of one core against 30, because that corner keeps reltol 1e-4. On a 2-core
+machine CI would take about 125 minutes.

@@ -161,6 +161,13 @@ die at 0.9 V and 85 C, which the split row does not judge, code 3 still gives 74
 clock-to-data at code 0 on the slow corner, 6.75 ns, is the figure that the tester period at
 0.9 V is derived from.
 
+These figures were taken before the read-gate stack went from 1.2 um to 2.4 um for the drawn
+slice and before the access latch was repaired. In the CI run with both, the trim still picks
+code 3 on every die, and code 3 gives 162.9 mV at typ, 137.1 mV at slow and 168.4 mV at fast,
+with clock-to-data at 0.9 V of 4.49 ns, 6.37 ns (6.64 ns at code 0) and 3.36 ns. The gates open
+further before SAE closes them, so every code holds more split. The table above has not been
+measured again with the wider stack.
+
 The spreads that the tracking stages are meant to hold, from the columns above:
 
 .. list-table::
