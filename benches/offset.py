@@ -67,9 +67,10 @@ def amplifier_pmos(given):
 
 def given_probes(given):
     """P1 (gate OUTB) and P3 (gate SAE_N), both in a DLB well, by their instance names in the flat slice."""
+    cards = amplifier_pmos(given).values()
     probes = {}
     for name, gate in (("xp1", "outb"), ("xp3", "sae_n")):
-        found = [card[0] for card in amplifier_pmos(given).values() if card[2].lower() == gate and card[4].lower() == "dlb"]
+        found = [card[0] for card in cards if card[2].lower() == gate and card[4].lower() == "dlb"]
         if len(found) != 1:
             raise OffsetError(f"the given slice has {len(found)} PMOS with gate {gate.upper()} in a DLB well")
         probes[name] = f"xslice.{found[0].lower()}"

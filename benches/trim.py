@@ -156,6 +156,8 @@ def simulate(name, accesses, header_text):
         fcntl.flock(lock, fcntl.LOCK_EX)
         if (store / "trace.txt").is_file() and (store / "ngspice.log").is_file():
             print(f"{name}: the same deck already ran for this bench ({store.name}); its trace is used")
+            shutil.copy(store / "trace.txt", folder / "trace.txt")
+            shutil.copy(store / "ngspice.log", folder / "ngspice.log")
         else:
             with open(folder / "ngspice.log", "w") as log:
                 done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
@@ -164,9 +166,6 @@ def simulate(name, accesses, header_text):
                 raise TrimError(f"ngspice failed in {folder}; see ngspice.log")
             shutil.copy(folder / "trace.txt", store / "trace.txt")
             shutil.copy(folder / "ngspice.log", store / "ngspice.log")
-    if not (folder / "trace.txt").is_file():
-        shutil.copy(store / "trace.txt", folder / "trace.txt")
-        shutil.copy(store / "ngspice.log", folder / "ngspice.log")
     return measure.read_table(folder / "trace.txt")
 
 
