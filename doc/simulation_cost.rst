@@ -270,6 +270,55 @@ The accepted time points of the eight-access deck at tt, 0.9 V came to 2,419 at 
 at 3e-4, of the six-access deck at typ to 2,238, 1,575 and 1,352, and at fast to 2,157, 1,550
 and 1,341, at 1e-4, 3e-4 and 5e-4. About 305 of them are the start-up in every deck.
 
+Pattern tolerance at 0.9 V
+--------------------------
+
+The pattern bench runs at 0.9 V at the slow corner and, outside CI, at sf and fs, and there it
+took 1e-4, so the slow run was the longest of CI. With the present netlist we ran the six-access
+deck (the far row's two words written, then each read twice at code 0, schematic, from a scratch
+folder with the project's netlists, stimulus and probe) at every 0.9 V point at 1e-4 and 2e-4.
+Every read returned the right word at both values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Splits at 1e-4 (mV)
+     - Splits at 2e-4 (mV)
+     - Largest change
+     - Accepted points, 1e-4 and 2e-4
+   * - ss, 0.9 V, -40 C
+     - 164.2, 163.9, 163.9, 164.0
+     - 165.2, 165.1, 166.4, 164.5
+     - 1.5%
+     - 2,066 and 1,636
+   * - tt, 0.9 V, 27 C
+     - 163.1, 163.5, 163.4, 163.6
+     - 165.5, 165.7, 165.7, 166.3
+     - 1.7%
+     - 2,059 and 1,656
+   * - ff, 0.9 V, 85 C
+     - 159.8, 159.7, 159.5, 159.8
+     - 161.2, 161.4, 161.1, 161.1
+     - 1.1%
+     - 2,048 and 1,656
+   * - sf, 0.9 V, -40 C
+     - 148.3, 148.5, 148.5, 148.4
+     - 149.0, 149.5, 149.7, 149.9
+     - 1.0%
+     - 2,132 and 1,729
+   * - fs, 0.9 V, 85 C
+     - 178.7, 178.3, 178.1, 178.1
+     - 181.2, 181.0, 181.0, 181.0
+     - 1.6%
+     - 1,987 and 1,613
+
+At ss, 3e-4 gave 168.4, 167.6 and 167.8 mV (2.5% high, 1,464 points) and 2e-4 with trtol 10
+gave up to 2.5% high in 1,477 points. We took 2e-4, the value with every point under 2%, for the
+pattern at 0.9 V. The analysis time of the slow deck fell from 229 s to 160 s. At typ, trtol 10
+on top of 5e-4 saved only 6% of the analysis time, and it was not taken. These decks hold the
+schematic slice; the check was not repeated with the extracted slice.
+
 Fewer stages do not mean fewer points
 -------------------------------------
 
