@@ -395,3 +395,31 @@ the same way at 23.1 ns. The probe now also runs the start-up (the first 50 ns) 
 With both, the start-ups of the search decks on tt, ss and ff and of the measurement decks at
 typ, slow and fast all ran through. The accesses keep their own tolerance, so no figure of a
 read moves, but the settling after the ramp stays sensitive to small netlist changes.
+
+Wordline stop gate too slow to rise
+-----------------------------------
+
+To end the wordline sooner after SAE, WLEN was made by one complex gate, low while idle, after
+WRITE_END, or from SAE or SENSING in a read. Its pull-up was four PMOS deep, and WLEN took about
+0.3 ns to rise, so WLEN_EARLY rose up to 0.15 ns late and clock-to-data grew by up to 0.24 ns
+(short deck, tt, 1.2 V, drawn slice). SAE itself rises slowly, and the wordline still fell
+0.48 ns after it, so the bitlines gained nothing. We went back to the NAND3 and inverter for WLEN.
+
+Replica lead set by size, not by the lead alone
+-----------------------------------------------
+
+With WLEN gated per group of rows, WLEN_EARLY was sized to keep its lead on the wordline. A copy
+two inverters after WLEN gave a lead of 0.23 ns and 124 mV of split at code 0 against 100 mV
+before, and a weak inverter with a 0.25 um pull-up gave a lead of 0.25 ns but 136 mV, because
+its slow edge also delays the replica driver and the timer behind it. We sized the copy on the
+split at code 0 in the short deck rather than on the lead, and kept 0.3/0.4 um (111 mV).
+
+Start-up stopped on one size of the replica's WLEN copy
+-------------------------------------------------------
+
+With the replica's copy of WLEN at 0.3/0.45 um, the start-up bench at slow stopped at 6.0 us
+of the 10 us ramp with 'timestep too small' on CLK, which is held low through 1 kOhm. The same
+bench ran through at 0.3/0.4, 0.3/0.5, 0.25/0.45 and 0.35/0.45 um, and at 0.3/0.45 um with a
+0.25 um pull-up, so the stop is the solver's and not a state of the circuit. We took 0.3/0.4 um,
+the neighbour with the larger split, and ran the start-up at slow and fast, the short deck and
+the trim bench again on it.

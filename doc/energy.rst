@@ -3,116 +3,282 @@ Read energy by block
 
 The pattern bench gives one read energy for the whole macro (pattern bench at tt, 1.2 V, 27 C,
 TRIM = 0, taken as the supply charge from each read's clock edge over one 10 ns period). To see
-where it goes, we ran a short deck in which each block draws VDD through its own 0 V source,
-and integrated each source's current over the same window.
+where it goes, we run a short deck in which each block draws VDD through its own 0 V source,
+and integrate each source's current over the same window.
 
 How the figures were made
 -------------------------
 
-The short deck is a copy of the whole macro on the schematic, with the same cells, supply ramp,
-stimulus generator, probe and tolerances as the trim bench. It writes 0xFF and 0x00 into the far
-row (addresses 30 and 31) and then reads 30, 31 and 30 again at code 0. Only the supply pins of
-the instances were changed: the control's instances were split into groups by their supply, and
-the sense timer, the completion tree, the row decoder, the array, the bitline precharge, the rest
-of the column slices and the output latches each got their own meter. The deck was generated in
-a scratch folder and is not part of the project.
+The short deck is a copy of the whole macro with the same cells, supply ramp, stimulus
+generator and probe as the whole-macro benches, at the pattern's access tolerance for 1.2 V
+(5e-4). It writes 0xFF and 0x00 into the far row (addresses 30 and 31) and then reads 30, 31
+and 30 again at code 0. Only the supply pins of the instances were changed: the control's
+instances were split into groups by their supply, and the sense timer, the completion tree, the
+row decoder, the array, the bitline precharge, the rest of the column slices and the output
+latches each got their own meter. The deck is generated in a scratch folder and is not part of
+the project.
+
+For the drawn slice, the deck takes the extracted slice with its well junctions (the netlist
+that ``make all`` writes from the layout) in all eight places. Its four bitline precharge PMOS
+are found by their gate (PRE_N) and their source (VDD) and moved onto the precharge meter, so
+both versions of the slice are split the same way.
 
 The deck runs with the default sparse solver instead of KLU. With KLU and the 19 meters, a
-5-access run had not finished after 40 minutes, while without KLU it took 245 s.
+5-access run had not finished after 40 minutes, while without KLU it takes under 3 minutes.
 
 We take the mean of the second and third reads, because those change every Q bit (one rising, one
-falling) as every read of the pattern does. The first read leaves Q unchanged and gives about
-0.1 pJ less. The sum of the meters matches the main supply's charge to 0.1 fJ, and the mean of
-2.27 pJ is within 2% of the 2.31 pJ that the pattern bench gave in CI.
+falling) as every read of the pattern does. The sum of the meters matches the main supply's
+charge to 0.1 fJ. On the schematic slice the mean is 2.290 pJ, 1.5% under the 2.3246 pJ that the
+pattern bench gave in CI on the same design, so the short deck reads a little low.
 
-Energy per read at tt, 1.2 V, 27 C, code 0 (schematic)
-------------------------------------------------------
+Energy per read at tt, 1.2 V, 27 C, code 0
+------------------------------------------
 
-The first column is the sense timer of the second cut (14 stages, code 0 on chain node 14) and
-the second the present one (8 stages, code 0 on chain node 8, see the split table).
+The first column is the design before this round on the schematic slice, and the second the
+same design with the drawn slice extracted. The last two columns add the two changes below,
+both with the drawn slice.
 
-.. list-table:: Read energy (pJ)
+.. list-table:: Read energy (pJ), short deck
    :header-rows: 1
 
    * - Block
-     - 14-stage timer
-     - 8-stage timer
-   * - Clock buffer and the 18 registers
-     - 0.330
-     - 0.330
+     - Schematic slice
+     - Drawn slice
+     - With clock gates
+     - With WLEN per group
+   * - Clock buffer, clock gates and the 18 registers
+     - 0.332
+     - 0.357
+     - 0.163
+     - 0.163
    * - Start pulse and access state
-     - 0.142
-     - 0.142
+     - 0.155
+     - 0.155
+     - 0.154
+     - 0.153
    * - WLEN and WLEN_EARLY drivers
+     - 0.278
      - 0.279
      - 0.279
+     - 0.086
    * - PRE_N driver and its delay
-     - 0.183
-     - 0.183
+     - 0.190
+     - 0.253
+     - 0.253
+     - 0.253
    * - Read gate drivers (RSEL_N0, RSEL_N1)
-     - 0.060
-     - 0.055
+     - 0.069
+     - 0.084
+     - 0.084
+     - 0.090
    * - Sense state, OPEN and SAE_N
-     - 0.200
-     - 0.200
+     - 0.208
+     - 0.287
+     - 0.287
+     - 0.287
    * - Write gates and the end of access
-     - 0.034
-     - 0.034
+     - 0.042
+     - 0.041
+     - 0.041
+     - 0.042
    * - Replica wordline
      - 0.070
      - 0.070
+     - 0.070
+     - 0.070
    * - Tracking chain
-     - 0.026
+     - 0.020
+     - 0.020
+     - 0.020
      - 0.020
    * - Taps, tap mux and SAE buffer
-     - 0.046
+     - 0.053
+     - 0.053
+     - 0.053
      - 0.053
    * - Completion tree (sense_done)
      - 0.069
      - 0.069
-   * - Row decoder and wordline drivers
+     - 0.070
+     - 0.069
+   * - Row decoder, group gates and wordline drivers
      - 0.071
      - 0.071
+     - 0.071
+     - 0.146
    * - Bitline precharge (bitline restore)
-     - 0.249
-     - 0.249
+     - 0.248
+     - 0.446
+     - 0.449
+     - 0.450
    * - Column slices (data-line precharge, amplifier, write driver)
-     - 0.362
-     - 0.319
+     - 0.343
+     - 0.463
+     - 0.422
+     - 0.431
    * - Output latches and Q into 10 fF
-     - 0.144
-     - 0.144
+     - 0.142
+     - 0.146
+     - 0.146
+     - 0.145
    * - Total
-     - 2.266
-     - 2.216
+     - 2.290
+     - 2.795
+     - 2.563
+     - 2.459
 
-The array's own supply and the write timer draw under 1 fJ a read.
+The array's own supply and the write timer draw under 1 fJ a read. All four columns are from
+the transistor-level short deck. The second to fourth use the extracted slice, and every other
+block is the schematic with estimated wire loads.
 
-What the table shows
---------------------
+With the schematic slice, the design with both changes gives 1.977 pJ in the same deck (2.290 pJ
+before), with 203 mV of split at code 0 (204 mV before) and 2.329 ns clock-to-data (2.326 ns
+before). The registers, the WLEN drivers and the row decoder move as with the drawn slice, and
+the column slices lose 0.025 pJ because DQ stays still in a read.
 
-The sense timer itself is small. The replica, the chain and the taps take 0.14 pJ together, and
-the completion tree 0.07 pJ. Crowbar current in the slow-edged tracking stages is inside the
-chain's 0.026 pJ, so it cannot be what raised the read energy.
+What the drawn slice adds
+-------------------------
 
-The code-0 wordline length matters less than expected. Cutting code 0 from 14 to 8 stages (220 mV
-to 170 mV of split at this point) saved 0.05 pJ, almost all of it on the data lines, which the
-amplifier discharges less. The bitline restore did not move at all (0.249 pJ). A likely reason is
-the unselected column of each pair, which has no data line on it and falls about five times
-faster, so that most of its swing is already made at the shorter code. We have not probed the
-bitlines to confirm this.
+The drawn slice adds 0.505 pJ a read. The largest part is the bitline restore (0.198 pJ). Each
+bitline carries 11 fF to 15 fF of extracted wire in the slice, and in every read the bitline of
+the unselected column that holds the 0 falls all the way to 0 V, while that of the selected
+column reaches about 0.05 V before the wordline ends. The restore therefore scales with the
+bitline capacitance. Neighbouring bitlines of the two columns couple by 6.6 fF, which pulls the
+high bitline of column 0 down to 0.88 V when column 1 discharges.
 
-The largest lines are in the fixed access path: the registers and clock (0.33 pJ), the WLEN
-driver, which drives the gates of all 16 wordline drivers (0.28 pJ), the PRE_N driver (0.18 pJ),
-the start pulse's eleven slow stages (0.14 pJ) and the sense state with the SAE_N driver
-(0.20 pJ). The column slices, the bitline restore and the Q loads take 0.71 pJ. Reaching 2 pJ
-with margin needs cuts in those lines. The sense timer alone cannot give them.
+The other additions are the column slices (0.120 pJ, mostly the larger data lines and the
+write driver's input on DQ), SAE_N (0.079 pJ) and PRE_N (0.063 pJ), which each carry 7.5 fF to
+8 fF of extracted wire a slice, the registers' DQ outputs (0.025 pJ) and RSEL_N (0.015 pJ).
 
-Standby with the 8-stage timer
-------------------------------
+Clock gates on the input registers
+----------------------------------
 
-The falling-node taps leave a 0.5 um PMOS off in standby, and six stages and three tap inverters
-are gone. The same short deck at ff, 1.32 V, 85 C (typical passives), followed by the pattern's
-idle window with CLK stopped and CS low, gives 753.95 nA, against the 752 nA that the pattern
-bench gave in CI on the 14-stage timer. This is the short deck's figure. The pattern bench at
-fast was not run on the new timer.
+Before this change all 18 registers were clocked on every edge, and the data registers passed
+the pins' data to DQ in every read, so that DQ and the write drivers' inputs switched too. Now
+the CS register alone takes the clock buffer's CLOCK. The WE, address and trim registers take
+ACCESS_CLOCK, which runs only while CS is high, and the data registers take DATA_CLOCK, which
+runs only when CS and WE are both high. Each enable is held in a small latch that is open while
+CLK is low, and each gated clock is a NOR of CLOCK_N and the latched enable. CLOCK_N rises
+before the latch opens and falls before CLOCK rises, so the gated clock cannot glitch on either
+edge. The register itself is unchanged. CS and WE must now also be set up at the enable latches,
+which close as CLOCK rises. Setup and hold at the pins are not measured yet.
+
+Its effect with the drawn slice, short deck at tt, 1.2 V, 27 C:
+
+=============================  ===========  ==========
+Figure                         Before       After
+=============================  ===========  ==========
+Read energy                    2.795 pJ     2.563 pJ
+Clock and registers            0.357 pJ     0.163 pJ
+Column slices                  0.463 pJ     0.422 pJ
+Split at SAE                   101 mV       100 mV
+Clock to data                  2.545 ns     2.513 ns
+=============================  ===========  ==========
+
+The smaller clock buffer (xclock2 now drives only the CS register, the two latches and the start
+pulse) makes clock-to-data a little shorter.
+
+WLEN for one group of rows
+--------------------------
+
+WLEN used to drive the WLEN gates of all 16 wordline drivers, about 190 fF, from an inverter
+with an 8/0.25 um pull-up. The row decoder now gates WLEN with each predecoded line PB, so only
+the four drivers of the selected group see it switch. Each group gate is a NAND2 and an inverter
+that drives the four drivers' 2.5 um pairs. The control's WLEN inverter is now 1/2.5 um, because
+it drives only the four group gates.
+
+The group gate adds two stages between WLEN and the wordline, and the replica wordline has to
+keep its lead on the wordline, because the split at every code depends on it. WLEN_EARLY still
+comes from WLEN_N through one inverter, now a weak one (0.3/0.4 um), so that it rises about as
+far ahead of the wordline as before. The replica's input edge also sets the timer's delay, so
+the lead alone does not fix the split, and we chose the size from the split at code 0 in the
+short deck (sizes tried are listed below).
+
+Its effect with the drawn slice and the clock gates, short deck at tt, 1.2 V, 27 C:
+
+================================  ===========  ==========
+Figure                            Before       After
+================================  ===========  ==========
+Read energy                       2.563 pJ     2.459 pJ
+WLEN drivers and row decoder      0.350 pJ     0.232 pJ
+Split at SAE, code 0              100 mV       111 mV
+Clock to data                     2.513 ns     2.541 ns
+WLEN_EARLY to the wordline        0.267 ns     0.304 ns
+SAE to the wordline's fall        0.527 ns     0.577 ns
+================================  ===========  ==========
+
+The two edge figures before the change come from the deck without the clock gates, which do
+not touch that path. The wordline now falls 50 ps later after SAE, which the bitline restore
+hardly shows, because both bitlines that fall are near 0 V by then.
+
+Trim bench with the drawn slice
+-------------------------------
+
+The trim bench was run at typ, slow and fast on a copy of the configuration that gives the slice
+its layout (``signoff sim`` with the extracted slice in all eight places, both changes in). Its
+search at 0.9 V and 27 C reads codes 0 to 5 clean on the tt and ff dies and 0 to 6 on the ss
+die. The ff die now passes one code more than the guard of 4, where it passed exactly the guard
+before, most likely because the split grew by about 10%.
+
+==============================================  ===============  ===============
+Figure, trim bench                              Before           After
+==============================================  ===============  ===============
+Chosen code, typ / slow / fast                  1 / 2 / 0        1 / 2 / 1
+split_sae, typ (1.2 V)                          not recorded     108.4 mV
+split_sae, slow (0.9 V)                         not recorded     84.9 mV
+split_sae, fast (1.32 V)                        not recorded     107.6 mV
+clock_to_data, typ (0.9 V)                      5.157 ns         5.175 ns
+clock_to_data, slow (0.9 V)                     7.327 ns         7.381 ns
+clock_to_data at code 0, slow (0.9 V)           7.536 ns         7.624 ns
+clock_to_data, fast (0.9 V)                     3.823 ns         3.805 ns
+clock_to_data_typ (1.2 V, stretch 2.5 ns)       2.540 ns         2.549 ns
+==============================================  ===============  ===============
+
+The figures before come from the earlier run of the same bench with the drawn slice, listed in
+signoff/pending. The start-up bench gives 0 wrong idle signals at slow and fast on the final
+sizes.
+
+Standby
+-------
+
+The group gates and the clock gates add leaking devices. The same short deck at ff, 1.32 V,
+85 C (typical passives), followed by the pattern's idle window with CLK stopped and CS low,
+gives 768.9 nA before the two changes and 779.5 nA after, both with the drawn slice. The row
+decoder adds 29.7 nA (a transient of the row decoder alone at that corner gives 12.2 nA more,
+and we have not found the rest), the clock gates 3.8 nA, the smaller clock buffer and WLEN
+inverter save 18.0 nA, and the slices draw 5.1 nA less because DQ holds other data. With the
+schematic slice and the design before this round, the same deck gave 754 nA against the 752 nA
+of the pattern bench in CI.
+
+Attempts at read_energy
+-----------------------
+
+The limit is 2 pJ. Every figure here is the short deck at tt, 1.2 V, 27 C, code 0.
+
+1. Shorter code 0 (previous round, schematic slice). Cutting code 0 from 14 to 8 tracking stages
+   (220 mV to 170 mV of split at this point) saved 0.05 pJ, almost all on the data lines. The
+   bitline restore did not move, which the bitline probes of this round explain: the bitlines
+   that fall are near 0 V at either length.
+2. Clock gates on the input registers (kept). 2.795 pJ to 2.563 pJ with the drawn slice.
+3. WLEN per group, ended straight from SAE (dropped). The control's WLEN came from one complex
+   gate (low while idle, after WRITE_END, or from SAE or SENSING in a read), so that SAE would end
+   the wordline three gates sooner. It gave 2.443 pJ (first sizing) and 2.473 pJ (wider), but its
+   four-deep pull-up made WLEN rise in about 0.3 ns, WLEN_EARLY rose 0.09 ns to 0.15 ns late,
+   clock-to-data grew by 0.18 ns to 0.24 ns, and the wordline still fell 0.48 ns to 0.53 ns after
+   SAE, so the bitlines gained nothing.
+4. WLEN per group with the NAND3 and inverter kept (kept). 2.563 pJ to 2.459 pJ. The replica's
+   copy of WLEN was tried as two inverters after WLEN (split 128 mV and 124 mV), one 0.3/0.6 um
+   inverter from WLEN_N (96 mV), one with a 0.45/0.25 um pull-up (136 mV), one with a
+   0.45/0.13 um pull-up (107 mV, dropped because the start-up bench stopped on it at slow) and
+   one with a 0.4/0.13 um pull-up (111 mV, kept), against 100 mV before.
+
+The best figure is 2.459 pJ in the short deck with the drawn slice, which at the short deck's
+1.5% offset would be about 2.50 pJ in the pattern. The pattern bench itself was not run. What
+remains is mostly fixed capacitance that no control change reaches: the bitline restore
+(0.45 pJ, 8 bitlines of the unselected columns and 8 of the selected ones at nearly full swing),
+the column slices (0.43 pJ), SAE_N with the sense state (0.29 pJ), PRE_N (0.25 pJ) and the
+output latches (0.15 pJ). Reaching 2 pJ needs the bitlines of the unselected column not to
+discharge, or less bitline and data-line capacitance in the slice. Two smaller candidates were
+not tried in this round: the start pulse's 13 slow stages (0.15 pJ), which fewer and longer
+stages could make, and ending the wordline from SAE through an OAI gate in place of the NAND2
+on SENSING, which we estimate at about 0.02 pJ.

@@ -47,6 +47,20 @@ xmna Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1 m=1
 xmnb Y B VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1 m=1
 .ends ctl_nor2
 
+* Enable latch of a clock gate, open while CLOCK is low. STORE follows D and Q_N is its inverse.
+* Minimum NMOS and 0.3/0.25 PMOS throughout, as in the register, since it is off the access path.
+.subckt ctl_enable_latch D CLOCK CLOCK_N STORE Q_N VDD VSS
+xpass_p STORE CLOCK D VDD sg13_lv_pmos w=0.3u l=0.25u ng=1 m=1
+xpass_n STORE CLOCK_N D VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xout_p Q_N STORE VDD VDD sg13_lv_pmos w=0.3u l=0.25u ng=1 m=1
+xout_n Q_N STORE VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+* keeper, clocked so that it never fights the pass devices
+xkeep_p1 KEEP_P Q_N VDD VDD sg13_lv_pmos w=0.3u l=0.25u ng=1 m=1
+xkeep_p2 STORE CLOCK_N KEEP_P VDD sg13_lv_pmos w=0.3u l=0.25u ng=1 m=1
+xkeep_n2 STORE CLOCK KEEP_N VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xkeep_n1 KEEP_N Q_N VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+.ends ctl_enable_latch
+
 * Read gate driver. The three open conditions pull RSEL_N down through a stack of four, and the
 * wide OPEN pull-up closes the gates fast. The drawn slices put about 75 fF on RSEL_N, and PRE_N
 * kicks it up by 1.3 fF a slice just as the stack turns on.
@@ -67,28 +81,41 @@ xmns STACK3 SELECT VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1 m=1
 + TQ0 TQ1 TQ2 WLEN_EARLY WSTART VDD VSS
 
 * clock buffer
+* xclock2 drives only the CS register, the two enable latches and the start pulse
 xclock1 CLK CLOCK_N VDD VSS ctl_inv wn=0.6u wp=1.2u lp=0.13u
-xclock2 CLOCK_N CLOCK VDD VSS ctl_inv wn=1u wp=4u lp=0.25u
+xclock2 CLOCK_N CLOCK VDD VSS ctl_inv wn=0.3u wp=0.9u lp=0.25u
+
+* Clock gates. The access registers (WE, address, trim) are clocked only when CS is high and
+* the data registers only in a write, so a read leaves DQ still. Each enable is latched while
+* CLK is low, and the gated clock is a NOR on CLOCK_N, which falls before CLOCK rises and
+* rises before the latch opens again, so a gated clock never glitches.
+xaccess_latch CS CLOCK CLOCK_N ACCESS_EN ACCESS_EN_N VDD VSS ctl_enable_latch
+* minimum, long PMOS for leakage
+xwrite_request WE CS WRITE_REQUEST_N VDD VSS ctl_nand2 wn=0.15u wp=0.3u lp=0.25u
+xwrite_latch WRITE_REQUEST_N CLOCK CLOCK_N WRITE_EN_N WRITE_EN VDD VSS ctl_enable_latch
+* ten register clock inputs each, about 15 fF
+xaccess_clock CLOCK_N ACCESS_EN_N ACCESS_CLOCK VDD VSS ctl_nor2 wn=0.3u wp=1.2u lp=0.13u
+xdata_clock CLOCK_N WRITE_EN_N DATA_CLOCK VDD VSS ctl_nor2 wn=0.3u wp=1.2u lp=0.13u
 
 * input registers
 xreg_cs CS CLOCK CS_Q VDD VSS register
-xreg_we WE CLOCK WE_Q VDD VSS register
-xreg_a0 A0 CLOCK A0_Q VDD VSS register
-xreg_a1 A1 CLOCK RA1 VDD VSS register
-xreg_a2 A2 CLOCK RA2 VDD VSS register
-xreg_a3 A3 CLOCK RA3 VDD VSS register
-xreg_a4 A4 CLOCK RA4 VDD VSS register
-xreg_d0 D0 CLOCK DQ0 VDD VSS register
-xreg_d1 D1 CLOCK DQ1 VDD VSS register
-xreg_d2 D2 CLOCK DQ2 VDD VSS register
-xreg_d3 D3 CLOCK DQ3 VDD VSS register
-xreg_d4 D4 CLOCK DQ4 VDD VSS register
-xreg_d5 D5 CLOCK DQ5 VDD VSS register
-xreg_d6 D6 CLOCK DQ6 VDD VSS register
-xreg_d7 D7 CLOCK DQ7 VDD VSS register
-xreg_trim0 TRIM0 CLOCK TQ0 VDD VSS register
-xreg_trim1 TRIM1 CLOCK TQ1 VDD VSS register
-xreg_trim2 TRIM2 CLOCK TQ2 VDD VSS register
+xreg_we WE ACCESS_CLOCK WE_Q VDD VSS register
+xreg_a0 A0 ACCESS_CLOCK A0_Q VDD VSS register
+xreg_a1 A1 ACCESS_CLOCK RA1 VDD VSS register
+xreg_a2 A2 ACCESS_CLOCK RA2 VDD VSS register
+xreg_a3 A3 ACCESS_CLOCK RA3 VDD VSS register
+xreg_a4 A4 ACCESS_CLOCK RA4 VDD VSS register
+xreg_d0 D0 DATA_CLOCK DQ0 VDD VSS register
+xreg_d1 D1 DATA_CLOCK DQ1 VDD VSS register
+xreg_d2 D2 DATA_CLOCK DQ2 VDD VSS register
+xreg_d3 D3 DATA_CLOCK DQ3 VDD VSS register
+xreg_d4 D4 DATA_CLOCK DQ4 VDD VSS register
+xreg_d5 D5 DATA_CLOCK DQ5 VDD VSS register
+xreg_d6 D6 DATA_CLOCK DQ6 VDD VSS register
+xreg_d7 D7 DATA_CLOCK DQ7 VDD VSS register
+xreg_trim0 TRIM0 ACCESS_CLOCK TQ0 VDD VSS register
+xreg_trim1 TRIM1 ACCESS_CLOCK TQ1 VDD VSS register
+xreg_trim2 TRIM2 ACCESS_CLOCK TQ2 VDD VSS register
 
 * Start pulse. It opens only after the registers have settled, so that a CS_Q left high
 * by the previous cycle cannot start an access.
@@ -156,12 +183,15 @@ xwstart WEN_N WSTART VDD VSS ctl_inv wn=0.3u wp=0.9u lp=0.25u
 xsensing OPEN SENSING VDD VSS ctl_inv wn=0.3u wp=0.6u lp=0.13u
 xstop_read SENSING WE_N RUN_READ VDD VSS ctl_nand2 wn=0.6u wp=0.6u lp=0.13u
 xstop_write WRITE_END RUN_WRITE VDD VSS ctl_inv wn=0.3u wp=0.6u lp=0.13u
-xwlen_n ACTIVE RUN_READ RUN_WRITE WLEN_N VDD VSS ctl_nand3 wn=1.5u wp=1.5u lp=0.13u
-xwlen WLEN_N WLEN VDD VSS ctl_inv wn=3u wp=8u lp=0.25u
+* 1 um, since WLEN_N drives only the WLEN inverter and the replica's copy
+xwlen_n ACTIVE RUN_READ RUN_WRITE WLEN_N VDD VSS ctl_nand3 wn=1u wp=1u lp=0.13u
+* four group gates of the row decoder, about 20 fF
+xwlen WLEN_N WLEN VDD VSS ctl_inv wn=1u wp=2.5u lp=0.25u
 
-* The replica wordline takes its own copy of WLEN, which is not loaded by the 16 row drivers
-* and so leads WLEN. The lead brings code 7 close to zero split.
-xwlen_early WLEN_N WLEN_EARLY VDD VSS ctl_inv wn=0.6u wp=1.5u lp=0.13u
+* The replica wordline takes its own copy of WLEN, which skips the row decoder's group gate and
+* so leads the wordline. The lead brings code 7 close to zero split. The copy is a weak inverter,
+* which keeps the lead near what it was when one WLEN drove all 16 rows.
+xwlen_early WLEN_N WLEN_EARLY VDD VSS ctl_inv wn=0.3u wp=0.4u lp=0.13u
 
 * Sense state, set by SAE in a read and held until the access ends. SAE itself is not held:
 * ending WLEN drops the replica wordline, and the timer resets stage by stage.
