@@ -103,6 +103,13 @@ Both lines meet their budgets, the row decoder by only 7%. Half of that line is 
 wordline PMOS, which are sized for the wordline rise, so any change to that device must be
 checked against both.
 
+The row decoder now also holds a WLEN gate for each group of four rows (a NAND2 and an
+inverter with a 3/0.25 um PMOS, described in Read energy by block), which the count above leaves out.
+A transient of the row decoder alone at the fast corner draws 12.2 nA more with them, so the
+line is about 105 nA against its budget of 100 nA. In the metered short deck of the whole macro
+at the same corner the decoder's share rose by 29.7 nA, and the difference to the decoder alone
+has not been traced. The macro's standby of 779.5 nA in that deck still meets the 800 nA limit.
+
 Runs
 ----
 
