@@ -395,3 +395,26 @@ the same way at 23.1 ns. The probe now also runs the start-up (the first 50 ns) 
 With both, the start-ups of the search decks on tt, ss and ff and of the measurement decks at
 typ, slow and fast all ran through. The accesses keep their own tolerance, so no figure of a
 read moves, but the settling after the ramp stays sensitive to small netlist changes.
+
+Guard too large for the drawn slice
+-----------------------------------
+
+With the slice extracted, the nominal dies failed code 5, 6 or 7 in the trim search, where the
+schematic slice had read every code, and with G = 4 the ff die's last passing code (4) equalled
+the guard, so it took code 0 with no code to spare. The extracted data lines carry more load and
+the read gates open later, which takes most split from the fastest codes. We measured the split
+table again on the extracted slice and took G = 3, the smallest guard that holds 60 mV at the
+code each die picks at its own corner (63.4 mV for the tt die at typ). It also keeps last + G and
+last - G apart modulo 8.
+
+Slow start-up with the drawn slice (open)
+-----------------------------------------
+
+At ss, 0.9 V, -40 C the trim bench's measurement deck and the split_column deck stopped at
+46.06 ns with 'timestep too small' on CLK, inside the start-up at reltol 1e-5. The supply ramp
+leaves every bitcell balanced with Q at half the supply, and at -40 C the 256 identical cells
+regenerate so slowly that they all flip together 36 ns after the ramp, with a 0.85 mA spike on
+the supply. With the start-up at reltol 1e-4 the same decks ran through and the code-2 read at
+slow gave 80.13 mV and 7.325 ns. The start-up belongs to the shared probe of the whole-macro
+benches, so the fix (a start-up that does not leave the cells balanced, or a looser start-up
+tolerance) is not in the slice.

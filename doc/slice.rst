@@ -223,9 +223,9 @@ functions, the clock-to-data of the reads at code 1 was 8.08 ns to 8.66 ns. With
 lines the slow die takes code 2 and reads every word, but its code-0 clock-to-data of 8.215 ns
 still leaves little of the 10 ns period for the precharge.
 
-The fast corner of this table is ff at 85 C and 0.9 V. The split_sae row judges the fast corner
-at 1.32 V and the clock_to_data_typ row typ at 1.2 V, and neither was run. The pattern bench
-has not been run on the present layout, and the startup bench not since the control change.
+The fast corner of this table is ff at 85 C and 0.9 V. These runs used the guard of 4 and a
+timer that has since changed. The runs on the present timer and guard are in The macro with the
+drawn slice below.
 
 Unselected bitline on the data lines
 ------------------------------------
@@ -302,27 +302,37 @@ Two slices cannot abut yet. For that the slice needs:
 The macro with the drawn slice
 ------------------------------
 
-With the ``[[cell]]`` block of the slice added to a copy of signoff/bowlatch.toml, the trim
-bench runs the macro with all eight slices extracted and every other block on its schematic.
-On the eight-stage sense timer with G = 4 (``signoff sim signoff/bowlatch.toml trim --corner
-slow``, ``--corner typ`` and ``--corner fast --at vdd=0.9`` in that copy):
+signoff/bowlatch.toml now holds the ``[[cell]]`` block of the slice, so the pattern, trim and
+offset benches run the macro with all eight slices extracted and every other block on its
+schematic. The drawn slice costs split at the fastest codes, so the nominal dies last pass code
+5 (tt and ss) or 4 (ff) in the trim search instead of code 7, and the guard is now 3 (the
+split table and the sizing of the guard are in Split at sense enable). The runs below are on
+the eight-stage timer with G = 3.
 
 =====================  =======================  =====  =========  ===================
 Point                  Search errors, code 0-7  Code   split_sae  clock_to_data
 =====================  =======================  =====  =========  ===================
-slow (ss, 0.9 V)       0 0 0 0 0 0 0 8          2      80.14 mV   7.327 ns
-typ (tt, 1.2 V)        0 0 0 0 0 0 8 8          1      98.46 mV   2.540 ns
-tt, 0.9 V, 27 C        0 0 0 0 0 0 8 8          1      83.31 mV   5.157 ns
-ff, 0.9 V, 85 C        0 0 0 0 0 8 8 8          0      74.39 mV   3.823 ns
+typ (tt, 1.2 V)        0 0 0 0 0 0 8 8          2      63.39 mV   2.512 ns
+tt, 0.9 V, 27 C        0 0 0 0 0 0 8 8          2      56.87 mV   5.129 ns
+slow (ss, 0.9 V)       0 0 0 0 0 0 8 16         2      80.13 mV   7.325 ns
+fast (ff, 1.32 V)      0 0 0 0 0 8 8 8          1      103.25 mV  1.910 ns
+ff, 0.9 V, 85 C        0 0 0 0 0 8 8 8          1      70.83 mV   3.815 ns
 =====================  =======================  =====  =========  ===================
 
-Code 0 gives 7.536 ns at slow. The extracted data lines and the slower opening of the read
-gates take split from the fastest codes, so the nominal dies fail code 5, 6 or 7 and trim
-two to three codes slower than on the schematic. The ff die's last passing code is 4, exactly
-the guard, so it trims to code 0 and one more failing code would reject it: G = 4, sized on the
-schematic, is too large for the drawn slice. The stretch row clock_to_data_typ (2.5 ns) is
-missed by 40 ps. The fast corner at 1.32 V and the pattern were not run with the Metal4 slice,
-so the layout key is not yet in signoff/bowlatch.toml.
+The typ and fast rows, with their 0.9 V rows, are ``signoff sim signoff/bowlatch.toml trim
+--corner typ`` and ``--corner fast``, which run the corner at ``vdd=0.9`` as well. At slow the
+bench stopped in the start-up of its measurement deck (see Slow start-up with the drawn slice in
+Design failures), so that row is the same deck run by hand with the start-up at reltol 1e-4 and
+measured with the bench's functions. Its search row comes from the bench. Code 0 gives 7.536 ns
+at slow. split_sae and clock_to_data hold at every corner. The stretch row clock_to_data_typ
+(2.5 ns) is missed by 12 ps at typ.
+
+The pattern ran at typ with the Metal4 slice (``signoff sim signoff/bowlatch.toml pattern
+--corner typ``) with 0 bit errors, split_max 161.3 mV, read energy 2.830 pJ and
+standby 37.8 nA. The read energy was taken before the read-energy changes of the control
+drivers. At fast (``--corner fast``) it gave 0 bit errors, split_max 172.9 mV
+and standby 746.8 nA, under the 800 nA limit. At slow the pattern deck stopped at 46.06 ns in
+the same start-up as the trim bench, and the run was ended there.
 
 Not done
 --------
@@ -331,11 +341,9 @@ Not done
   on the schematic (see above).
 - The data-line wells give 8.69 fF at zero bias against the 7 fF budget, and the data-line
   wiring is 14.1 fF and 15.0 fF against 2.2 fF estimated.
-- The pattern bench has run only at typ and only on the Metal3 data lines, and the standby
-  current at fast with the drawn slice and the wider drivers is not measured. Counting off
-  devices, the wider driver PMOS add about 4 nA at ff, 85 C, 1.32 V.
-- With the drawn slice the dies trim to codes 1 and 2 (see above), so the split table and the
-  guard, which were measured on the schematic, need measuring again with it.
+- The pattern has not run through at slow with the drawn slice (it stops in its start-up).
+- The trim bench at slow stops in its start-up with the drawn slice, so split_sae and
+  clock_to_data at slow come from a run by hand (see above).
 - The slice cannot abut its neighbours yet (see above).
 - Wire resistance is not extracted (``parasitics = "c"``).
 - No dummy devices, and no guard rings round the amplifier.

@@ -13,32 +13,39 @@ falling edge. The selected tap raises SAE, which closes the read gates through a
 RSEL_N, then fires SAE_N and ends WLEN. The split that the amplifier sees is frozen on the data
 lines when the read gates close.
 
+The table below is measured on the drawn column slice. signoff/bowlatch.toml lists the slice as a
+cell, so the trim bench and every other bench that holds it simulate all eight slices from the
+extracted layout with their n-well junctions, and every other block from its schematic.
+
 How the table is made
 ---------------------
 
 Each column is one run of the trim search's accesses: the far row's two words (0xFF and 0x00)
 are written and then both are read at codes 0 to 7. Each entry is the smaller of the two
-splits, taken between DL and DLB at SAE_N's fall and signed toward the data. Every read in
-every column returned the right word. All figures are schematic figures with reltol 1e-4.
+splits, taken between DL and DLB at SAE_N's fall and signed toward the data. Entries marked
+with an asterisk are codes at which the nominal die read 8 or 16 wrong bits. All figures are from the
+extracted slice.
 
-The tt column comes from the split_column bench::
+The tt, ss and ff columns at 0.9 V and 27 C are the search runs of the trim bench, which reads
+exactly these accesses on the corner's process::
 
-    signoff sim benches/outside_ci.toml split_column --corner typ --at vdd=0.9 --at temp=27
-
-The ss and ff columns are the search runs of the trim bench, which reads exactly these accesses
-at 0.9 V and 27 C on the corner's process::
-
+    signoff sim signoff/bowlatch.toml trim --corner typ
     signoff sim signoff/bowlatch.toml trim --corner slow
     signoff sim signoff/bowlatch.toml trim --corner fast
 
-Their splits were taken from each search's trace with the same measurement code
+Their splits were taken from each search's trace with the bench's own measurement code
 (measure.split_at_sense). The typ and fast columns are the split_column bench at the corner's
-own point::
+own point, run from a scratch copy of benches/outside_ci.toml that holds the slice's cell
+entry::
 
-    signoff sim benches/outside_ci.toml split_column --corner typ
-    signoff sim benches/outside_ci.toml split_column --corner fast
+    signoff sim COPY split_column --corner typ
+    signoff sim COPY split_column --corner fast
 
-.. list-table:: Split at sense enable (mV)
+The same bench at the slow corner stopped in its start-up (see the note on the slow corner
+below). The slow column comes from its deck run by hand with the start-up (the first 50 ns) at reltol
+1e-4 in place of 1e-5. The accesses keep the bench's own tolerance.
+
+.. list-table:: Split at sense enable (mV), extracted slice
    :header-rows: 1
 
    * - Code
@@ -47,163 +54,214 @@ own point::
      - ss, 0.9 V, 27 C
      - ff, 0.9 V, 27 C
      - typ (tt, 1.2 V, 27 C)
+     - slow (ss, 0.9 V, -40 C)
      - fast (ff, 1.32 V, 85 C)
    * - 0
      - 8
-     - 133.65
-     - 145.82
-     - 120.19
-     - 168.88
-     - 180.94
+     - 86.54
+     - 93.38
+     - 74.53
+     - 101.68
+     - 94.56
+     - 109.23
    * - 1
      - 7
-     - 129.90
-     - 141.48
-     - 119.24
-     - 163.68
-     - 174.65
+     - 83.96
+     - 90.96
+     - 72.23
+     - 98.12
+     - 92.45
+     - 103.24
    * - 2
      - 6
-     - 101.39
-     - 120.18
-     - 87.55
-     - 125.00
-     - 133.01
+     - 58.59
+     - 76.85
+     - 41.24
+     - 63.44
+     - 79.80
+     - 70.71
    * - 3
      - 5
-     - 89.60
-     - 108.13
-     - 75.85
-     - 107.74
-     - 113.79
+     - 45.33
+     - 66.97
+     - 30.42
+     - 45.44
+     - 73.54
+     - 53.76
    * - 4
      - 4
-     - 55.69
-     - 76.24
-     - 44.47
-     - 61.71
-     - 65.93
+     - 11.93
+     - 34.91
+     - 4.44
+     - 6.75
+     - 47.09
+     - 13.42
    * - 5
      - 3
-     - 41.96
-     - 58.34
-     - 34.58
-     - 44.21
-     - 47.43
+     - 3.65
+     - 16.75
+     - 0.88*
+     - -0.22*
+     - 33.11
+     - 4.04*
    * - 6
      - 2
-     - 15.03
-     - 24.78
-     - 12.57
-     - 14.87
-     - 17.90
+     - -3.19*
+     - 7.67*
+     - -3.49*
+     - -4.46*
+     - none*
+     - -3.58*
    * - 7
      - replica
-     - 2.74
-     - 4.18
-     - 2.67
-     - 2.06
-     - 3.82
+     - -3.50*
+     - none*
+     - -3.61*
+     - -4.27*
+     - none*
+     - -4.06*
 
-Reading the table
------------------
+Where the table says none, a read before it did not end within its cycle, so sense enable never
+fell in the read that the table would take. This happens at code 7 on the ss die at 27 C and at
+codes 6 and 7 at slow, and each of those codes read 8 or 16 wrong bits.
 
-Code 7 gives 2.7 mV on the tt die at 0.9 V, 27 C, below the amplifier's offset sigma of about 4
-mV, so a real die fails near its own offset. Code 0 gives 133.7 mV, inside the plan's 140 mV.
-The mean step is 18.7 mV a code, but the steps alternate. A falling-node tap lands well past
-the middle of its stage, so the step onto a falling node is 27 to 34 mV and the step from it to
-the next rising node 12 to 14 mV (3.8 mV from code 1 to code 0). On the ff die codes 0 and 1 are
-only 1 mV apart.
+Compared with the schematic slice, every code holds about 35% less split at 0.9 V and 27 C on
+the tt die (86.5 mV against 133.7 mV at code 0). The data lines carry 23 fF of extracted wiring
+and well junction against 9 fF estimated, and the read gates open later behind the longer
+read-select tracks. The fastest codes lose the most, so the nominal dies now fail codes 5 to 7
+instead of reading every code.
 
-The nominal die reads every code at 0.9 V, 27 C on all three processes, so the search's last
-passing code is 7. The guard is 4 (rtl/trim_pkg.sv), and the trim picks code 3 on each die.
-Code 3 gives 89.6 mV on the tt die, close to the plan's 90 mV for code 7 − G. Code 4 gives
-55.7 mV there and 44.5 mV on the ff die, under 60 mV, so we took a guard of 4.
+Sizing the guard
+----------------
 
-The trim bench then reads at code 3 at each corner's own point:
+The search reads every code at 0.9 V and 27 C, and the trim takes the last passing code less
+the guard G. On the drawn slice the nominal dies last pass code 5 (tt and ss) and code 4 (ff).
+The split_sae row (at least 60 mV) is judged at each corner's own point, so the code that the
+tt die picks must hold 60 mV at typ, the ss die's at slow and the ff die's at fast.
+
+=====  ==================  ==================  ==================
+G      tt die, typ         ss die, slow        ff die, fast
+=====  ==================  ==================  ==================
+2      code 3, 45.44 mV    code 3, 73.54 mV    code 2, 70.71 mV
+3      code 2, 63.44 mV    code 2, 79.80 mV    code 1, 103.24 mV
+4      code 1, 98.12 mV    code 1, 92.45 mV    code 0, 109.23 mV
+=====  ==================  ==================  ==================
+
+G = 2 fails on the tt die at typ. We took G = 3 (rtl/trim_pkg.sv), the smallest guard that
+holds every corner. It leaves the ff die one code above rejection (last passing code 4) where
+G = 4 left none, and with a three-bit code last + 3 and last - 3 never agree modulo 8, so a
+guard applied toward the faster codes gives a different code from the right one. The margin is
+thin on the tt die at typ, 3.4 mV over the limit. Note that on a real die the amplifier's offset
+(about 4 mV sigma) moves the last passing code, which the nominal search does not show.
+
+Trim bench at G = 3
+-------------------
+
+Each line is one ``signoff sim signoff/bowlatch.toml trim --corner C`` run on the extracted
+slice. That command also runs the corner at ``vdd=0.9``, where clock_to_data is judged. The slow
+rows could not come from the bench (see below) and are the same measurement deck at code 2 run
+by hand with the start-up at reltol 1e-4, measured with the bench's own functions.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Command
-     - Split at code 3
-     - Clock-to-data at code 3
+   * - Point
+     - Search errors, codes 0 to 7
+     - Code
+     - Split
+     - Clock-to-data
      - Clock-to-data at code 0
-   * - slow (ss, 0.9 V, -40 C)
-     - ``signoff sim signoff/bowlatch.toml trim --corner slow``
-     - 112.66 mV
-     - 6.48 ns
-     - 6.75 ns
    * - typ (tt, 1.2 V, 27 C)
-     - ``signoff sim signoff/bowlatch.toml trim --corner typ``
-     - 107.31 mV
-     - 2.29 ns
-     - 2.36 ns
+     - 0 0 0 0 0 0 8 8
+     - 2
+     - 63.39 mV
+     - 2.512 ns
+     - 2.546 ns
    * - tt, 0.9 V, 27 C
-     - the same run, at ``vdd=0.9``
-     - 88.66 mV
-     - 4.62 ns
-     - 4.77 ns
+     - 0 0 0 0 0 0 8 8
+     - 2
+     - 56.87 mV
+     - 5.129 ns
+     - 5.165 ns
+   * - slow (ss, 0.9 V, -40 C), by hand
+     - 0 0 0 0 0 0 8 16
+     - 2
+     - 80.13 mV
+     - 7.325 ns
+     - 7.536 ns
    * - fast (ff, 1.32 V, 85 C)
-     - ``signoff sim signoff/bowlatch.toml trim --corner fast``
-     - 113.62 mV
-     - 1.74 ns
-     - 1.80 ns
+     - 0 0 0 0 0 8 8 8
+     - 1
+     - 103.25 mV
+     - 1.910 ns
+     - 1.919 ns
    * - ff, 0.9 V, 85 C
-     - the same run, at ``vdd=0.9``
-     - 74.44 mV
-     - 3.47 ns
-     - 3.57 ns
+     - 0 0 0 0 0 8 8 8
+     - 1
+     - 70.83 mV
+     - 3.815 ns
+     - 3.823 ns
 
-Every search read all eight codes without error and every measured read was right. On the ff
-die at 0.9 V and 85 C, which the split row does not judge, code 3 still gives 74.4 mV. The
-clock-to-data at code 0 on the slow corner, 6.75 ns, is the figure that the tester period at
-0.9 V is derived from.
+split_sae holds at all three corners and clock_to_data at 0.9 V stays under 8 ns, with 7.325 ns
+at slow. The stretch row clock_to_data_typ misses 2.5 ns by 12 ps. The code costs little time
+at 1.2 V. Code 0 is 34 ps slower than code 2 for 38 mV more split, so 12 ps from a faster tap
+would cost roughly 13 mV, against 3.4 mV of margin at typ. The taps were left where they are.
 
-These figures were taken before the read-gate stack went from 1.2 um to 2.4 um for the drawn
-slice and before the access latch was repaired. In the CI run with both, the trim still picks
-code 3 on every die, and code 3 gives 162.9 mV at typ, 137.1 mV at slow and 168.4 mV at fast,
-with clock-to-data at 0.9 V of 4.49 ns, 6.37 ns (6.64 ns at code 0) and 3.36 ns. The gates open
-further before SAE closes them, so every code holds more split. The table above has not been
-measured again with the wider stack.
+The slow corner
+---------------
 
-The spreads that the tracking stages are meant to hold, from the columns above:
+At ss, 0.9 V, -40 C both decks that we ran on the drawn slice (the trim bench's measurement
+deck at code 2 and the split_column deck) stop at 46.06 ns with 'timestep too small' on CLK,
+inside the start-up at reltol 1e-5. The supply ramp leaves all 256 bitcells balanced (node Q of
+every cell at 0.4455 V, half the supply), and at -40 C they regenerate so slowly that
+all of them flip together 36 ns after the ramp. With the schematic slice they settled without an
+error, and with reltol 1e-4 for the start-up the same decks run through. The benches' start-up is
+not part of the slice, so this stays open.
+
+Spreads
+-------
+
+The spreads that the tracking stages are meant to hold, from the 0.9 V, 27 C columns:
 
 .. list-table::
    :header-rows: 1
 
    * - Spread of one code at 0.9 V, 27 C
+     - Code 2
      - Code 3
-     - Code 4
      - Code 0
      - Aim
    * - ss against tt
-     - 1.21
-     - 1.37
-     - 1.09
+     - 1.31
+     - 1.48
+     - 1.08
      - at most 1.3
    * - tt against ff
-     - 1.18
-     - 1.25
-     - 1.11
+     - 1.42
+     - 1.49
+     - 1.16
      - at most 1.3
 
-From the ff die at 0.9 V, 27 C to the fast corner the spread is 1.50 at code 3 and 1.51 at code 0,
-inside the plan's 1.6. Code 0 gives 180.9 mV at the fast corner, against 235.9 mV with the
-14-stage chain, which leaves more room under split_max's 300 mV.
+On the drawn slice the spreads at the middle codes are wider than on the schematic (1.21 and
+1.18 at code 3 there). The fixed part of the tap path (tap inverters, tap mux, SAE buffer and
+read-gate close) does not track the cell, and it is now a larger share of a smaller split.
 
-At the chosen code 3 both spreads are inside 1.3. Code 4 still runs 37% higher on the ss die
-than on the tt die, and the faster codes more, because the fixed part of the tap path (tap
-inverters, tap mux, SAE buffer and read-gate close) does not track the cell.
+Steps
+-----
 
-Attempts at one stage a code
-----------------------------
+The steps still alternate. On the tt die at 0.9 V, 27 C code 1 to code 0 is 2.6 mV, code 2 to
+code 1 25.4 mV, code 3 to code 2 13.3 mV and code 4 to code 3 33.4 mV. A falling-node tap lands
+well past the middle of its stage, so the step onto a falling node is large and the step from it
+to the next rising node small. An even step needs the falling taps about a quarter of a stage
+earlier.
 
-The plan asks for code 0 at most 140 mV and about 16 to 19 mV a code on the tt die at 0.9 V,
-27 C. Two stages of the chain take about 105 ps there, whatever their size, which gives 30 to
-35 mV in the middle of the range. These were the attempts, each run with the split_column bench
-at tt, 0.9 V, 27 C:
+Earlier figures on the schematic slice
+--------------------------------------
+
+On the schematic slice every nominal die read all eight codes, the guard was 4 and each die
+picked code 3. CI gave 162.9 mV (typ), 137.1 mV (slow) and 168.4 mV (fast) there, with a
+clock-to-data at 0.9 V of 4.49 ns, 6.37 ns and 3.36 ns. These attempts at one stage a code were
+made on the schematic slice with the split_column bench at tt, 0.9 V, 27 C:
 
 .. list-table::
    :header-rows: 1
@@ -224,8 +282,7 @@ at tt, 0.9 V, 27 C:
      - monotonic, code 0 inside 140 mV, mean step 18.7 mV but alternating between about 12 and
        30 mV
 
-The third is the netlist. An even step needs the falling taps about a quarter of a stage
-earlier, which the size of their first inverter has not given so far, so the step stays open.
+The third is the present netlist.
 
 Note that the read gates open only as RSEL_N falls through its four-high stack after PRE_N
 rises, about 0.35 ns after the wordline at tt, 0.9 V. Opening the gates with READ alone would
