@@ -11,8 +11,8 @@ foreach x rise fall
   let hi_$x = 60
   let ones_$x = 0
   let zeros_$x = 0
-  let late_$x = 0
 end
+let slowest = 0
 let step = 0
 
 repeat 12
@@ -23,53 +23,100 @@ repeat 12
     let value = trial_$x
     alterparam trial_$x=$&value
   end
-  reset
-  tran 50p $&t_stop
 
-  * sentinels first, because a failed measure leaves its vector untouched
-  let supply = -1e3
-  meas tran supply find v(vdd) at=$&t_dec_2
-  if supply < 0.5
-    echo "offset search failed: no supply reading at step $&step"
+  * The sense phase ends when the amplifier has resolved, as in the macro, and must be over by
+  * the limit. A step with a read still pending there is run again with every phase longer by
+  * 12, 48 and then 156 ns, because near balance at ss and -40 C the latch takes tens of ns. A
+  * read pending after the fourth run is a failed read, since no side of the search can take it.
+  setplot const
+  let extension = 0
+  let attempt = 0
+  let undecided = 1
+  repeat 4
+    setplot const
+    if undecided > 0
+      let attempt = attempt + 1
+      let value = extension
+      alterparam extension=$&value
+      reset
+      tran 50p $&t_stop
+
+      * sentinels first, because a failed measure leaves its vector untouched
+      let supply = -1e3
+      meas tran supply find v(vdd) at=$&t_sae_2
+      if supply < 0.5
+        echo "offset search failed: no supply reading at step $&step"
+        quit 1
+      end
+      let half = supply / 2
+
+      * Only measures that cannot fail here, because a failed one prints an error. The phases
+      * after a pending read are not looked at, since its access never ended.
+      let undecided = 0
+      foreach phase 1 2 3 4
+        if undecided = 0
+          let start = t_start_$phase
+          let limit = t_limit_$phase
+          let before_$phase = 1e3
+          let low_$phase = 1e3
+          let peak_$phase = -1e3
+          let after_$phase = -1e3
+          meas tran before_$phase find v(resolved) at=$&start
+          meas tran low_$phase min v(sae_n) from=$&start to=$&limit
+          meas tran peak_$phase max v(resolved) from=$&start to=$&limit
+          meas tran after_$phase find v(sae_n) at=$&limit
+          if before_$phase > half
+            echo "offset search failed: RESOLVED high before phase $phase at step $&step"
+            quit 1
+          end
+          if low_$phase > half
+            echo "offset search failed: no sense phase in phase $phase at step $&step"
+            quit 1
+          end
+          if peak_$phase < half | after_$phase < half
+            let undecided = 1
+            echo "step $&step run $&attempt: phase $phase still pending at the limit"
+          end
+        end
+      end
+      set tranplot = $curplot
+      setplot const
+      let undecided = {$tranplot}.undecided
+      if undecided > 0
+        destroy $tranplot
+        let extension = 3 * extension + 12e-9
+      end
+    end
+  end
+  setplot const
+  if undecided > 0
+    echo "offset search failed: read undecided at the limit at step $&step"
     quit 1
   end
+  setplot $tranplot
 
-  * A read is what Q holds after release. The amplifier's outputs must agree with it before
-  * release, except within a fraction of a millivolt of a threshold, where the latch may still
-  * be near balance at 0.9 V. Such a late read is counted, and a read of 0 or 1 must never be late.
+  * a read is what Q holds after release
   foreach phase 1 2 3 4
-    let when = t_dec_$phase
-    let out_$phase = -1e3
-    let outb_$phase = -1e3
-    meas tran out_$phase find v(out) at=$&when
-    meas tran outb_$phase find v(outb) at=$&when
+    let start = t_start_$phase
+    let fire = -1
+    let settle = -1
+    meas tran fire when v(sae_n)=$&half fall=1 td=$&start
+    meas tran settle when v(resolved)=$&half rise=1 td=$&start
+    let span_$phase = 1e9 * (settle - fire)
     let when = t_hold_$phase
     let q_$phase = -1e3
     meas tran q_$phase find v(q) at=$&when
-    let high = 0
-    if out_$phase > 0.6 * supply & outb_$phase < 0.3 * supply & outb_$phase > -0.2 * supply
-      let high = 1
-    end
-    let low = 0
-    if outb_$phase > 0.6 * supply & out_$phase < 0.3 * supply & out_$phase > -0.2 * supply
-      let low = 1
-    end
     let read_$phase = 0
-    if q_$phase > 0.8 * supply & q_$phase < 1.2 * supply & low = 0
+    if q_$phase > 0.8 * supply & q_$phase < 1.2 * supply
       let read_$phase = 1
     end
-    if q_$phase < 0.2 * supply & q_$phase > -0.2 * supply & high = 0
+    if q_$phase < 0.2 * supply & q_$phase > -0.2 * supply
       let read_$phase = -1
     end
-    let late_$phase = 1 - high - low
     if read_$phase = 0
       echo "offset search failed: no clear read in phase $phase at step $&step"
       quit 1
     end
-  end
-  if late_1 > 0 | late_3 > 0
-    echo "offset search failed: no clear read of 0 or 1 before the trials at step $&step"
-    quit 1
   end
   if read_1 > 0 | read_3 < 0
     echo "offset search failed: a read of 0 or 1 before the trials went wrong at step $&step"
@@ -94,8 +141,10 @@ repeat 12
   end
   let result_rise = read_2
   let result_fall = read_4
-  let slow_rise = late_2
-  let slow_fall = late_4
+  let longest = span_2
+  if span_4 > span_2
+    let longest = span_4
+  end
   let rise = const.trial_rise
   let fall = const.trial_fall
   echo "step $&step rising trial $&rise mV read $&read_2, falling trial $&fall mV read $&read_4"
@@ -103,9 +152,12 @@ repeat 12
   * narrow each window on its own read
   set tranplot = $curplot
   setplot const
+  let longest = {$tranplot}.longest
+  if longest > slowest
+    let slowest = longest
+  end
   foreach x rise fall
     let result_$x = {$tranplot}.result_$x
-    let late_$x = late_$x + {$tranplot}.slow_$x
     if result_$x > 0
       let hi_$x = trial_$x
       let ones_$x = ones_$x + 1
@@ -132,7 +184,6 @@ let hysteresis = (threshold_rise - threshold_fall) / 2
 echo "threshold_rise_mv = $&threshold_rise"
 echo "threshold_fall_mv = $&threshold_fall"
 echo "hysteresis_mv = $&hysteresis"
-let late = late_rise + late_fall
-echo "late_reads = $&late"
+echo "slowest_read_ns = $&slowest"
 echo "offset_mv = $&offset"
 .endc

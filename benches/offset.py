@@ -12,16 +12,27 @@ DECK = BENCHES / "offset.sp"
 SLICE = ROOT / "spice" / "column_slice.sp"
 CONTROL = ROOT / "spice" / "control.sp"
 
-# The control's sense-enable and read-gate instances, and every net that the bench provides them
+# The control's sense-enable and read-gate instances, its access state with the completion
+# gates that end a read, and every net that the bench provides them
 SENSE_PATH = ["xsense_set", "xsense", "xsense_hold", "xsae_n", "xopen", "xrsel0", "xrsel1", "xsensing"]
+ACCESS_STATE = ["xactive_set", "xactive_hold", "xactive_n1", "xactive_n2", "xactive_n", "xactive_bias",
+                "xidle", "xidle_fast", "xbusy", "xread", "xidle_late1", "xidle_late2", "xpre",
+                "xread_done", "xdone", "xreset"]
+# The one branch of the completion tree that the amplifier under test drives, with its outputs
+# renamed to the bench's nets. The other seven amplifiers' inputs to it are tied as resolved.
+COMPLETION = ["xpending0", "xpair0", "xquad0", "xall"]
+COMPLETION_NETS = {"out0": "out", "outb0": "outb"}
 BENCH_NETS = {"sae", "active", "busy", "read", "we_n", "pre_n", "a0_n", "a0_q", "vdd", "vss",
-              "sense_set_n", "sense_hold_n", "sense", "sae_n", "open", "rsel_n0", "rsel_n1", "sensing"}
+              "sense_set_n", "sense_hold_n", "sense", "sae_n", "open", "rsel_n0", "rsel_n1", "sensing",
+              "set_n", "active_n", "active_stack", "reset_n", "idle", "idle_fast", "we_q", "idle_late1",
+              "idle_late", "resolved", "read_done_n", "run_write", "done",
+              "out", "outb", "pending0", "pending1", "pair0", "pair1", "quad0_n", "quad1_n"}
 
 AMPLIFIER = re.compile(r"(?im)^xsa DL DLB OUT OUTB SAE_N VSS sense_amp$")
 TIED = "xsa DL DLB OUT OUTB SAE_N VDD VSS sense_amp_tied"
 PROBES = ["xp1", "xp3"]
 SCHEMATIC_PROBES = {name: f"xslice.xsa.{name}" for name in PROBES}
-NAMES = ["offset_mv", "hysteresis_mv", "threshold_rise_mv", "threshold_fall_mv", "late_reads"]
+NAMES = ["offset_mv", "hysteresis_mv", "threshold_rise_mv", "threshold_fall_mv", "slowest_read_ns"]
 FIGURE = re.compile(rf"(?m)^({'|'.join(NAMES)}) = (\S+)\s*$")
 PROBE = re.compile(r"(?m)^@n\.(\S+)\.nsg13_lv_pmos\[delvto\] = (\S+)\s*$")
 GIVEN = re.compile(r"(?ims)^\.subckt\s+column_slice\s.*?^\.ends\b[^\n]*$")
@@ -93,22 +104,25 @@ def tied_given(given):
     return "\n".join(lines)
 
 
-def sense_path(text):
-    """The control's instances of SENSE_PATH, each checked to touch only nets that the bench drives or loads."""
-    body = re.search(r"(?ims)^\.subckt control\b.*?$(.*?)^\.ends", text)
+def sense_path(text, names=SENSE_PATH + ACCESS_STATE, subckt="control", rename=None):
+    """The instances of names in subckt, each checked to touch only nets that the bench drives or loads."""
+    rename = rename or {}
+    body = re.search(rf"(?ims)^\.subckt {subckt}\b.*?$(.*?)^\.ends", text)
     if not body:
-        raise OffsetError(f"{CONTROL} holds no subcircuit control")
+        raise OffsetError(f"{CONTROL} holds no subcircuit {subckt}")
     cards = re.sub(r"\n\+", " ", body[1]).splitlines()
     lines = []
-    for name in SENSE_PATH:
+    for name in names:
         found = [card for card in cards if card.split()[:1] == [name] or card.lower().split()[:1] == [name]]
         if len(found) != 1:
-            raise OffsetError(f"the control holds {len(found)} instances {name}, expected one")
+            raise OffsetError(f"the {subckt} holds {len(found)} instances {name}, expected one")
         words = found[0].split()
-        nets = [word for word in words[1:] if "=" not in word][:-1]
-        if unknown := sorted({net.lower() for net in nets} - BENCH_NETS):
-            raise OffsetError(f"{name} in the control uses {', '.join(unknown)}, which the offset bench does not drive")
-        lines.append(found[0])
+        ports = [index for index, word in enumerate(words) if index and "=" not in word][:-1]
+        for index in ports:
+            words[index] = rename.get(words[index].lower(), words[index])
+        if unknown := sorted({words[index].lower() for index in ports} - BENCH_NETS):
+            raise OffsetError(f"{name} in the {subckt} uses {', '.join(unknown)}, which the offset bench does not drive")
+        lines.append(" ".join(words) if rename else found[0])
     return "\n".join(lines) + "\n"
 
 
@@ -119,7 +133,8 @@ def deck_body(folder, tied, probe_paths=SCHEMATIC_PROBES, own_slice=True):
     drops its own.
     """
     path_path = folder / "sense_path.sp"
-    path_path.write_text(sense_path(CONTROL.read_text()))
+    control = CONTROL.read_text()
+    path_path.write_text(sense_path(control) + sense_path(control, COMPLETION, "sense_done", COMPLETION_NETS))
     made = {BENCHES / "sense_path.sp": path_path}
     if own_slice:
         slice_path = folder / "column_slice.sp"
@@ -186,8 +201,8 @@ def main():
     print(f"offset_tied_mv = {tied['offset_mv']:.4f}")
     print(f"hysteresis_mv = {body['hysteresis_mv']:.4f}")
     print(f"hysteresis_tied_mv = {tied['hysteresis_mv']:.4f}")
-    print(f"late_reads = {body['late_reads']:.0f}")
-    print(f"late_reads_tied = {tied['late_reads']:.0f}")
+    print(f"slowest_read_ns = {body['slowest_read_ns']:.3f}")
+    print(f"slowest_read_tied_ns = {tied['slowest_read_ns']:.3f}")
 
 
 if __name__ == "__main__":

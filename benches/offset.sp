@@ -5,14 +5,20 @@
 
 .param split_low=-100 split_high=100 trial_rise=0 trial_fall=0
 
-* four phases, each from its PRE_N rise: a read of 0, the rising trial, a read of 1, the falling trial
-.param edge=100p tinit=1.5n tphase=10n
-.param tsource=0.2n tramp=0.2n tsae=3.6n tsae_width=1n tdec=7.6n trelease=7.8n tprecharge=8.0n thold=9.3n
+* Four phases, each from its start pulse: a read of 0, the rising trial, a read of 1, the falling
+* trial. bisect.ctl lengthens every phase by extension when a read is still pending at tlimit.
+.param extension=0
+.param edge=100p tinit=1.5n tphase={13n+extension}
+.param tsource=0.2n tramp=0.2n tsae=4.6n tsae_width=1n tlimit={11.6n+extension} tprecharge={9n+extension} thold={12.3n+extension}
 .param ts1={tinit} ts2={tinit+tphase} ts3={tinit+2*tphase} ts4={tinit+3*tphase}
-.csparam t_dec_1={ts1+tdec}
-.csparam t_dec_2={ts2+tdec}
-.csparam t_dec_3={ts3+tdec}
-.csparam t_dec_4={ts4+tdec}
+.csparam t_start_1={ts1}
+.csparam t_start_2={ts2}
+.csparam t_start_3={ts3}
+.csparam t_start_4={ts4}
+.csparam t_limit_1={ts1+tlimit}
+.csparam t_limit_2={ts2+tlimit}
+.csparam t_limit_3={ts3+tlimit}
+.csparam t_limit_4={ts4+tlimit}
 .csparam t_hold_1={ts1+thold}
 .csparam t_hold_2={ts2+thold}
 .csparam t_hold_3={ts3+thold}
@@ -23,17 +29,12 @@
 
 vdd vdd 0 {vdd}
 
-* access state: PRE_N, READ, ACTIVE and BUSY as the control drives them, 100 ps edges
-vpre pre_src 0 pwl(0 0
-+ {ts1} 0 {ts1+edge} {vdd} {ts1+tprecharge} {vdd} {ts1+tprecharge+edge} 0
-+ {ts2} 0 {ts2+edge} {vdd} {ts2+tprecharge} {vdd} {ts2+tprecharge+edge} 0
-+ {ts3} 0 {ts3+edge} {vdd} {ts3+tprecharge} {vdd} {ts3+tprecharge+edge} 0
-+ {ts4} 0 {ts4+edge} {vdd} {ts4+tprecharge} {vdd} {ts4+tprecharge+edge} 0)
-vbusy busy_src 0 pwl(0 0
-+ {ts1} 0 {ts1+edge} {vdd} {ts1+trelease} {vdd} {ts1+trelease+edge} 0
-+ {ts2} 0 {ts2+edge} {vdd} {ts2+trelease} {vdd} {ts2+trelease+edge} 0
-+ {ts3} 0 {ts3+edge} {vdd} {ts3+trelease} {vdd} {ts3+trelease+edge} 0
-+ {ts4} 0 {ts4+edge} {vdd} {ts4+trelease} {vdd} {ts4+trelease+edge} 0)
+* start pulse into the access state, 1 ns low
+vset set_src 0 pwl(0 {vdd}
++ {ts1} {vdd} {ts1+edge} 0 {ts1+1n} 0 {ts1+1n+edge} {vdd}
++ {ts2} {vdd} {ts2+edge} 0 {ts2+1n} 0 {ts2+1n+edge} {vdd}
++ {ts3} {vdd} {ts3+edge} 0 {ts3+1n} 0 {ts3+1n+edge} {vdd}
++ {ts4} {vdd} {ts4+edge} 0 {ts4+1n} 0 {ts4+1n+edge} {vdd})
 
 * SAE from the sense timer's tap buffer, dropped early as in a read
 vsae sae_src 0 pwl(0 0
@@ -42,12 +43,11 @@ vsae sae_src 0 pwl(0 0
 + {ts3+tsae} 0 {ts3+tsae+edge} {vdd} {ts3+tsae+tsae_width} {vdd} {ts3+tsae+tsae_width+edge} 0
 + {ts4+tsae} 0 {ts4+tsae+edge} {vdd} {ts4+tsae+tsae_width} {vdd} {ts4+tsae+tsae_width+edge} 0)
 
-rpre pre_src pre_n 1k
-rbusy busy_src busy 1k
-ractive busy_src active 1k
-rread busy_src read 1k
+rset set_src set_n 1k
 rsae sae_src sae 1k
+rwe_q we_q 0 1k
 rwe_n vdd we_n 1k
+rrun_write vdd run_write 1k
 ra0_n vdd a0_n 1k
 ra0_q a0_q 0 1k
 rwsel0 wsel0 0 1k
@@ -57,16 +57,25 @@ rd d 0 1k
 vss vss 0 0
 
 * SAE closes the read gates through OPEN and fires SAE_N two gates later, so the amplifier
-* resolves on the held split. offset.py copies these gates from the control with WE_N high.
+* resolves on the held split. The access ends once the amplifier has resolved, through the
+* control's own access state and one branch of its completion tree. offset.py copies all of
+* these from spice/control.sp, with WE_N high.
 .include sense_path.sp
 
-* gate load of the seven other slices on SAE_N and the read-gate lines
+* the other branches of the completion tree, as if their seven amplifiers had resolved
+rpending1 pending1 0 1k
+rpair1 vdd pair1 1k
+rquad1_n quad1_n 0 1k
+
+* gate load of the seven other slices on SAE_N, PRE_N and the read-gate lines
 xload_sae_p vdd sae_n vdd vdd sg13_lv_pmos w=14u l=0.2u ng=7 m=1
 xload_sae_n 0 sae_n 0 0 sg13_lv_nmos w=6.3u l=0.13u ng=7 m=1
+xload_pre vdd pre_n vdd vdd sg13_lv_pmos w=45.5u l=0.13u ng=14 m=1
 xload_rsel0 vdd rsel_n0 vdd vdd sg13_lv_pmos w=21u l=0.13u ng=14 m=1
 xload_rsel1 vdd rsel_n1 vdd vdd sg13_lv_pmos w=21u l=0.13u ng=14 m=1
 * control wires across the macro, as in the top level
 cwire_sae_n sae_n 0 8f
+cwire_pre_n pre_n 0 8f
 cwire_rsel_n0 rsel_n0 0 8f
 cwire_rsel_n1 rsel_n1 0 8f
 
@@ -96,12 +105,15 @@ cblb0 blb0 0 20f
 cbl1 bl1 0 20f
 cblb1 blb1 0 20f
 
-* next stages: the output latch and the completion flag
+* next stage: the output latch
 xlatch out outb q vdd 0 output_latch
-xpending out outb pending vdd 0 ctl_nor2 wn=0.15u wp=0.3u lp=0.13u
 cq q 0 10f
 
-.save v(vdd) v(xslice.dl) v(xslice.dlb) v(out) v(outb) v(q) v(sae_n) v(rsel_n0)
+* Start idle. The operating point alone can land in the access state at ff, 85 C, with the
+* amplifier parked at balance, so the access latch is set by an initial condition.
+.ic v(active)=0
+
+.save v(vdd) v(xslice.dl) v(xslice.dlb) v(out) v(outb) v(q) v(sae_n) v(resolved) v(rsel_n0)
 
 .include ../spice/control.sp
 .include ../spice/column_slice.sp

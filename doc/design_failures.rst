@@ -395,3 +395,42 @@ the same way at 23.1 ns. The probe now also runs the start-up (the first 50 ns) 
 With both, the start-ups of the search decks on tt, ss and ff and of the measurement decks at
 typ, slow and fast all ran through. The accesses keep their own tolerance, so no figure of a
 read moves, but the settling after the ramp stays sensitive to small netlist changes.
+
+Offset bench checked the outputs at completion
+----------------------------------------------
+
+The first completion-ended offset bench required OUT and OUTB to name the same side as Q at
+the moment RESOLVED rose. On the nominal tt die at 1.2 V a trial 0.6 mV from the threshold
+failed this, with OUT at 0.52 V and OUTB at 0.64 V, because the pending NOR sees both outputs
+of the pre-discharge latch rise together near balance. The bench now reads Q after release, as
+the macro does.
+
+Offset reads pending at ss, 0.9 V, -40 C
+----------------------------------------
+
+With a fixed 7 ns from SAE to the limit, the nominal slow die failed its first rising trial
+(0 mV). Near balance OUT and OUTB sit at about 0.43 V with the NMOS pair barely on, and a trial
+0.3 mV from the threshold resolved only after 40 ns. A step with a pending read now runs again
+with its phases 12, 48 and then 156 ns longer, and the slowest read of that die took 149 ns.
+
+Data lines short of the split at slow
+-------------------------------------
+
+Once the bench took PRE_N from the control's own gate, PRE_N rose about 1 ns after the start
+pulse at ss, 0.9 V, -40 C, and the data lines held -28.3 mV of a -30 mV trial when SAE closed
+the gates. SAE now comes 4.6 ns after the start pulse instead of 3.6 ns.
+
+Failed measures voided good runs
+--------------------------------
+
+A ``meas ... when`` that finds no crossing prints an error line, and ``benches/offset.py``
+fails a run on any error line, so a read that resolved on its second run still voided the
+run. The completion checks now use only measures that cannot fail (min, max and find at a
+time), and the crossings are measured once a read is known to have resolved.
+
+Offset bench came up in the access state at fast
+------------------------------------------------
+
+At ff, 1.32 V, 85 C the operating point put the copied access latch in its set state, with
+SAE_N low and the amplifier parked at balance, so the first read never resolved. A nodeset did
+not hold it. The deck now starts from an initial condition with ACTIVE low.

@@ -21,12 +21,12 @@ import offset  # noqa: E402
 
 # half the last bisection step of the 120 mV window, 120 / 2**13
 TOLERANCE_MV = 0.05
-FIGURE = re.compile(r"^(offset_mv|hysteresis_mv|threshold_rise_mv|threshold_fall_mv|late_reads) = (\S+)\s*$", re.M)
+FIGURE = re.compile(r"^(offset_mv|hysteresis_mv|threshold_rise_mv|threshold_fall_mv|slowest_read_ns) = (\S+)\s*$", re.M)
 STEP = re.compile(r"^step (\d+) rising trial (\S+) mV read (\S+), falling trial (\S+) mV read (\S+)$", re.M)
 
 
-def run_search(tmp_path, thr, hys=0.0, garble=0, lag=0.0, drop=()):
-    line = f".param thr={thr} hys={hys} garble={garble} lag={lag}"
+def run_search(tmp_path, thr, hys=0.0, garble=0, lag=0.0, delay="3n", never=0, drop=()):
+    line = f".param thr={thr} hys={hys} garble={garble} lag={lag} delay={delay} never={never}"
     result = run_standin(tmp_path, STANDIN, line, SEARCH, drop)
     figures = {name: float(value) for name, value in FIGURE.findall(result.stdout)}
     return result, figures
@@ -53,14 +53,40 @@ def test_each_search_keeps_its_own_history(tmp_path):
     assert falls[-1] == pytest.approx(-2.0, abs=0.1)
 
 
-def test_late_reads_follow_q_and_are_counted(tmp_path):
+def test_slow_reads_wait_for_completion(tmp_path):
     result, figures = run_search(tmp_path, 17.3, 1.0, lag=0.5)
     assert result.returncode == 0, result.stdout + result.stderr
     assert figures["offset_mv"] == pytest.approx(17.3, abs=TOLERANCE_MV)
     assert figures["hysteresis_mv"] == pytest.approx(1.0, abs=TOLERANCE_MV)
-    assert 4 <= figures["late_reads"] <= 14
+    assert figures["slowest_read_ns"] == pytest.approx(2.95, abs=0.1)
+    assert "still pending" not in result.stdout
     _, figures = run_search(tmp_path, 17.3, 1.0)
-    assert figures["late_reads"] == 0
+    assert figures["slowest_read_ns"] < 0.1
+
+
+def test_read_past_the_limit_runs_again_with_longer_phases(tmp_path):
+    # 9 ns after SAE_N is past the first run's limit and inside the second's.
+    result, figures = run_search(tmp_path, -23.9, 1.0, lag=0.5, delay="9n")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "run 1: phase" in result.stdout
+    assert "run 2: phase" not in result.stdout
+    assert figures["offset_mv"] == pytest.approx(-23.9, abs=TOLERANCE_MV)
+    assert figures["slowest_read_ns"] == pytest.approx(8.95, abs=0.1)
+
+
+def test_read_that_never_resolves_fails(tmp_path):
+    result, figures = run_search(tmp_path, 17.3, never=1)
+    assert result.returncode != 0
+    assert "read undecided at the limit at step 1" in result.stdout
+    assert "run 4: phase 1 still pending" in result.stdout
+    assert not figures
+
+
+def test_read_that_resolves_only_after_the_last_limit_fails(tmp_path):
+    result, figures = run_search(tmp_path, 17.3, lag=0.5, delay="200n")
+    assert result.returncode != 0
+    assert "read undecided at the limit" in result.stdout
+    assert not figures
 
 
 def test_unclear_read_fails(tmp_path):
@@ -87,10 +113,11 @@ def test_threshold_outside_window_fails(tmp_path, thr):
 def test_standin_shares_bench_timing():
     def timing(path):
         lines = path.read_text().splitlines()
-        return [line for line in lines if line.startswith((".param edge", ".param tsource", ".param ts1", ".csparam"))]
+        return [line for line in lines if line.startswith((".param extension", ".param edge", ".param tsource",
+                                                            ".param ts1", ".csparam"))]
 
     bench = timing(BENCH)
-    assert len(bench) == 14
+    assert len(bench) == 19
     assert timing(STANDIN) == bench
     assert re.search(r"^\.include bisect\.ctl$", BENCH.read_text(), re.M)
 
@@ -127,16 +154,25 @@ def kit_setup(folder):
     return init, header, netlist
 
 
-def bisect_real(folder, device=None, shift="0"):
+def bisect_real(folder, device=None, shift="0", series=None):
+    """Offset of the schematic slice, with delvto on amplifier devices (names joined by commas) or
+    a source of series volts between the slice's DL and the amplifier's DL input."""
     folder.mkdir()
     init, header, netlist = kit_setup(folder)
     search = SEARCH.read_text()
-    if device:
-        search, count = re.subn(r"(?m)^  reset$", f"  reset\n  alter @n.xslice.xsa.{device}.nsg13_lv_pmos[delvto] = {shift}", search)
+    for name in device.split(",") if device else []:
+        kind = "nmos" if name.startswith("xn") else "pmos"
+        search, count = re.subn(r"(?m)^      reset$",
+                                f"      reset\n      alter @n.xslice.xsa.{name}.nsg13_lv_{kind}[delvto] = {shift}", search)
         assert count == 1
     (folder / "bisect.ctl").write_text(search)
     body = [f".include {folder / 'bisect.ctl'}" if line == f".include {SEARCH}" else line
             for line in offset.deck_body(folder, tied=False)]
+    if series:
+        path = folder / "column_slice.sp"
+        text, count = re.subn(r"(?m)^xsa DL DLB ", f"vseries DL_SHIFTED DL {series}\nxsa DL_SHIFTED DLB ", path.read_text())
+        assert count == 1
+        path.write_text(text)
     (folder / "deck.sp").write_text("\n".join(["* offset known answer", header, f".include {netlist}"] + body + [".end"]) + "\n")
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=600,
                             env=dict(os.environ, SPICE_USERINIT_DIR=str(init)))
@@ -156,8 +192,16 @@ def test_known_shift_on_the_real_amplifier(tmp_path):
     assert abs(p3 + p4) < 0.3
 
 
+def test_series_source_reads_back_one_to_one(tmp_path):
+    # The amplifier sees DL 5 mV higher than the bench applies, so it flips 5 mV lower.
+    nominal = bisect_real(tmp_path / "nominal")
+    shifted = bisect_real(tmp_path / "series", series="5m") - nominal
+    assert shifted == pytest.approx(-5.0, abs=0.25)
+
+
 def fake_runs(monkeypatch, tmp_path, body_probes, tied_probes):
-    figures = {"offset_mv": 1.5, "hysteresis_mv": -0.2, "threshold_rise_mv": 1.3, "threshold_fall_mv": 1.7, "late_reads": 0}
+    figures = {"offset_mv": 1.5, "hysteresis_mv": -0.2, "threshold_rise_mv": 1.3, "threshold_fall_mv": 1.7,
+               "slowest_read_ns": 0.4}
     tied = dict(figures, offset_mv=2.5)
     results = iter([(figures, body_probes), (tied, tied_probes)])
     monkeypatch.setattr(offset, "run", lambda *args, **kwargs: next(results))
@@ -202,7 +246,7 @@ xother CLK CLOCK_N VDD VSS ctl_inv
 
 
 def test_sense_path_copies_the_control_gates():
-    lines = offset.sense_path(CONTROL_CASE).splitlines()
+    lines = offset.sense_path(CONTROL_CASE, offset.SENSE_PATH).splitlines()
     assert [line.split()[0] for line in lines] == offset.SENSE_PATH
     assert lines[3] == "xsae_n SENSE SAE_N VDD VSS ctl_inv  wn=2u wp=3u lp=0.13u"
 
@@ -210,15 +254,28 @@ def test_sense_path_copies_the_control_gates():
 def test_sense_path_refuses_a_net_the_bench_does_not_drive():
     text = CONTROL_CASE.replace("xsae_n SENSE SAE_N", "xsae_n SENSE_LATE SAE_N")
     with pytest.raises(offset.OffsetError, match="sense_late"):
-        offset.sense_path(text)
+        offset.sense_path(text, offset.SENSE_PATH)
 
 
 def test_sense_path_refuses_a_missing_gate():
     text = CONTROL_CASE.replace("xopen SAE", "xclose SAE")
     with pytest.raises(offset.OffsetError, match="xopen"):
-        offset.sense_path(text)
+        offset.sense_path(text, offset.SENSE_PATH)
 
 
 def test_bench_takes_the_macro_sense_path():
     lines = offset.sense_path(offset.CONTROL.read_text()).splitlines()
-    assert len(lines) == len(offset.SENSE_PATH)
+    assert [line.split()[0] for line in lines] == offset.SENSE_PATH + offset.ACCESS_STATE
+
+
+def test_bench_takes_one_branch_of_the_completion_tree():
+    lines = offset.sense_path(offset.CONTROL.read_text(), offset.COMPLETION, "sense_done", offset.COMPLETION_NETS)
+    cards = [line.split() for line in lines.splitlines()]
+    assert [card[0] for card in cards] == offset.COMPLETION
+    assert cards[0][1:4] == ["out", "outb", "PENDING0"]
+    assert cards[-1][3] == "RESOLVED"
+
+
+def test_completion_branch_refuses_an_unrenamed_output():
+    with pytest.raises(offset.OffsetError, match="out0"):
+        offset.sense_path(offset.CONTROL.read_text(), offset.COMPLETION, "sense_done")

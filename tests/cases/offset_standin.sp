@@ -1,20 +1,25 @@
 * offset search on a behavioural comparator with a known threshold and hysteresis
 
 * The comparator flips at thr + hys after a read of 0 and at thr - hys after a read of 1.
-* garble=1 leaves both outputs at mid-rail, and within lag mV of the flip they stay there
-* until release while Q still takes the right value.
-.param thr=17.3 hys=0 garble=0 lag=0
+* garble=1 leaves Q at mid-rail. Within lag mV of the flip the outputs resolve only delay
+* after SAE_N falls, and never=1 keeps them from resolving at all.
+.param thr=17.3 hys=0 garble=0 lag=0 delay=3n never=0
 .param vdd=0.9
 .param split_low=-100 split_high=100 trial_rise=0 trial_fall=0
 
 * same phase timing as the offset bench
-.param edge=100p tinit=1.5n tphase=10n
-.param tsource=0.2n tramp=0.2n tsae=3.6n tsae_width=1n tdec=7.6n trelease=7.8n tprecharge=8.0n thold=9.3n
+.param extension=0
+.param edge=100p tinit=1.5n tphase={13n+extension}
+.param tsource=0.2n tramp=0.2n tsae=4.6n tsae_width=1n tlimit={11.6n+extension} tprecharge={9n+extension} thold={12.3n+extension}
 .param ts1={tinit} ts2={tinit+tphase} ts3={tinit+2*tphase} ts4={tinit+3*tphase}
-.csparam t_dec_1={ts1+tdec}
-.csparam t_dec_2={ts2+tdec}
-.csparam t_dec_3={ts3+tdec}
-.csparam t_dec_4={ts4+tdec}
+.csparam t_start_1={ts1}
+.csparam t_start_2={ts2}
+.csparam t_start_3={ts3}
+.csparam t_start_4={ts4}
+.csparam t_limit_1={ts1+tlimit}
+.csparam t_limit_2={ts2+tlimit}
+.csparam t_limit_3={ts3+tlimit}
+.csparam t_limit_4={ts4+tlimit}
 .csparam t_hold_1={ts1+thold}
 .csparam t_hold_2={ts2+thold}
 .csparam t_hold_3={ts3+thold}
@@ -26,7 +31,7 @@
 vdd vdd 0 {vdd}
 
 * SAE_N low from just after the gates close until release
-.param tfire={tsae+0.2n}
+.param tfire={tsae+0.2n} trelease={8.8n+extension}
 vsae sae_n 0 pwl(0 {vdd}
 + {ts1+tfire} {vdd} {ts1+tfire+edge} 0 {ts1+trelease} 0 {ts1+trelease+edge} {vdd}
 + {ts2+tfire} {vdd} {ts2+tfire+edge} 0 {ts2+trelease} 0 {ts2+trelease+edge} {vdd}
@@ -66,13 +71,16 @@ rlast last 0 1G
 .func split() {1000*(v(xslice.dl)-v(xslice.dlb))}
 .func flip() {thr + (v(last) < 0.45 ? hys : -hys)}
 .func near() {abs(split() - flip()) < lag}
-bout out 0 v = garble > 0.5 || near() ? 0.45 : (v(sae_n) < 0.45 && split() > flip() ? 0.9 : 0)
-boutb outb 0 v = garble > 0.5 || near() ? 0.45 : (v(sae_n) < 0.45 && split() < flip() ? 0.9 : 0)
-bq 0 q i = v(sae_n) < 0.45 ? 1e-4*((split() > flip() ? 0.9 : 0) - v(q)) : 0
+.func phase_time() {time - tinit - tphase*floor((time - tinit)/tphase)}
+.func decided() {never < 0.5 && v(sae_n) < 0.45 && (near() ? (phase_time() > tfire + delay) : 1)}
+bout out 0 v = decided() && split() > flip() ? 0.9 : 0
+boutb outb 0 v = decided() && split() < flip() ? 0.9 : 0
+bq 0 q i = decided() ? 1e-4*((garble > 0.5 ? 0.45 : (split() > flip() ? 0.9 : 0)) - v(q)) : 0
 cq q 0 10f
 rq q 0 1G
+bresolved resolved 0 v = v(out) > 0.45 || v(outb) > 0.45 ? 0.9 : 0
 
-.save v(vdd) v(xslice.dl) v(xslice.dlb) v(out) v(outb) v(q)
+.save v(vdd) v(xslice.dl) v(xslice.dlb) v(out) v(outb) v(q) v(sae_n) v(resolved)
 
 .include ../../benches/bisect.ctl
 .end
