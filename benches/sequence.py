@@ -5,6 +5,7 @@ import dataclasses
 WORDS = 32
 BITS = 8
 ROWS = 16
+COLUMNS = 16
 
 # bench timing, seconds
 RAMP = 10e-9
@@ -135,7 +136,19 @@ def stimulus(accesses, resistance=500, wire="5f"):
         lines.append("+ )")
         lines.append(f"rin_{name} drive_{name} {name} {resistance}")
         lines.append(f"cin_{name} {name} 0 {wire}")
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + power_up_state()) + "\n"
+
+
+def power_up_state(kick=0.1):
+    """Initial conditions that tip every bitcell toward Q low during the supply ramp.
+
+    A symmetric netlist leaves all 256 cells balanced at half the supply for tens of ns after
+    the ramp, and at ss, -40 C their joint flip stopped the solver ('timestep too small'). A real
+    die tips each cell by its mismatch early in the ramp, so the benches start QB at a small
+    voltage instead. Every access pattern writes a word before it reads it.
+    """
+    cards = [f"v(xmem.xarray.xcell_r{row}_c{column}.qb)={kick}" for row in range(ROWS) for column in range(COLUMNS)]
+    return ["* power-up state of the array"] + [f".ic {' '.join(cards[start:start + 4])}" for start in range(0, len(cards), 4)]
 
 
 if __name__ == "__main__":
