@@ -435,17 +435,23 @@ table again on the extracted slice and took G = 3, the smallest guard that holds
 code each die picks at its own corner (63.4 mV for the tt die at typ). It also keeps last + G and
 last - G apart modulo 8.
 
-Slow start-up with the drawn slice (open)
------------------------------------------
+Slow start-up with the drawn slice
+----------------------------------
 
 At ss, 0.9 V, -40 C the trim bench's measurement deck and the split_column deck stopped at
 46.06 ns with 'timestep too small' on CLK, inside the start-up at reltol 1e-5. The supply ramp
 leaves every bitcell balanced with Q at half the supply, and at -40 C the 256 identical cells
 regenerate so slowly that they all flip together 36 ns after the ramp, with a 0.85 mA spike on
 the supply. With the start-up at reltol 1e-4 the same decks ran through and the code-2 read at
-slow gave 80.13 mV and 7.325 ns. The start-up belongs to the shared probe of the whole-macro
-benches, so the fix (a start-up that does not leave the cells balanced, or a looser start-up
-tolerance) is not in the slice.
+slow gave 80.13 mV and 7.325 ns.
+
+The cause was in the benches, not in the slice. A real die tips each cell by its mismatch early
+in the ramp, while the netlist is exactly symmetric. The stimulus generator now adds an initial
+condition of 0.1 V on QB of every cell, so each cell comes up with Q low during the ramp (QB at
+0.9 V and Q at 0 V by 20 ns at ss, 0.9 V, -40 C). The failing measurement deck, cut at 70 ns,
+stopped at 46.06 ns without it and ran through with it. This also explains the earlier
+start-up stops that the tighter start-up tolerance had only moved. Every pattern of the benches
+writes a word before it reads it, so the power-up state reaches no figure.
 
 Offset bench checked the outputs at completion
 ----------------------------------------------
