@@ -542,3 +542,109 @@ netlists and the runs:
        latch, and the trim bench runs it at every corner; the pulse's end against completion
        at ff, 1.32 V has not been run on its own.
      - startup (slow, fast), trim bench.
+
+Review of the changes after the fourth cut
+------------------------------------------
+
+The fourth cut put the drawn slice into the macro's configuration, set the guard to 3 from a
+split table measured on the extracted slice, gated the register clocks, gated WLEN per group
+of four rows, moved the offset bench to completion-timed reads, and started every bitcell of
+the whole-macro benches tipped toward Q low. A fresh reviewer received only the specification
+and the plan with these changes written into it and worked by reading and arithmetic. Its
+cases, each checked against the netlists and the runs:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - E1
+     - The sense phase has no timeout, and the trim search reads at codes whose split is close
+       to the die's offset, where a read can take 40 to 150 ns (offset bench at ss, 0.9 V,
+       -40 C). A read whose Q never updates matches the checkerboard's expected word half the
+       time, and floating data lines could sag until RESOLVED never rises.
+     - critical
+     - Agreed and still open. The macro has no timeout; the offset bench now fails a read that
+       is still undecided at its last limit. A bounded sense phase and its bench are not built.
+     - pending: sense_completion_bound.
+   * - E2
+     - Read energy is over 2 pJ with the extracted slice that every bench now uses (2.83 pJ in
+       the pattern before the clock gates, 2.46 pJ in the metered deck after), and the
+       bitline restore alone is 0.45 pJ.
+     - high
+     - Agreed and still open. The pattern figure with both changes comes from the CI run of
+       this cut (README). The 1.98 pJ of the schematic slice is no longer a signoff
+       configuration and is quoted only to separate the slice's share.
+     - read_energy (pattern, typ); pending: bowlatch:spec:read_energy.
+   * - E3
+     - At the trim's own point (tt, 0.9 V, 27 C) the tt die takes code 2 with 58.6 mV of split,
+       under 60 mV, while the split row is judged only at typ, slow and fast; a guard of 4 would
+       reject most ff dies instead.
+     - high
+     - Agreed. The locked row's corners are typ, slow and fast, where it holds (63.4, 80.1 and
+       103.3 mV in the trim bench); the 0.9 V figure is printed by the trim bench but not
+       judged. Even steps need new taps on the drawn slice.
+     - pending: split_at_trim_point, split_table_targets.
+   * - E4
+     - The split table marks ss code 6 (+7.7 mV) and ff code 5 (+0.9 mV) as failing, which
+       the plan's summary ("negative splits read wrong") contradicts, and the systematic offset
+       of the ss die at 0.9 V is not measured.
+     - high
+     - The summary sentence was wrong: a code fails when the smaller split of its two reads is
+       below the die's offset in the adverse direction, which can be positive. The offset
+       bench has not been run at ss, 0.9 V, 27 C or at ff, 0.9 V.
+     - pending: slice_offset_asymmetry, offset_slow_corners.
+   * - E5
+     - A model with zero-mean offsets and splits proportional to a positive delay cannot give
+       the failing fast codes or the slice's common offset, so it would pick code 4 where the
+       transistors pick 2 or 1, while model_agreement compares clock-to-data only.
+     - medium-high
+     - Taken for the model, which is not built yet: its per-code split must come from the
+       measured table (negative values allowed) and each amplifier's offset mean from the
+       extracted slice.
+     - pending: model, model_agreement.
+   * - E6
+     - SAE rises in writes too, so the amplifiers might fire on floating, balanced data lines
+       and overwrite Q after every write.
+     - medium
+     - Not a fault as built. SAE_N comes from the held sense state, which WE_N qualifies. In
+       the pattern at typ with the extracted slice (before the clock gates) SAE_N stayed at
+       1.197 V through every write and fell to about 0 V in every read (trace read for the
+       first 40 accesses).
+     - pattern trace (sae_n).
+   * - E7
+     - No bench measures the time from the clock to idle after a read or a write (completion,
+       clear, SAE_N, PRE_N, bitline restore, chain reset), so the tester period has no floor.
+     - medium
+     - Agreed and still open.
+     - pending: minimum_cycle.
+   * - E8
+     - The clock gates may glitch or move hold, the CLK high time now matters, and no bench has
+       a CS-low cycle followed by a CS-high cycle.
+     - medium
+     - The enable latch is clocked by CLOCK and the gate is a NOR on CLOCK_N. At the falling
+       edge of CLK the gated clock falls one inverter before the latch opens, so it cannot
+       glitch there. At the rising edge the gated clock rises one inverter before the latch
+       closes, so CS and WE need hold at the latch for that inverter. Neither setup nor hold
+       is measured, and no bench has CS-low cycles.
+     - pending: input_setup_hold.
+   * - E9
+     - The CPU budget is still over: 2e-4 at the slow corner cannot bring a pattern run to 30
+       minutes, the trim bench is over its share, and completion-timed offset reads are slow.
+     - medium
+     - Agreed. The CI run of this cut gives each run's minutes (doc/simulation_cost.rst).
+     - pending: pattern_runtime, trim_runtime, ci_budget.
+   * - E10
+     - The 2.4 um read-gate stack fights the close pull-ups for the whole sense phase.
+     - low-medium
+     - Not a fault as built: OPEN is the top device of the NMOS stack, so the stack is off
+       whenever the pull-ups are on (as in D5 and C4).
+     - netlist of ctl_read_gate.
+
+The reviewer also noted that the start-up is shown only for a 10 us ramp and that the
+registers' power-up state rests on a gate load on the slave node, so slower ramps are not
+covered.
