@@ -53,52 +53,53 @@ takes either no samples or at least two, and the read noise margin likewise. The
 pattern at sf (0.9 V, -40 C) and fs (0.9 V, 85 C) and the forced-code split-window bench at
 the crossings are part of the target as well.
 
-The block benches ran on 2026-12-24 on the schematic and the nominal die, as the target's
+The block benches ran on 2026-12-25 on the fourth cut, on the nominal die, as the target's
 second line runs them but in two commands, ``signoff sim benches/corners.toml startup snm
 --corner slow_cold_high,fast_hot_low,fast_rc_slow,slow_rc_fast --samples 0`` and the same for
-``offset``.
+``offset``. The offset bench holds the extracted slice and ends each read on the amplifier's
+completion. The start-up and read-margin benches hold no slice and ran on the schematic.
 
-================  ==================  =================  ============  ==========
-Corner            Offset, data lines  Offset, VDD wells  Read margin   wrong_idle
-================  ==================  =================  ============  ==========
-slow_cold_high    -0.88 mV            -1.00 mV           273.8 mV      0
-fast_hot_low      -1.61 mV            -1.85 mV           132.7 mV      0
-fast_rc_slow      -4.17 mV            -4.79 mV           152.3 mV      0
-slow_rc_fast      failed, see below   failed             211.8 mV      0
-================  ==================  =================  ============  ==========
+================  ==================  =================  ============  ============  ==========
+Corner            Offset, data lines  Offset, VDD wells  Slowest read  Read margin   wrong_idle
+================  ==================  =================  ============  ============  ==========
+slow_cold_high    -5.95 mV            -6.74 mV           0.75 ns       273.8 mV      0
+fast_hot_low      -4.56 mV            -5.27 mV           0.74 ns       132.7 mV      0
+fast_rc_slow      -8.67 mV            -10.06 mV          0.29 ns       152.3 mV      0
+slow_rc_fast      -2.01 mV            -2.27 mV           129.7 ns      211.8 mV      0
+================  ==================  =================  ============  ============  ==========
 
-The offset bench fails at slow_rc_fast, and also at the slow corner itself, which CI does not
-run for this bench. At the 11th step of the rising search the split lies within about 0.06 mV
-of the threshold. The latch had not resolved when SAE_N rose (OUT 0.54 V, OUTB 0.33 V), and Q
-was left at 0.24 V, so the read has no value. The bench releases SAE_N at a fixed time, 4 ns
-after it fell, while the control now ends the sense phase only when every amplifier has
-resolved. A bench that releases on completion would follow the macro here, and until then
-the offset at the slow crossings is not measured.
+Every crossing now gives an offset. At slow_rc_fast, where the bench with a fixed SAE_N release
+had failed, the reads near balance take up to 130 ns to resolve, and the bench waits for them
+as the macro does. The macro itself has no bound on that time.
 
-The nominal die's offset grows at the fast devices with slow passives, to -4.2 mV, against
--0.41 mV at tt, 0.9 V. The slice and its loads are symmetric in the schematic, and we have not found the
-cause yet. It is well inside the 10 mV limit but adds to the random offset at that corner.
+The offsets are the nominal die's, so they are the extracted slice's systematic offset rather
+than mismatch. The schematic slice gave -0.04 mV at tt, 0.9 V, and the extracted one gives
+-3.24 mV there and up to -8.67 mV (-10.06 mV with the wells on VDD) with fast devices and slow
+passives. The extraction puts unequal caps on the two sides of the amplifier (DL to VDD
+0.68 fF against DLB to VDD 1.91 fF, OUT to DL 0.86 fF against OUTB to DLB 1.43 fF), and the
+layout has not yet been balanced. The offset rows limit the spread over samples, not this
+mean, but it adds to every die's offset in the same direction.
 
 Skewed-corner pattern
 ---------------------
 
-The whole macro ran the pattern (checkerboard and its inverse over all 32 words, code 0) at
-sf and fs on the second cut's sense timing, with ``signoff sim benches/corners.toml pattern
---corner sf,fs`` (the first line of ``make corners``), on the schematic, on 2026-12-24. The
-machine ran the CI configuration at the same time.
+The whole macro ran the pattern (checkerboard and its inverse over all 32 words and the address
+pass, code 0) at sf and fs with ``signoff sim benches/corners.toml pattern --corner sf,fs``
+(the first line of ``make corners``) on the fourth cut, with the extracted slice and every
+other block from its schematic, on 2026-12-25, at reltol 2e-4 after the start-up. The machine
+ran the CI configuration at the same time.
 
 =================  ==========  =========  ===========  ========  ===========  =============
 Corner             Bit errors  split_max  Read energy  Standby   Time points  Analysis time
 =================  ==========  =========  ===========  ========  ===========  =============
-sf (0.9 V, -40 C)  0           158.0 mV   1.26 pJ      14.7 nA   31,661       4,253 s
-fs (0.9 V, 85 C)   0           194.1 mV   1.28 pJ      168.9 nA  29,572       3,970 s
+sf (0.9 V, -40 C)  0           138.7 mV   1.36 pJ      23.9 nA   25,381       2,836 s
+fs (0.9 V, 85 C)   0           152.0 mV   1.39 pJ      186.3 nA  23,734       2,647 s
 =================  ==========  =========  ===========  ========  ===========  =============
 
 Both skewed corners read every word, and the largest split stays under 300 mV. Each run took
-66 to 71 minutes of one core, over the 30-minute bound of a single run.
-
-These runs were made on the second cut's sense timing. The skewed-corner pattern has not been
-run on the third cut's eight-stage timer.
+44 to 47 minutes of one core, over the 30-minute bound of a single run. On the second cut's
+sense timing (schematic, reltol 1e-4) the same runs had given 158.0 and 194.1 mV and taken 66
+to 71 minutes.
 
 Split window at the crossings
 -----------------------------
