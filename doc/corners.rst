@@ -108,17 +108,20 @@ The split-window bench forces a code and runs the trim bench's measurement acces
 row's two words written, three reads at the code, two at code 0) at the crossing's own point.
 It ran at code 0, the pattern's code, with ``signoff sim benches/corners.toml split_window
 --corner slow_cold_high,fast_hot_low,fast_rc_slow,slow_rc_fast --at code=0`` (the last line of
-``make corners``) on the third cut (eight-stage timer), schematic, on 2026-12-24, beside the CI
-run.
+``make corners``) on the fourth cut, with the extracted slice and every other block from its
+schematic, on 2026-12-25, beside the CI run.
 
 ==============  ==========  ================  ================  =============
 Corner          Bit errors  Smallest split    Largest split     Clock to data
 ==============  ==========  ================  ================  =============
-slow_cold_high  0           211.99 mV         212.51 mV         2.136 ns
-fast_hot_low    0           159.37 mV         159.65 mV         3.472 ns
-fast_rc_slow    0           191.89 mV         192.74 mV         1.775 ns
-slow_rc_fast    0           184.54 mV         184.82 mV         6.647 ns
+slow_cold_high  0           122.08 mV         122.81 mV         2.349 ns
+fast_hot_low    0           82.00 mV          82.57 mV          3.812 ns
+fast_rc_slow    0           102.06 mV         103.62 mV         1.911 ns
+slow_rc_fast    0           107.12 mV         108.62 mV         7.706 ns
 ==============  ==========  ================  ================  =============
 
-Every read is right and code 0 stays under the 300 mV of split_max at every crossing, with the
-largest split (212 mV) on the slow devices at 1.32 V and -40 C.
+Every read is right and code 0 stays well under the 300 mV of split_max at every crossing. The
+drawn slice's data-line load takes about 40% of the split that the schematic slice gave at
+code 0 (212 mV on the slow devices at 1.32 V, -40 C, third cut). Clock to data at code 0 is
+7.71 ns on the slow devices with fast passives at 0.9 V, within 0.3 ns of the 8 ns limit,
+although that row is judged at the trim's code and not at code 0.
