@@ -364,3 +364,29 @@ The pattern now has 136 accesses (the address pass adds eight). The total is abo
 core-minutes against the plan's 200, down from about 370, and the slow corner's pattern run is
 still 66 minutes of one core against 30, because that corner keeps reltol 1e-4. On a 2-core
 machine CI would take about 125 minutes.
+
+The CI run of the fourth cut
+----------------------------
+
+``make test`` from a clean clone with an empty HOME (``bash .ci/run``) on 2026-12-25 ended
+SIGNOFF OPEN with exit 0 after 59 minutes of wall time on 8 cores. From this run on, the macro's
+benches hold the extracted slice. The analysis times are ngspice's own figures from the run
+logs, and the offset bench's share is the span of its 40 run folders.
+
+========================  ====  ========================================  ==============
+Bench                     Runs  Figures                                   Core-minutes
+========================  ====  ========================================  ==============
+pattern, typ (5e-4)       1     19,993 points, 147 a cycle, 2,246 s       37
+pattern, slow (2e-4)      1     23,688 points, 174 a cycle, 2,626 s       44
+pattern, fast (5e-4)      1     19,899 points, 146 a cycle, 2,191 s       37
+trim                      8     three searches of 549 to 550 s, five      45
+                                measurement decks of 180 to 242 s
+offset                    40    two decks a run, each read waits for      about 71
+                                the amplifier's completion
+snm, startup, slice                                                       about 7
+========================  ====  ========================================  ==============
+
+The slow pattern run fell from 66 to 44 minutes with 2e-4 at 0.9 V, and the extracted slice
+did not add time points. The total is about 240 core-minutes against the plan's 200, because
+the offset bench now takes about 71 core-minutes where it took 45. On a 2-core machine CI would
+take about 120 minutes, at the limit. Every pattern run is still over the 30-minute bound.

@@ -33,37 +33,35 @@ Only the CS register takes every clock edge. The WE, address and TRIM registers 
 
 ## Results
 
-"Schematic" means leaf cells from xschem and the levels above in SPICE, with estimated wire loads. The column slice is also drawn (doc/slice.rst), but the macro's benches still use its schematic, because the macro does not yet read with the drawn slice (signoff/pending, slice_in_macro). There is no model yet.
+"Schematic" means leaf cells from xschem and the levels above in SPICE, with estimated wire loads. "Extracted slice" means that the eight column slices are the drawn slice, extracted with its well junctions and without its estimated wire loads, while every other block is schematic. Every bench that holds the slice runs it extracted. There is no model yet.
 
-Each figure comes from CI's `make test` on this machine (run of 2026-12-24/25, from a clean clone with an empty HOME), through `signoff run signoff/bowlatch.toml` on the schematic, and for the slice's own rows through `signoff run signoff/slice.toml` on the extracted slice. Both ended SIGNOFF OPEN, with every failing item in signoff/pending.
+Each figure comes from CI's `make test` on this machine (run of 2026-12-25, from a clean clone with an empty HOME), through `signoff run signoff/bowlatch.toml` with the extracted slice, and for the slice's own rows through `signoff run signoff/slice.toml` on the extracted slice. The macro's configuration ended SIGNOFF OPEN and the slice's SIGNOFF OPEN, with every failing item in signoff/pending.
 
 | Row | Limit | Figure | Bench and corner | Status |
 |---|---|---|---|---|
-| function_typ (bit errors) | 0 | 0 | pattern, typ | met |
-| function (bit errors) | 0 at typ, slow, fast | 0 at typ, slow and fast | pattern | met |
-| split_max | at most 300 mV | 209.1 mV (typ), 164.4 mV (slow), 221.8 mV (fast) | pattern, code 0 | met |
-| read_energy | at most 2 pJ | 2.32 pJ | pattern, typ | not met, in signoff/pending |
-| standby_leakage | at most 800 nA | 752.2 nA | pattern, fast | met |
-| split_sae | at least 60 mV | 162.9 mV (typ), 137.1 mV (slow), 168.4 mV (fast) | trim, code 3 at each corner | met |
-| clock_to_data | at most 8 ns at 0.9 V | 4.49 ns (typ), 6.37 ns (slow), 3.36 ns (fast) | trim, code 3, 0.9 V | met on the schematic slice; with the slice extracted (outside CI) 7.33 ns at slow, see below |
-| clock_to_data_typ (stretch) | at most 2.5 ns | 2.245 ns | trim, typ, 1.2 V | met |
-| offset_sigma | at most 10 mV | 4.04 mV | offset, 40 samples, typ, 0.9 V | met |
-| offset_sigma_tied (stretch) | ratio at most 0.90 | 4.63 mV, ratio 0.872 | offset, the same 40 draws | met |
-| read_noise_margin | at least 60 mV | 92.0 mV worst (ff, 0.9 V, 85 C) | snm, 30 samples at ten conditions | met at all ten conditions |
-| startup_idle (own row) | 0 wrong idle signals | 0 at slow and fast | startup, slow and fast, 10 us ramp | met |
+| function_typ (bit errors) | 0 | 0 | pattern, typ, extracted slice | met |
+| function (bit errors) | 0 at typ, slow, fast | 0, 0 and 0 | pattern, extracted slice | met |
+| split_max | at most 300 mV | 177.6 mV (typ), 156.8 mV (slow), 181.0 mV (fast) | pattern, code 0, extracted slice | met |
+| read_energy | at most 2 pJ | 2.48 pJ | pattern, typ, extracted slice | not met, in signoff/pending |
+| standby_leakage | at most 800 nA | 766.9 nA | pattern, fast, extracted slice | met |
+| split_sae | at least 60 mV | 84.77 mV (typ, code 2), 80.39 mV (slow, code 3), 83.33 mV (fast, code 2) | trim, extracted slice | met |
+| clock_to_data | at most 8 ns at 0.9 V | 5.083 ns (typ), 7.323 ns (slow), 3.750 ns (fast) | trim, the trim's code, 0.9 V, extracted slice | met |
+| clock_to_data_typ (stretch) | at most 2.5 ns | 2.501 ns | trim, typ, 1.2 V, code 2, extracted slice | missed by 1 ps, in signoff/pending |
+| offset_sigma | at most 10 mV | 4.32 mV | offset, 40 samples, typ, 0.9 V, extracted slice | met |
+| offset_sigma_tied (stretch) | ratio at most 0.90 | 4.95 mV, ratio 0.873 | offset, the same 40 draws | met |
+| read_noise_margin | at least 60 mV | 92.0 mV worst (ff, 0.9 V, 85 C) | snm, 30 samples at ten conditions, schematic | met at all ten conditions |
+| startup_idle (own row) | 0 wrong idle signals | 0 at slow and fast | startup, slow and fast, 10 us ramp, schematic | met |
 | slice_read_errors (own row) | 0 | 0 at typ, slow and fast | slice_read, extracted slice | met |
 | slice_sense_delay (own row) | at most 0.8 ns | 0.485 ns (typ), 1.606 ns (slow), 0.341 ns (fast) | slice_read, extracted slice | not met at slow, in signoff/pending |
 | model_agreement, trim_* | | | | not built yet |
 
-The trim bench's short search at 0.9 V and 27 C reads every code on the tt, ss and ff dies, so each die picks code 3 (the last passing code 7 less the guard of 4). Clock-to-data at code 0 is 6.64 ns on the slow corner, one of the two figures from which the tester period will be derived.
+The trim bench's short search at 0.9 V and 27 C fails the fastest codes on every die with the drawn slice, so the tt and ff dies pick code 2 and the ss die code 3 (the last passing code less the guard of 3). Clock-to-data at code 0 is 7.622 ns on the slow corner, one of the two figures from which the tester period will be derived. The ff die at 0.9 V, 85 C gives 58.6 mV at its code, which the split row does not judge (signoff/pending, split_at_trim_point). The extracted slice also has a systematic input offset of -3.4 mV on the nominal die at 0.9 V (mean of the 40 samples), which the schematic does not have.
 
-With the drawn slice extracted in all eight places (a copy of signoff/bowlatch.toml with the slice's layout key, outside CI), the nominal dies fail code 5, 6 or 7 and pick code 2 at slow, 1 at typ and 0 on the ff die at 0.9 V, and clock_to_data is 7.33 ns at slow (7.54 ns at code 0). The ff die's last passing code equals the guard, and the pattern has not yet been run with the final slice, so the layout key is not in signoff/bowlatch.toml (doc/slice.rst).
+The offset bench runs the body-biased and the tied amplifier in two ngspice runs on the same seed and device order, ends each read when the amplifier's branch of the completion tree resolves, and prints the threshold shift of P1 and P3 from both, so the stretch ratio is taken on identical draws. `make mc` ran 132 of its 200 seeds on the present bench (sigma 4.42 mV and 5.07 mV, ratio 0.873), and the read noise margin over 100 seeds at fs, 0.9 V, 85 C is 86.4 mV as mean minus 3 sigma (doc/mismatch.rst).
 
-The offset bench runs the body-biased and the tied amplifier in two ngspice runs on the same seed and device order, and prints the threshold shift of P1 and P3 from both, so the stretch ratio is taken on identical draws. `make mc` gave a sigma of 4.17 mV and 4.78 mV (ratio 0.873) over 200 seeds, on an earlier version of that bench, and a read noise margin of 86.4 mV (mean minus 3 sigma) over 100 seeds at fs, 0.9 V, 85 C (doc/mismatch.rst).
+Outside CI, `make corners` ran the pattern at sf (0.9 V, -40 C) and fs (0.9 V, 85 C) with the extracted slice with 0 bit errors and at most 152 mV of split, and the start-up, read-margin, offset and split-window benches at the four crossings, all reading right (doc/corners.rst).
 
-Outside CI, `make corners` ran the pattern at sf (0.9 V, -40 C) and fs (0.9 V, 85 C) on the second cut's timer with 0 bit errors, and the split-window bench at code 0 at the four crossings on the present timer with 0 bit errors and at most 212 mV (doc/corners.rst, schematic).
-
-Open items are in signoff/pending. The largest are the read energy (2.32 pJ, and 2.91 pJ in one run with an earlier drawn slice), the run time (the whole CI takes about 250 core-minutes, and the slow corner's pattern run 66 minutes of one core), the macro with the drawn slice, and a read whose end has no time bound when an amplifier's offset equals the split.
+Open items are in signoff/pending. The largest are the read energy (2.48 pJ, where the bitline restore and the column slices take 0.88 pJ), the run time, a read whose end has no time bound when an amplifier's offset equals the split, and the model, trim engine and datasheet, which are not built yet.
 
 ## Using it
 
