@@ -17,6 +17,12 @@ The table below is measured on the drawn column slice. signoff/bowlatch.toml lis
 cell, so the trim bench and every other bench that holds it simulate all eight slices from the
 extracted layout with their n-well junctions, and every other block from its schematic.
 
+The table was measured before the register clock gates and the WLEN gate for each group of rows
+went in (see Read energy by block). Those changes moved the replica's lead, and the splits at a
+given code grew. In the CI run of that netlist the trim bench picked code 2 on tt and ff and
+code 3 on ss, with 84.77 mV at typ, 80.39 mV at slow and 83.33 mV at fast, and 74.92 mV for the
+tt die at 0.9 V, 27 C. The table has not been measured again on it.
+
 How the table is made
 ---------------------
 
