@@ -386,7 +386,8 @@ offset                    40    two decks a run, each read waits for      about 
 snm, startup, slice                                                       about 7
 ========================  ====  ========================================  ==============
 
-The slow pattern run fell from 66 to 44 minutes with 2e-4 at 0.9 V, and the extracted slice
-did not add time points. The total is about 240 core-minutes against the plan's 200, because
+The slow pattern run fell from 66 to 44 minutes with 2e-4 at 0.9 V. At typ, at the same 5e-4
+as in the third cut, the extracted slice left the count of time points about where it was
+(19,993 against 20,314). The total is about 240 core-minutes against the plan's 200, because
 the offset bench now takes about 71 core-minutes where it took 45. On a 2-core machine CI would
 take about 120 minutes, at the limit. Every pattern run is still over the 30-minute bound.

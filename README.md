@@ -55,9 +55,9 @@ Each figure comes from CI's `make test` on this machine (run of 2026-12-25, from
 | slice_sense_delay (own row) | at most 0.8 ns | 0.485 ns (typ), 1.606 ns (slow), 0.341 ns (fast) | slice_read, extracted slice | not met at slow, in signoff/pending |
 | model_agreement, trim_* | | | | not built yet |
 
-The trim bench's short search at 0.9 V and 27 C fails the fastest codes on every die with the drawn slice, so the tt and ff dies pick code 2 and the ss die code 3 (the last passing code less the guard of 3). Clock-to-data at code 0 is 7.622 ns on the slow corner, one of the two figures from which the tester period will be derived. The ff die at 0.9 V, 85 C gives 58.6 mV at its code, which the split row does not judge (signoff/pending, split_at_trim_point). The extracted slice also has a systematic input offset of -3.4 mV on the nominal die at 0.9 V (mean of the 40 samples), which the schematic does not have.
+The trim bench's short search at 0.9 V and 27 C fails the fastest codes on every die with the drawn slice, so the tt and ff dies pick code 2 and the ss die code 3 (the last passing code less the guard of 3). Clock-to-data at code 0 is 7.622 ns on the slow corner, one of the two figures from which the tester period will be derived. The ff die at 0.9 V, 85 C gives 58.6 mV at its code, which the split row does not judge (signoff/pending, split_at_trim_point). The extracted slice also shifts the offset: the 40 samples of CI's offset run at 0.9 V have a mean of -3.4 mV, where the schematic's nominal die gave -0.04 mV.
 
-The offset bench runs the body-biased and the tied amplifier in two ngspice runs on the same seed and device order, ends each read when the amplifier's branch of the completion tree resolves, and prints the threshold shift of P1 and P3 from both, so the stretch ratio is taken on identical draws. `make mc` ran 132 of its 200 seeds on the present bench (sigma 4.42 mV and 5.07 mV, ratio 0.873), and the read noise margin over 100 seeds at fs, 0.9 V, 85 C is 86.4 mV as mean minus 3 sigma (doc/mismatch.rst).
+The offset bench runs the body-biased and the tied amplifier in two ngspice runs on the same seed and device order, ends each read when the amplifier's branch of the completion tree resolves, and prints the threshold shift of P1 and P3 from both, so the stretch ratio is taken on identical draws. `make mc` ran 132 of its 200 seeds on the present bench with the extracted slice (sigma 4.42 mV and 5.07 mV, ratio 0.873), and the read noise margin over 100 seeds at fs, 0.9 V, 85 C is 86.4 mV as mean minus 3 sigma on the schematic bitcell (doc/mismatch.rst).
 
 Outside CI, `make corners` ran the pattern at sf (0.9 V, -40 C) and fs (0.9 V, 85 C) with the extracted slice with 0 bit errors and at most 152 mV of split, and the start-up, read-margin, offset and split-window benches at the four crossings, all reading right (doc/corners.rst).
 
