@@ -85,5 +85,24 @@ corners: all
 	signoff sim benches/corners.toml offset snm startup --corner $(CROSSINGS) --samples 0 --out build/corners/blocks
 	signoff sim benches/corners.toml split_window --corner $(CROSSINGS) --at code=0 --out build/corners/split_window
 
+# Real-number model against the transistor macro at the three corners of model_agreement,
+# outside CI, recorded in doc/model.rst
+.PHONY: model model_params
+MODEL_VVP := build/model/bowlatch_model.vvp
+model: all $(MODEL_VVP)
+	signoff sim signoff/bowlatch.toml model --corner typ --out build/model/typ
+	signoff sim signoff/bowlatch.toml model --corner slow --out build/model/slow
+	signoff sim signoff/bowlatch.toml model --corner fast --out build/model/fast
+
+$(MODEL_VVP): model/bowlatch_model.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $<
+
+# The tester's parameter file at the trim point (tt, 0.9 V, 27 C), offsets drawn from 12 seeds
+model_params: all
+	signoff sim signoff/bowlatch.toml offset --corner typ --samples 12 -j 2 --out build/sim/offset12
+	signoff sim benches/outside_ci.toml model_params --corner typ --at vdd=0.9 --out build/sim/model_params
+	cp build/sim/model_params/spec/model_params/typ_vdd_0.9/params.txt model/params/tester.txt
+
 clean:
 	rm -rf build

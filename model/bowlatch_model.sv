@@ -2,9 +2,13 @@
 
 // Timed real-number model of the bowlatch macro. Every read follows the transistor macro's
 // sequence: the wordline rises clock_to_wordline after CLK, the read gates close and the
-// amplifiers fire at the code's wordline-to-sense delay, and Q moves sense_to_q later. Each
-// amplifier decides on the split frozen at sense enable against its own offset, so a fast code
-// or a large offset reads the offset's sign instead of the data.
+// amplifiers fire at the code's wordline-to-sense delay, and Q moves sense_to_q later. The split
+// at sense enable is the bitline slew times the time that the data lines have followed the
+// bitlines, which is the wordline-to-sense delay less the code's lag (the read gates open about
+// 0.2 ns after the wordline and the fastest codes close them before they are fully open). A
+// small part of DL - DLB does not follow the data (common), which matters only at the fastest
+// codes. Each amplifier decides on the sum against its own offset, so a fast code or a large
+// offset reads the offset's sign instead of the data.
 module bowlatch_model (
     input  logic       CLK,
     input  logic       CS,
@@ -18,7 +22,8 @@ module bowlatch_model (
   // parameters, all from the +params file
   real clock_to_wordline_ns;
   real slew_mv_per_ns;
-  real lag_ns;
+  real lag_ns[8];
+  real common_mv[8];
   real wordline_to_sense_ns[8];
   real sense_to_q_ns;
   real offset_nominal_mv;
@@ -31,19 +36,20 @@ module bowlatch_model (
   real split_mv = 0.0;
 
   // parameter file
-  localparam int NAMED = 6;
-  localparam int COUNT = NAMED + 16;
+  localparam int NAMED = 5;
+  localparam int COUNT = NAMED + 32;
   string parameter_path;
   string parameter_names[COUNT];
   bit found[COUNT];
 
   function automatic real split_at_sense(input int code);
-    return slew_mv_per_ns * (wordline_to_sense_ns[code] - lag_ns);
+    return slew_mv_per_ns * (wordline_to_sense_ns[code] - lag_ns[code]);
   endfunction
 
-  function automatic logic decide(input logic stored, input real split, input real offset);
+  // DL - DLB at sense enable against the amplifier's offset
+  function automatic logic decide(input logic stored, input real split, input real common, input real offset);
     real signed_split;
-    signed_split = stored ? split : -split;
+    signed_split = (stored ? split : -split) + common;
     return signed_split > offset;
   endfunction
 
@@ -55,14 +61,16 @@ module bowlatch_model (
   task automatic name_parameters();
     parameter_names[0] = "clock_to_wordline_ns";
     parameter_names[1] = "slew_mv_per_ns";
-    parameter_names[2] = "lag_ns";
-    parameter_names[3] = "sense_to_q_ns";
-    parameter_names[4] = "offset_nominal_mv";
-    parameter_names[5] = "offset_sigma_mv";
-    for (int code = 0; code < 8; code++)
+    parameter_names[2] = "sense_to_q_ns";
+    parameter_names[3] = "offset_nominal_mv";
+    parameter_names[4] = "offset_sigma_mv";
+    for (int code = 0; code < 8; code++) begin
       parameter_names[NAMED + code] = $sformatf("wordline_to_sense%0d_ns", code);
+      parameter_names[NAMED + 8 + code] = $sformatf("lag%0d_ns", code);
+      parameter_names[NAMED + 16 + code] = $sformatf("common%0d_mv", code);
+    end
     for (int index = 0; index < 8; index++)
-      parameter_names[NAMED + 8 + index] = $sformatf("offset%0d_mv", index);
+      parameter_names[NAMED + 24 + index] = $sformatf("offset%0d_mv", index);
   endtask
 
   task automatic store(input string name, input real value, input int line_number);
@@ -76,13 +84,14 @@ module bowlatch_model (
     case (index)
       0: clock_to_wordline_ns = value;
       1: slew_mv_per_ns = value;
-      2: lag_ns = value;
-      3: sense_to_q_ns = value;
-      4: offset_nominal_mv = value;
-      5: offset_sigma_mv = value;
+      2: sense_to_q_ns = value;
+      3: offset_nominal_mv = value;
+      4: offset_sigma_mv = value;
       default:
         if (index < NAMED + 8) wordline_to_sense_ns[index - NAMED] = value;
-        else offset_mv[index - NAMED - 8] = value;
+        else if (index < NAMED + 16) lag_ns[index - NAMED - 8] = value;
+        else if (index < NAMED + 24) common_mv[index - NAMED - 16] = value;
+        else offset_mv[index - NAMED - 24] = value;
     endcase
   endtask
 
@@ -146,7 +155,8 @@ module bowlatch_model (
         split = split_at_sense(code);
         split_mv = split;
         for (int index = 0; index < 8; index++)
-          sensed[index] = (word[index] === 1'bx) ? 1'bx : decide(word[index], split, offset_mv[index]);
+          sensed[index] = (word[index] === 1'bx) ? 1'bx
+                                                 : decide(word[index], split, common_mv[code], offset_mv[index]);
       end
     join
     wordline = 1'b0;
