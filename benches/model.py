@@ -99,13 +99,25 @@ def clock_to_data_moved(table, sequence_accesses, vdd, index):
     return None if last is None else last - edge
 
 
+def busy_at_edge(table, sequence_accesses, index):
+    """Whether the read before the access at index was still busy at its edge: SAE_N fell in that read
+    and had not risen again by the next edge. The model has no busy state, so such an access is not
+    compared on its timing."""
+    previous = index - 1
+    if previous < 0 or sequence_accesses[previous].write:
+        return False
+    return measure.release_time(table, previous) is None
+
+
 def transistor_reads(table, sequence_accesses, vdd):
-    """{read index: (bit errors, clock-to-data in s or None, smallest split toward the data in V)}."""
+    """{read index: (bit errors, clock-to-data in s or None, smallest split toward the data in V,
+    whether the read before it was still busy at its edge)}."""
     errors = measure.read_errors(table, sequence_accesses, vdd)
     found = {}
     for index in read_indices(sequence_accesses):
         split = min(measure.split_at_sense(table, sequence_accesses, vdd, [index]))
-        found[index] = (errors[index], clock_to_data_moved(table, sequence_accesses, vdd, index), split)
+        found[index] = (errors[index], clock_to_data_moved(table, sequence_accesses, vdd, index), split,
+                        busy_at_edge(table, sequence_accesses, index))
     return found
 
 
@@ -114,27 +126,30 @@ def transistor_reads(table, sequence_accesses, vdd):
 def testbench(sequence_accesses):
     """A SystemVerilog testbench that drives the model with the transistor bench's pin timing and prints,
     for each read, the word on Q just before the next edge and when the model last updated Q."""
+    period = sequence.PERIOD * 1e9
+    events = []
+    for index, access in enumerate(sequence_accesses):
+        edge = sequence.edge_time(index) * 1e9
+        events.append((edge - period / 2, f"CS = 1; WE = {int(access.write)}; A = {access.address}; "
+                                          f"D = 8'h{access.word:02x}; TRIM = {access.trim};"))
+        events.append((edge, "CLK = 1;"))
+        events.append((edge + period / 2, "CLK = 0;"))
+        if not access.write:
+            # an update counts only for a read that sensed after this edge
+            events.append((edge + period - 0.5,
+                           f'$display("read {index} word %h update %.4f", Q, '
+                           f'(sensed > {edge:.4f} && update > sensed) ? update - {edge:.4f} : -1.0);'))
     lines = ["`timescale 1ns/1ps", "module model_bench;",
              "  logic CLK = 0, CS = 0, WE = 0;", "  logic [4:0] A = 0;", "  logic [7:0] D = 0;",
-             "  logic [2:0] TRIM = 0;", "  logic [7:0] Q;", "  realtime update = -1.0;",
+             "  logic [2:0] TRIM = 0;", "  logic [7:0] Q;", "  realtime sensed = -1.0, update = -1.0;",
              "  bowlatch_model dut (.CLK, .CS, .WE, .A, .D, .TRIM, .Q);",
+             "  always @(posedge dut.sense_enable) sensed = $realtime;",
              "  always @(negedge dut.sense_enable) update = $realtime;",
              "  initial begin"]
     now = 0.0
-    for index, access in enumerate(sequence_accesses):
-        edge = sequence.edge_time(index) * 1e9
-        change = edge - sequence.PERIOD * 1e9 / 2
-        lines.append(f"    #({change - now:.4f});")
-        lines.append(f"    CS = 1; WE = {int(access.write)}; A = {access.address}; D = 8'h{access.word:02x}; "
-                     f"TRIM = {access.trim};")
-        lines.append(f"    #({edge - change:.4f}) CLK = 1;")
-        lines.append(f"    #({sequence.PERIOD * 1e9 / 2:.4f}) CLK = 0;")
-        now = edge + sequence.PERIOD * 1e9 / 2
-        if not access.write:
-            sample = edge + sequence.PERIOD * 1e9 - 0.5
-            lines.append(f"    #({sample - now:.4f});")
-            lines.append(f'    $display("read {index} word %h update %.4f", Q, update - {edge:.4f});')
-            now = sample
+    for moment, action in sorted(events, key=lambda event: event[0]):
+        lines.append(f"    #({moment - now:.4f}) {action}")
+        now = moment
     lines += ["    $finish;", "  end", "endmodule"]
     return "\n".join(lines) + "\n"
 
@@ -192,24 +207,26 @@ def compare(transistor, model, codes):
     """codes: {read index: code}. Returns ({code: row}, worst clock-to-data error in %, disagreements).
 
     The error counts over the codes that read right on transistors. A code whose transistor read moved
-    no bit of Q has no clock-to-data and is left out of the worst; a model read without an update fails."""
+    no bit of Q has no clock-to-data and is left out of the worst. A read that came while the read
+    before it was still busy is a case that the model does not cover, so it is left out of both the
+    worst and the disagreements. A model read without an update fails."""
     rows = {}
     worst = None
     disagreements = 0
     for index, code in codes.items():
-        transistor_errors, transistor_ctd, transistor_split = transistor[index]
+        transistor_errors, transistor_ctd, transistor_split, busy = transistor[index]
         model_errors, model_ctd = model[index]
-        if (transistor_errors == 0) != (model_errors == 0):
+        if not busy and (transistor_errors == 0) != (model_errors == 0):
             disagreements += 1
         error = None
-        if transistor_errors == 0 and transistor_ctd is not None:
+        if transistor_errors == 0 and transistor_ctd is not None and not busy:
             if model_ctd is None:
                 raise ModelBenchError(f"the model never updated Q at code {code}")
             error = abs(model_ctd - transistor_ctd) / transistor_ctd * 100
             worst = error if worst is None else max(worst, error)
         rows[code] = {"transistor_errors": transistor_errors, "transistor_ctd": transistor_ctd,
-                      "transistor_split": transistor_split, "model_errors": model_errors, "model_ctd": model_ctd,
-                      "error": error}
+                      "transistor_split": transistor_split, "busy": busy, "model_errors": model_errors,
+                      "model_ctd": model_ctd, "error": error}
     if worst is None:
         raise ModelBenchError("no code read right with a clock-to-data on transistors")
     return rows, worst, disagreements
@@ -244,6 +261,8 @@ def main():
     rows, worst, disagreements = compare(transistor, model, codes)
 
     for code, row in rows.items():
+        if row["busy"]:
+            print(f"code {code}: the read before it was still busy at its edge, so this read is not compared")
         for side in ("transistor", "model"):
             if row[f"{side}_ctd"] is None:
                 print(f"code {code}: no clock-to-data on the {side} side, Q did not move")
@@ -254,6 +273,7 @@ def main():
         data = sequence_accesses[index_of[code]].word & 1
         print(f"code{code}_split_model_mv = {model_split(parameters, code, data):.2f}")
     print(f"pass_fail_disagreements = {disagreements}")
+    print(f"busy_edges = {sum(row['busy'] for row in rows.values())}")
     print(f"ctd_error_pct = {worst:.3f}")
     print(f"tap_step_min_ps = {min(extract.tap_steps(delays)) * 1e12:.2f}")
     print(f"blocks_minutes = {sum(seconds.values()) / 60:.2f}")

@@ -2,7 +2,8 @@
 
 // Timed real-number model of the bowlatch macro. Every read follows the transistor macro's
 // sequence: the wordline rises clock_to_wordline after CLK, the read gates close and the
-// amplifiers fire at the code's wordline-to-sense delay, and Q moves sense_to_q later. The split
+// amplifiers fire at the code's wordline-to-sense delay, and each bit of Q moves once its
+// amplifier has resolved, later the closer its input is to its offset. The split
 // at sense enable is the bitline slew times the time that the data lines have followed the
 // bitlines, which is the wordline-to-sense delay less the code's lag (the read gates open about
 // 0.2 ns after the wordline and the fastest codes close them before they are fully open). A
@@ -26,6 +27,7 @@ module bowlatch_model (
   real common_mv[8];
   real wordline_to_sense_ns[8];
   real sense_to_q_ns;
+  real resolve_mv_ns;
   real offset_nominal_mv;
   real offset_sigma_mv;
   real offset_mv[8];
@@ -33,10 +35,11 @@ module bowlatch_model (
   logic [7:0] memory[32];
   logic wordline = 1'b0;
   logic sense_enable = 1'b0;
+  logic busy = 1'b0;
   real split_mv = 0.0;
 
   // parameter file
-  localparam int NAMED = 5;
+  localparam int NAMED = 6;
   localparam int COUNT = NAMED + 32;
   string parameter_path;
   string parameter_names[COUNT];
@@ -46,11 +49,15 @@ module bowlatch_model (
     return slew_mv_per_ns * (wordline_to_sense_ns[code] - lag_ns[code]);
   endfunction
 
-  // DL - DLB at sense enable against the amplifier's offset
-  function automatic logic decide(input logic stored, input real split, input real common, input real offset);
-    real signed_split;
-    signed_split = (stored ? split : -split) + common;
-    return signed_split > offset;
+  // DL - DLB at sense enable
+  function automatic real input_mv(input logic stored, input real split, input real common);
+    return (stored ? split : -split) + common;
+  endfunction
+
+  // The latch must move a fixed charge with a current that follows the input's margin over the
+  // offset, so a read near the offset resolves late.
+  function automatic real resolve_ns(input real margin_mv);
+    return sense_to_q_ns + resolve_mv_ns / margin_mv;
   endfunction
 
   task automatic set_offset(input int bit_index, input real millivolts);
@@ -64,6 +71,7 @@ module bowlatch_model (
     parameter_names[2] = "sense_to_q_ns";
     parameter_names[3] = "offset_nominal_mv";
     parameter_names[4] = "offset_sigma_mv";
+    parameter_names[5] = "resolve_mv_ns";
     for (int code = 0; code < 8; code++) begin
       parameter_names[NAMED + code] = $sformatf("wordline_to_sense%0d_ns", code);
       parameter_names[NAMED + 8 + code] = $sformatf("lag%0d_ns", code);
@@ -87,6 +95,7 @@ module bowlatch_model (
       2: sense_to_q_ns = value;
       3: offset_nominal_mv = value;
       4: offset_sigma_mv = value;
+      5: resolve_mv_ns = value;
       default:
         if (index < NAMED + 8) wordline_to_sense_ns[index - NAMED] = value;
         else if (index < NAMED + 16) lag_ns[index - NAMED - 8] = value;
@@ -139,8 +148,13 @@ module bowlatch_model (
   task automatic read(input logic [4:0] address, input logic [2:0] code);
     logic [7:0] word;
     logic [7:0] sensed;
-    real split;
+    logic [7:0] pending;
+    real resolved_ns[8];
     real sense_time_ns;
+    real input_now;
+    realtime sensed_at;
+    real now_ns;
+    int next;
 
     sense_time_ns = clock_to_wordline_ns + wordline_to_sense_ns[code];
     fork
@@ -151,26 +165,53 @@ module bowlatch_model (
       begin
         #(sense_time_ns);
         sense_enable = 1'b1;
+        sensed_at = $realtime;
         word = memory[address];
-        split = split_at_sense(code);
-        split_mv = split;
-        for (int index = 0; index < 8; index++)
-          sensed[index] = (word[index] === 1'bx) ? 1'bx
-                                                 : decide(word[index], split, common_mv[code], offset_mv[index]);
+        split_mv = split_at_sense(code);
+        for (int index = 0; index < 8; index++) begin
+          input_now = input_mv(word[index], split_mv, common_mv[code]);
+          sensed[index] = input_now > offset_mv[index];
+          // an unknown cell or an exact balance never resolves to a value
+          if (word[index] === 1'bx || input_now == offset_mv[index]) begin
+            sensed[index] = 1'bx;
+            resolved_ns[index] = sense_to_q_ns;
+          end else begin
+            resolved_ns[index] = resolve_ns(input_now > offset_mv[index] ? input_now - offset_mv[index]
+                                                                         : offset_mv[index] - input_now);
+          end
+        end
       end
     join
     wordline = 1'b0;
-    #(sense_to_q_ns);
+
+    // Q bit by bit, in the order the amplifiers resolve
+    pending = 8'hff;
+    now_ns = $realtime - sensed_at;
+    for (int step = 0; step < 8; step++) begin
+      next = -1;
+      for (int index = 0; index < 8; index++)
+        if (pending[index] && (next < 0 || resolved_ns[index] < resolved_ns[next])) next = index;
+      if (resolved_ns[next] > now_ns) begin
+        #(resolved_ns[next] - now_ns);
+        now_ns = resolved_ns[next];
+      end
+      Q[next] = sensed[next];
+      pending[next] = 1'b0;
+    end
     sense_enable = 1'b0;
-    Q = sensed;
+    busy = 1'b0;
   endtask
 
+  // Accesses. A read keeps the macro busy until its last bit has resolved, and an edge that comes
+  // while it is busy is ignored whole, as the macro's gated register clocks ignore it.
   always @(posedge CLK) begin
-    if (CS === 1'b1) begin
+    if (busy) begin
+    end else if (CS === 1'b1) begin
       if (WE === 1'b1) begin
         if (^A === 1'bx) $display("%t bowlatch_model: write to an unknown address", $realtime);
         else memory[A] = D;
       end else if (WE === 1'b0 && ^A !== 1'bx && ^TRIM !== 1'bx) begin
+        busy = 1'b1;
         fork
           read(A, TRIM);
         join_none

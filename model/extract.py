@@ -475,6 +475,21 @@ def code_lags(splits, slew, wordline_to_sense):
     return [wordline_to_sense[code] - splits[code] / slew for code in range(CODES)]
 
 
+def fit_resolve(points):
+    """Sense-to-Q against the amplifier's margin over its offset, (margin V, time s) points, fitted by
+    time = settled + charge / margin with charge at least 0. Returns (settled s, charge V s)."""
+    margins = numpy.array([point[0] for point in points], dtype=float)
+    times = numpy.array([point[1] for point in points], dtype=float)
+    if len(points) < 2 or len(numpy.unique(margins)) < 2:
+        raise ExtractError("a resolve curve needs reads at two or more margins")
+    if numpy.any(margins <= 0):
+        raise ExtractError("a read that resolved right has a margin of 0 or less")
+    charge, settled = numpy.polyfit(1 / margins, times, 1)
+    if charge < 0:
+        charge, settled = 0.0, numpy.mean(times)
+    return float(settled), float(charge)
+
+
 # offsets
 
 def nominal_offset(folder):
@@ -539,14 +554,13 @@ def generate(out, sigma_run=None, seed=1):
     differential = [split for split, _ in splits]
     slew, _ = fit_slew(list(zip(wordline_to_sense, differential)))
     lags = code_lags(differential, slew, wordline_to_sense)
-    moved = [read["sense_to_q"] for read in coded if read["right"] and read["sense_to_q"] is not None]
-    if not moved:
-        raise ExtractError("no read of the slice deck moved Q")
-    sense_to_q = float(numpy.mean(moved))
-
     started = time.monotonic()
     nominal = nominal_offset(folder / "offset")
     seconds["offset"] = time.monotonic() - started
+    moved = [(abs((read["split"] if read["data"] else -read["split"]) - nominal), read["sense_to_q"])
+             for read in coded if read["right"] and read["sense_to_q"] is not None]
+    sense_to_q, charge = fit_resolve(moved)
+
     if sigma_run:
         sigma, samples = offset_sigma(sigma_run)
         offsets = draw_offsets(nominal, sigma, seed)
@@ -558,6 +572,7 @@ def generate(out, sigma_run=None, seed=1):
     values = {"clock_to_wordline_ns": timing["clock_to_wordline"] * 1e9,
               "slew_mv_per_ns": slew * 1e3 / 1e9,
               "sense_to_q_ns": sense_to_q * 1e9,
+              "resolve_mv_ns": charge * 1e12,
               "offset_nominal_mv": nominal * 1e3,
               "offset_sigma_mv": sigma * 1e3}
     values |= {f"wordline_to_sense{code}_ns": wordline_to_sense[code] * 1e9 for code in range(CODES)}
@@ -570,8 +585,8 @@ def generate(out, sigma_run=None, seed=1):
     comments = [
         die,
         "blocks: sense timer alone (wordline-to-sense), front end with the far row (clock to wordline),",
-        "slice with its two bitcell columns (slew, lags, common splits, sense to Q), offset bench deck",
-        "(nominal offset)",
+        "slice with its two bitcell columns (slew, lags, common splits, sense to Q and its resolve curve),",
+        "offset bench deck (nominal offset)",
         "slice reads (code, data, wordline to sense ns, split mV toward the data, read right, sense to Q ns):",
     ]
     for read in coded:

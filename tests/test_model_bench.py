@@ -81,7 +81,7 @@ CODES = {4: 2, 5: 3}
 def test_worst_error_known_answer_in_both_orders():
     model_reads = {4: (0, 2.2e-9), 5: (0, 2.0e-9)}
     for order in ((4, 5), (5, 4)):
-        transistor = {index: {4: (0, 2.0e-9, 0.05), 5: (0, 2.0e-9, 0.05)}[index] for index in order}
+        transistor = {index: {4: (0, 2.0e-9, 0.05, False), 5: (0, 2.0e-9, 0.05, False)}[index] for index in order}
         rows, worst, disagreements = model.compare(transistor, model_reads, {index: CODES[index] for index in order})
         assert worst == pytest.approx(10.0)
         assert disagreements == 0
@@ -89,12 +89,12 @@ def test_worst_error_known_answer_in_both_orders():
 
 
 def test_error_is_relative_to_the_transistors():
-    rows, worst, _ = model.compare({4: (0, 2.0e-9, 0.05)}, {4: (0, 1.0e-9)}, {4: 2})
+    rows, worst, _ = model.compare({4: (0, 2.0e-9, 0.05, False)}, {4: (0, 1.0e-9)}, {4: 2})
     assert worst == pytest.approx(50.0)
 
 
 def test_code_failing_on_transistors_is_left_out_and_counted():
-    transistor = {4: (0, 2.0e-9, 0.05), 5: (3, 3.0e-9, -0.002)}
+    transistor = {4: (0, 2.0e-9, 0.05, False), 5: (3, 3.0e-9, -0.002, False)}
     model_reads = {4: (0, 2.1e-9), 5: (0, 9.0e-9)}
     rows, worst, disagreements = model.compare(transistor, model_reads, CODES)
     assert worst == pytest.approx(5.0)
@@ -103,18 +103,18 @@ def test_code_failing_on_transistors_is_left_out_and_counted():
 
 
 def test_model_failing_where_transistors_pass_is_a_disagreement():
-    _, _, disagreements = model.compare({4: (0, 2.0e-9, 0.05)}, {4: (8, 2.0e-9)}, {4: 2})
+    _, _, disagreements = model.compare({4: (0, 2.0e-9, 0.05, False)}, {4: (8, 2.0e-9)}, {4: 2})
     assert disagreements == 1
 
 
 def test_no_measurable_code_fails():
     with pytest.raises(model.ModelBenchError):
-        model.compare({4: (1, 2.0e-9, 0.0)}, {4: (1, 2.0e-9)}, {4: 2})
+        model.compare({4: (1, 2.0e-9, 0.0, False)}, {4: (1, 2.0e-9)}, {4: 2})
 
 
 def test_model_without_update_where_transistors_read_fails():
     with pytest.raises(model.ModelBenchError):
-        model.compare({4: (0, 2.0e-9, 0.05)}, {4: (0, None)}, {4: 2})
+        model.compare({4: (0, 2.0e-9, 0.05, False)}, {4: (0, None)}, {4: 2})
 
 
 # transistor clock-to-data
@@ -418,3 +418,81 @@ def test_model_split_of_the_bench_follows_the_data():
     parameters = {"slew_mv_per_ns": 200.0, "wordline_to_sense5_ns": 0.3, "lag5_ns": 0.1, "common5_mv": 4.0}
     assert model.model_split(parameters, 5, 1) == pytest.approx(44.0)
     assert model.model_split(parameters, 5, 0) == pytest.approx(36.0)
+
+
+@NEEDS_ICARUS
+def test_model_bit_near_its_offset_resolves_late(tmp_path):
+    """With 10 mV ns of resolve charge, the read of 0x00 at code 0 (-180 mV) sets Q 0.5 + 10/177 ns
+    after sense enable, and a bit whose offset is -170 mV waits 0.5 + 10/10 ns, still reading its 0."""
+    params = (CASES / "model_params.txt").read_text().replace("resolve_mv_ns 0", "resolve_mv_ns 10")
+    (tmp_path / "plain.txt").write_text(params)
+    (tmp_path / "near.txt").write_text(params.replace("offset3_mv -3", "offset3_mv -170"))
+    plain = model.run_model(tmp_path / "plain", ACCESSES, tmp_path / "plain.txt")
+    near = model.run_model(tmp_path / "near", ACCESSES, tmp_path / "near.txt")
+    assert plain[READS[0]] == (0, pytest.approx((2.5 + 10 / 177) * 1e-9, abs=2e-12))
+    assert near[READS[0]] == (0, pytest.approx(3.5e-9, abs=2e-12))
+
+
+def test_resolve_fit_known_answer():
+    points = [(margin, 0.8e-9 + 2.5e-12 / margin) for margin in (0.01, 0.03, 0.1)]
+    settled, charge = extract.fit_resolve(points)
+    assert settled == pytest.approx(0.8e-9) and charge == pytest.approx(2.5e-12)
+
+
+def test_resolve_fit_never_speeds_up_a_small_margin():
+    settled, charge = extract.fit_resolve([(0.01, 0.7e-9), (0.1, 0.9e-9)])
+    assert charge == 0.0 and settled == pytest.approx(0.8e-9)
+
+
+@pytest.mark.parametrize("points", [[(0.01, 1e-9)], [(0.01, 1e-9), (0.01, 2e-9)], [(0.0, 1e-9), (0.01, 2e-9)]])
+def test_resolve_fit_bad_points_fail(points):
+    with pytest.raises(extract.ExtractError):
+        extract.fit_resolve(points)
+
+
+def test_read_after_a_busy_edge_is_not_compared():
+    transistor = {4: (0, 2.0e-9, 0.05, False), 5: (0, 2.0e-9, 0.05, True)}
+    rows, worst, disagreements = model.compare(transistor, {4: (0, 2.1e-9), 5: (8, None)}, CODES)
+    assert worst == pytest.approx(5.0)
+    assert rows[3]["busy"] and rows[3]["error"] is None
+    assert disagreements == 0
+
+
+def sense_table(vdd, release):
+    """SAE_N falls 4 ns into the first read's cycle and rises again at release after that edge."""
+    edge = sequence.edge_time(READS[0])
+    time_axis = numpy.linspace(edge, edge + 2 * sequence.PERIOD, 4001)
+    sae_n = numpy.where((time_axis > edge + 4e-9) & (time_axis < edge + release), 0.0, vdd)
+    return {"time": time_axis, "sae_n": sae_n, "vdd": numpy.full_like(time_axis, vdd)}
+
+
+def test_busy_edge_known_answer():
+    assert not model.busy_at_edge(sense_table(0.9, 8e-9), ACCESSES, READS[1])
+    assert model.busy_at_edge(sense_table(0.9, 11e-9), ACCESSES, READS[1])
+    assert not model.busy_at_edge(sense_table(0.9, 11e-9), ACCESSES, READS[0])
+
+
+def test_busy_edge_without_sense_enable_fails():
+    table = sense_table(0.9, 8e-9)
+    del table["sae_n"]
+    with pytest.raises(measure.MeasureError):
+        model.busy_at_edge(table, ACCESSES, READS[1])
+
+
+@NEEDS_ICARUS
+def test_model_ignores_an_edge_while_a_read_resolves(tmp_path):
+    """With 2000 mV ns of resolve charge the read of 0x00 at code 0 (177 mV over its offset) resolves
+    11.8 ns after sense enable, so Q moves after the next edge, which the model ignores whole."""
+    params = (CASES / "model_params.txt").read_text().replace("resolve_mv_ns 0", "resolve_mv_ns 2000")
+    (tmp_path / "params.txt").write_text(params)
+    found = model.run_model(tmp_path / "run", ACCESSES, tmp_path / "params.txt")
+    assert found[READS[0]] == (8, None)
+    assert found[READS[1]] == (8, None)
+    assert found[READS[2]][0] == 0
+
+
+def test_testbench_never_waits_a_negative_time():
+    delays = [float(line.split("#(")[1].split(")")[0]) for line in model.testbench(ACCESSES).splitlines()
+              if line.strip().startswith("#(")]
+    assert len(delays) == 3 * len(ACCESSES) + len(READS)
+    assert min(delays) >= 0
