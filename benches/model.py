@@ -68,13 +68,20 @@ def start_macro(folder, sequence_accesses):
     return subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT), log
 
 
+ANALYSIS = re.compile(r"(?m)^Transient analysis time = (\S+)\s*$")
+
+
 def finish_macro(folder, process, log):
+    """The transistor macro's trace and ngspice's own analysis time (s)."""
     returncode = process.wait()
     log.close()
     text = (folder / "ngspice.log").read_text(errors="replace")
     if returncode or FAILURE.search(text):
         raise ModelBenchError(f"ngspice failed on the transistor macro in {folder}; see ngspice.log")
-    return measure.read_table(folder / "trace.txt")
+    analysis = ANALYSIS.findall(text)
+    if len(analysis) != 1:
+        raise ModelBenchError(f"the transistor macro's log in {folder} gives {len(analysis)} analysis times")
+    return measure.read_table(folder / "trace.txt"), float(analysis[0])
 
 
 def clock_to_data_moved(table, sequence_accesses, vdd, index):
@@ -254,8 +261,8 @@ def main():
         process.kill()
         process.wait()
         raise
-    table = finish_macro(folder / "macro", process, log)
-    macro_seconds = time.monotonic() - started
+    table, macro_analysis = finish_macro(folder / "macro", process, log)
+    bench_seconds = time.monotonic() - started
     transistor = transistor_reads(table, sequence_accesses, vdd)
     model = run_model(folder / "model", sequence_accesses, folder / "params.txt")
     rows, worst, disagreements = compare(transistor, model, codes)
@@ -277,7 +284,8 @@ def main():
     print(f"ctd_error_pct = {worst:.3f}")
     print(f"tap_step_min_ps = {min(extract.tap_steps(delays)) * 1e12:.2f}")
     print(f"blocks_minutes = {sum(seconds.values()) / 60:.2f}")
-    print(f"macro_minutes = {macro_seconds / 60:.2f}")
+    print(f"macro_analysis_minutes = {macro_analysis / 60:.2f}")
+    print(f"bench_minutes = {bench_seconds / 60:.2f}")
 
 
 if __name__ == "__main__":

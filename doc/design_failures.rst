@@ -491,3 +491,21 @@ Offset bench came up in the access state at fast
 At ff, 1.32 V, 85 C the operating point put the copied access latch in its set state, with
 SAE_N low and the amplifier parked at balance, so the first read never resolved. A nodeset did
 not hold it. The deck now starts from an initial condition with ACTIVE low.
+
+Model's front end read a row it had to select
+---------------------------------------------
+
+The generator's first front-end deck read the far row straight after the supply ramp, so the row
+address changed from row 0 and the wordline waited on the row decoder. Its clock to wordline came
+to 1.407 ns at typ against 1.303 ns in the model bench's macro, where every read stays in the far
+row, and the code-0 split of the slice deck fell 23 mV short. The deck now writes the far row's two
+words first, as the bench does.
+
+Model's slice deck opened its read gates early
+----------------------------------------------
+
+The slice deck copied only the gates of the control's sense path, so IDLE, PRE_N and READ drove
+less load than in the macro. The read gates opened 173 ps after the wordline against 202 ps in
+the macro, and the splits at codes 4 and 5 came out 19 and 21 mV high at typ. The deck now also
+copies the gates that load those nets (the busy inverter, the write gates, the end of access and
+the wordline stop).

@@ -27,8 +27,7 @@ BITS = sequence.BITS
 FAR_ROW = trim.FAR_ROW
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted")
 
-# The slice deck's reads: a first read that sets Q, then one read per code, alternating the far
-# row's two cells so that Q moves in every read.
+# slice deck timing
 SLICE_START = 5e-9
 SLICE_PERIOD = 10e-9
 SLICE_ACTIVE = 0.6

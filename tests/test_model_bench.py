@@ -496,3 +496,33 @@ def test_testbench_never_waits_a_negative_time():
               if line.strip().startswith("#(")]
     assert len(delays) == 3 * len(ACCESSES) + len(READS)
     assert min(delays) >= 0
+
+
+class Finished:
+    def wait(self):
+        return 0
+
+
+class Log:
+    def close(self):
+        pass
+
+
+def macro_folder(tmp_path, log):
+    (tmp_path / "ngspice.log").write_text(log)
+    (tmp_path / "trace.txt").write_text("time v(clk)\n0 0\n1e-9 1.2\n")
+    return tmp_path
+
+
+def test_macro_analysis_time_known_answer(tmp_path):
+    folder = macro_folder(tmp_path, "Transient timepoints = 3135\n\nTransient analysis time = 194.117\n")
+    table, analysis = model.finish_macro(folder, Finished(), Log())
+    assert analysis == pytest.approx(194.117)
+    assert list(table) == ["time", "clk"]
+
+
+@pytest.mark.parametrize("log", ["Transient timepoints = 3135\n", "Transient analysis time = 1\nTransient analysis time = 2\n",
+                                 "Transient analysis time = 1\ntimestep too small\n"])
+def test_macro_log_without_one_analysis_time_or_with_a_failure_fails(tmp_path, log):
+    with pytest.raises(model.ModelBenchError):
+        model.finish_macro(macro_folder(tmp_path, log), Finished(), Log())
