@@ -1,15 +1,11 @@
 `timescale 1ns/1ps
 
-// Timed real-number model of the bowlatch macro. Every read follows the transistor macro's
-// sequence: the wordline rises clock_to_wordline after CLK, the read gates close and the
-// amplifiers fire at the code's wordline-to-sense delay, and each bit of Q moves once its
-// amplifier has resolved, later the closer its input is to its offset. The split
-// at sense enable is the bitline slew times the time that the data lines have followed the
-// bitlines, which is the wordline-to-sense delay less the code's lag (the read gates open about
-// 0.2 ns after the wordline and the fastest codes close them before they are fully open). A
-// small part of DL - DLB does not follow the data (common), which matters only at the fastest
-// codes. Each amplifier decides on the sum against its own offset, so a fast code or a large
-// offset reads the offset's sign instead of the data.
+// Timed real-number model of the bowlatch macro, with every figure from a generated parameter
+// file. A read raises the wordline clock_to_wordline after CLK and senses at the code's
+// wordline-to-sense delay, when the split is the bitline slew times that delay less the code's
+// lag (the data lines trail the wordline, since the read gates open late). Each amplifier
+// decides on the split, plus the part of DL - DLB that does not follow the data, against its
+// own offset, and its bit of Q moves later the closer the two are.
 module bowlatch_model (
     input  logic       CLK,
     input  logic       CS,
@@ -205,21 +201,22 @@ module bowlatch_model (
   // Accesses. A read keeps the macro busy until its last bit has resolved, and an edge that comes
   // while it is busy is ignored whole, as the macro's gated register clocks ignore it.
   always @(posedge CLK) begin
-    if (busy) begin
-    end else if (CS === 1'b1) begin
-      if (WE === 1'b1) begin
-        if (^A === 1'bx) $display("%t bowlatch_model: write to an unknown address", $realtime);
-        else memory[A] = D;
-      end else if (WE === 1'b0 && ^A !== 1'bx && ^TRIM !== 1'bx) begin
-        busy = 1'b1;
-        fork
-          read(A, TRIM);
-        join_none
-      end else begin
+    if (!busy) begin
+      if (CS === 1'b1) begin
+        if (WE === 1'b1) begin
+          if (^A === 1'bx) $display("%t bowlatch_model: write to an unknown address", $realtime);
+          else memory[A] = D;
+        end else if (WE === 1'b0 && ^A !== 1'bx && ^TRIM !== 1'bx) begin
+          busy = 1'b1;
+          fork
+            read(A, TRIM);
+          join_none
+        end else begin
+          Q = 'x;
+        end
+      end else if (CS !== 1'b0) begin
         Q = 'x;
       end
-    end else if (CS !== 1'b0) begin
-      Q = 'x;
     end
   end
 
