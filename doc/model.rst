@@ -403,15 +403,23 @@ fitted resolve curve is 0.5 ns short.
 Taps and the dropped-stage fault
 --------------------------------
 
-The same bench prints ``tap_step_min_ps``, the smallest drop of the sense timer's delay from one
-code to the next faster one, which the project's own row ``tap_step_min`` holds at 2 ps or more
-at typ, slow and fast (7.94, 31.64 and 6.50 ps in the run above). The planted fault
-``tests/faults/dropped_delay_stage.patch`` drops stages 3 and 4 and moves taps 5 and 4 to chain
-nodes 1 and 2. On a patched copy at typ (``signoff sim signoff/bowlatch.toml model --corner
-typ``, 2026-12-25) the wordline-to-sense delays of codes 0 to 7 moved from 0.377, 0.369, 0.316,
-0.293, 0.236, 0.212, 0.155 and 0.103 ns to 0.340, 0.331, 0.280, 0.255, 0.203, 0.161, 0.206 and
-0.107 ns, so code 6 came 44.59 ps after code 5 and the row failed. model_agreement stayed met
-there (2.18 %), because the fault moves the transistors and the model together.
+The model bench and the short taps bench (``benches/taps.py``) both print ``tap_step_min_ps``,
+the smallest drop of the sense timer's delay from one code to the next faster one. The taps
+bench runs only the generator's front-end and sense-timer decks, which give the model its
+wordline-to-sense delays, in about a minute of one core a corner. The project's own row
+``tap_step_min`` holds that figure from the taps bench at 2 ps or more at typ, slow and fast
+(7.94, 31.64 and 6.50 ps in the model bench run above, and 7.94 ps from ``signoff sim
+signoff/bowlatch.toml taps --corner typ``). The row sits on the short bench because a fault
+reruns its row's bench at every corner, and the model bench costs about 22 core-minutes.
+
+The planted fault ``tests/faults/dropped_delay_stage.patch`` drops stages 3 and 4 and moves taps
+5 and 4 to chain nodes 1 and 2. On a patched copy at typ (``signoff sim signoff/bowlatch.toml
+model --corner typ``, 2026-12-25) the wordline-to-sense delays of codes 0 to 7 moved from 0.377,
+0.369, 0.316, 0.293, 0.236, 0.212, 0.155 and 0.103 ns to 0.340, 0.331, 0.280, 0.255, 0.203,
+0.161, 0.206 and 0.107 ns, so code 6 came 44.59 ps after code 5 and the row failed.
+model_agreement stayed met there (2.18 %), because the fault moves the transistors and the model
+together. The taps bench on the same patched copy at typ gave -44.59 ps and the row failed with
+no crash.
 
 The tester's parameter file
 ---------------------------
