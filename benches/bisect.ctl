@@ -15,7 +15,8 @@ end
 let slowest = 0
 let step = 0
 
-repeat 12
+* Ten steps leave a window of 0.12 mV, under 0.04 mV rms of rounding on a sigma of about 4 mV.
+repeat 10
   setplot const
   let step = step + 1
   foreach x rise fall

@@ -73,7 +73,8 @@ bisections side by side in one transient of four accesses: a read of 0 at -100 m
 trial, a read of 1 at +100 mV and the falling trial. The rising search always follows a 0 and
 the falling search always follows a 1, so they converge on T + h and T - h. The bench prints
 their mean as ``offset_mv`` and half their difference as ``hysteresis_mv``. Each search takes
-12 steps over -60 to +60 mV, so the resolution is 0.03 mV.
+10 steps over -60 to +60 mV, so the resolution is 0.12 mV (12 steps and 0.03 mV before the
+model bench was added to CI, whose minutes the two steps pay for in part).
 
 The bitline sources settle for 4.4 ns before SAE. PRE_N is now released by the control's own
 gate about 1 ns after the start pulse at ss, 0.9 V, -40 C, and with SAE at 3.6 ns the data lines

@@ -19,8 +19,8 @@ MODELS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs
 sys.path.insert(0, str(ROOT / "benches"))
 import offset  # noqa: E402
 
-# half the last bisection step of the 120 mV window, 120 / 2**13
-TOLERANCE_MV = 0.05
+# half the last window of the 120 mV search after ten steps, 120 / 2**11
+TOLERANCE_MV = 0.06
 FIGURE = re.compile(r"^(offset_mv|hysteresis_mv|threshold_rise_mv|threshold_fall_mv|slowest_read_ns) = (\S+)\s*$", re.M)
 STEP = re.compile(r"^step (\d+) rising trial (\S+) mV read (\S+), falling trial (\S+) mV read (\S+)$", re.M)
 
@@ -46,11 +46,11 @@ def test_each_search_keeps_its_own_history(tmp_path):
     # A search whose stress always opposed the trial would return 0 here, inside the hysteresis.
     result, _ = run_search(tmp_path, 3.0, 5.0)
     steps = STEP.findall(result.stdout)
-    assert len(steps) == 12
+    assert len(steps) == 10
     rises = [float(rise) for _, rise, _, _, _ in steps]
     falls = [float(fall) for _, _, _, fall, _ in steps]
-    assert rises[-1] == pytest.approx(8.0, abs=0.1)
-    assert falls[-1] == pytest.approx(-2.0, abs=0.1)
+    assert rises[-1] == pytest.approx(8.0, abs=0.12)
+    assert falls[-1] == pytest.approx(-2.0, abs=0.12)
 
 
 def test_slow_reads_wait_for_completion(tmp_path):
