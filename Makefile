@@ -85,5 +85,15 @@ corners: all
 	signoff sim benches/corners.toml offset snm startup --corner $(CROSSINGS) --samples 0 --out build/corners/blocks
 	signoff sim benches/corners.toml split_window --corner $(CROSSINGS) --at code=0 --out build/corners/split_window
 
+# Trim engine: synthesis, its testbench, and its full search on the transistor macro at tt, 0.9 V,
+# 27 C outside CI, recorded in doc/trim.rst
+.PHONY: trim
+trim: all
+	@mkdir -p build/trim
+	yosys -q -l build/trim/synth.log -p 'read_slang rtl/trim_pkg.sv rtl/trim_engine.sv; synth -top trim_engine; stat'
+	@grep -E '^ +[0-9]+ +cells$$' build/trim/synth.log | tail -1
+	$(PYTHON) benches/trim_logic.py
+	signoff sim benches/outside_ci.toml trim_full --corner typ --out build/trim/full
+
 clean:
 	rm -rf build
