@@ -30,6 +30,7 @@ module trim_tb;
   logic [7:0] mem_d;
   logic [2:0] mem_trim;
   logic [7:0] mem_q;
+  logic [7:0] macro_q;
   logic       done, pass;
   logic [2:0] code;
 
@@ -37,8 +38,29 @@ module trim_tb;
       .clk, .rst_n, .test, .sys_cs, .sys_we, .sys_addr, .sys_d, .sys_trim,
       .mem_cs, .mem_we, .mem_addr, .mem_d, .mem_trim, .mem_q, .done, .pass, .code);
 
+  // A read that never completes leaves the output latch at its previous value. The read of
+  // stuck_bit sampled first at stuck_code keeps the value before it, and the next read completes.
+  logic [7:0] stuck_mask = '0;
+  logic [7:0] stuck_q = '0;
+  int         stuck_code = -1;
+  int         stuck_bit = 0;
+  bit         stuck_done = 1'b0;
+
+  assign mem_q = (macro_q & ~stuck_mask) | (stuck_q & stuck_mask);
+
+  always @(posedge clk)
+    if (stuck_code >= 0 && test === 1'b1 && mem_cs === 1'b1 && mem_we === 1'b0) begin
+      if (stuck_mask != '0) begin
+        stuck_mask <= '0;
+      end else if (!stuck_done && int'(mem_trim) == stuck_code) begin
+        stuck_q <= macro_q;
+        stuck_mask <= 8'b1 << stuck_bit;
+        stuck_done = 1'b1;
+      end
+    end
+
   bowlatch_model macro (
-      .CLK(clk), .CS(mem_cs), .WE(mem_we), .A(mem_addr), .D(mem_d), .TRIM(mem_trim), .Q(mem_q));
+      .CLK(clk), .CS(mem_cs), .WE(mem_we), .A(mem_addr), .D(mem_d), .TRIM(mem_trim), .Q(macro_q));
 
   // a second die with the same offsets, driven by the reference searches
   logic       reference_cs = 1'b0;
@@ -352,6 +374,30 @@ module trim_tb;
     run_die(name, first_failing);
   endtask
 
+  // A die whose amplifiers all read right but whose first read at first_failing does not complete
+  // in one bit. Each read is unlike the one before, so the engine must fail that code.
+  task automatic stuck_die(input string name, input int first_failing, input int bit_index);
+    logic trim_done, trim_pass;
+    logic [2:0] trim_code;
+    int expected_last;
+    case_name = name;
+    zero_offsets();
+    apply_offsets();
+    stuck_bit = bit_index;
+    stuck_code = first_failing;
+    stuck_done = 1'b0;
+    engine_trim(trim_done, trim_pass, trim_code);
+    if (!stuck_done) fail("the stuck read was never made");
+    stuck_code = -1;
+    expected_last = first_failing - 1;
+    if (trim_pass !== (expected_last >= int'(GUARD))
+        || trim_code !== (expected_last >= int'(GUARD) ? 3'(expected_last - int'(GUARD)) : 3'd0))
+      fail($sformatf("engine gives pass %b code %0d for a read stuck at code %0d", trim_pass, trim_code, first_failing));
+    if (read_count <= first_failing * WORDS || read_count > first_failing * WORDS + 3)
+      fail($sformatf("the engine made %0d reads for a read stuck at code %0d", read_count, first_failing));
+    $display("%s: first failing code %0d, pass %b, code %0d", name, first_failing, trim_pass, trim_code);
+  endtask
+
   // Reset: asynchronous, before any clock edge and in the middle of a trim
 
   task automatic reset_in_trim();
@@ -443,6 +489,9 @@ module trim_tb;
       else
         $display("note: no die of this model fails first at code %0d, so that case is not run here", first_failing);
     end
+    // A stuck read needs no offset, so it also runs where the splits leave no room.
+    stuck_die("read stuck at code 1", 1, 4);
+    stuck_die("read stuck one above the guard", int'(GUARD) + 1, 1);
     place(NEVER, placeable, offset);
     if (never_fails || placeable) directed_die("never fails", NEVER, 0, 1'b0);
     else $display("note: no die of this model passes every code, so that case is not run here");
