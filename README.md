@@ -73,8 +73,9 @@ Open items are in signoff/pending. The largest are the read energy (2.48 pJ, whe
 | `make slice` | Draws the column slice in Magic, reports the n-well capacitance on each bitline and data line, runs the project's own LU.b and wide-metal scripts and `signoff run signoff/slice.toml` (DRC, LVS, extraction and the slice's rows). |
 | `make corners` | Runs the pattern at sf and fs and each block's shortest bench at the crossings of the specification's ranges (benches/corners.toml), outside CI. Results are in doc/corners.rst. |
 | `make mc` | Runs the offset over 200 seeds and the read noise margin over 100 seeds at fs, outside CI, and draws the offset histogram. Results are in doc/mismatch.rst. |
+| `make trim` | Synthesises the trim engine in Yosys, runs its Icarus testbench against the real-number model (trim_logic, also in CI), then plays the engine's full search on the transistor macro at tt, 0.9 V, 27 C with the extracted slice and replays the words read into the RTL. Results are in doc/trim.rst. |
 
-`make trim` and `make model` come with their parts and stand in signoff/pending until then.
+`make model` comes with its part and stands in signoff/pending until then.
 
 ## Sign-off
 
