@@ -193,6 +193,8 @@ at each code on the reference instance (40 steps over -1 to 1 V) until a stored 
      - pass 1, code 7 - G
    * - reset 100 cycles into a trim, off the clock grid, then released with test still high
      - outputs known and cleared at once, then the same result as without the reset
+   * - test falling 60 cycles into a trim
+     - the pins pass through at once and done stays low, then a new trim gives the reference result
    * - random dies, each bit's offset drawn from the model's offset_sigma_mv with $dist_normal
      - the reference full search's result
 

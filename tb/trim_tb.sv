@@ -439,6 +439,18 @@ module trim_tb;
     $display("%s: first failing code %0d, pass %b, code %0d", case_name, full_first, trim_pass, trim_code);
   endtask
 
+  // test falling in the middle of a trim hands the pins back at once and leaves done low
+  task automatic test_dropped_in_trim();
+    case_name = "test falls during a trim";
+    clear_monitor();
+    @(negedge clk) test = 1'b1;
+    repeat (60) @(negedge clk);
+    test = 1'b0;
+    pass_through(4);
+    if (done !== 1'b0) fail("done rose for a trim that test ended");
+    run_die("trim after test fell", -1);
+  endtask
+
   // Random dies, each bit's offset drawn from the model's sigma
 
   task automatic random_dies(input int count, input int seed);
@@ -497,6 +509,7 @@ module trim_tb;
     else $display("note: no die of this model passes every code, so that case is not run here");
 
     reset_in_trim();
+    test_dropped_in_trim();
     random_dies(dies, seed);
 
     $display("failures = %0d", failures);
