@@ -66,7 +66,7 @@ def main():
             die = re.match(r"random die \d+ \(seed \d+\): first failing code (\d+),", line)
             if die:
                 first_failing[int(die.group(1))] = first_failing.get(int(die.group(1)), 0) + 1
-            elif line.startswith(("FAIL ", "UNKNOWN ", "note:", "model splits")) or " first failing code " in line:
+            elif line.startswith(("FAIL ", "UNKNOWN ", "note:", "model window")) or " first failing code " in line:
                 print(f"{name}: {line}")
         if unknowns > LISTED_UNKNOWNS:
             print(f"{name}: {unknowns - LISTED_UNKNOWNS} more unknown outputs in {folder / (name + '.log')}")

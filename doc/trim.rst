@@ -167,10 +167,16 @@ with one access every two cycles. Each die is checked in three ways:
 The result must also hold, unchanged, for three cycles with test high and after test falls, and
 with test low the macro's pins must equal random system values.
 
-A directed die has one bit whose offset sits halfway between the split of its failing code and
-the smallest split of the codes before it, with every other bit at zero. The splits are not read
-from the model's parameters but measured through its ports: the testbench bisects bit 0's offset
-at each code on the reference instance (40 steps over -1 to 1 V) until a stored 1 just reads.
+The model decides a stored 1 right while the bit's offset is below an upper threshold, and a
+stored 0 right while the offset is at or above a lower one. The two are not mirror images,
+because a small part of the data lines' difference does not follow the data. The testbench
+measures both thresholds at every code through the model's ports, by bisecting bit 0's offset on
+the reference instance (40 steps over -1 to 1 V), with the read before each trial wanting the
+opposite value. A directed die has one bit whose offset sits halfway inside the window that the
+codes before its failing code share and beyond that code's own threshold, on the side that
+reads a stored 1 wrong or on the side that reads a stored 0 wrong, with every other bit at zero.
+Each case names its side, and the other side is tried when the first leaves no room of at least
+0.1 mV.
 
 .. list-table:: Cases
    :header-rows: 1
@@ -214,16 +220,19 @@ wide window (tests/cases/trim_wide_window.txt, round test values with splits of 
 offset sigma of 6 mV. It prints each failure and each unknown output, and the sums as failures and
 unknown_outputs.
 
-Run on the wide window (``signoff sim signoff/bowlatch.toml trim_logic``, model of this
-branch), both figures were 0. The 50 random dies split 24 that first fail at code 7 and 26 that
-never fail. The whole bench takes about 6 s.
+Run on the wide window and on the model's round test values (its tests/cases/model_params.txt,
+copied in as the tester point because the generated tester file was not written yet), the bench
+gave 0 failures and 0 unknown outputs in about 6 s. On the round values every directed case ran
+but the die that never fails, since their split at code 7 is -10 mV, and the 200 random dies
+first failed at code 6 (29 dies) or 7 (171). On the wide window the 50 random dies split 24 that
+first fail at code 7 and 26 that never fail. These are runs of the model of this branch, not of
+transistors.
 
 The planted fault tests/faults/guard_toward_faster.patch applies the guard toward the faster
 codes (last passing code plus G). Because G = 3, the faulty code differs modulo 8 from the right
-one for every last passing code, so the bench catches it through the code alone. On a patched
-copy the bench gave 518 failures with the stand-in tester point, the first at the die whose
-first failure is at G + 1 (code 6 in place of code 0). The pass flag stays right under the
-fault.
+one for every last passing code, so the bench catches it through the code alone, and the pass
+flag stays right under the fault. On a patched copy the same two runs gave 412 and 114
+failures, the first at the die whose first failure is at G + 1 (code 6 in place of code 0).
 
 Full search on transistors
 --------------------------

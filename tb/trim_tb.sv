@@ -79,7 +79,8 @@ module trim_tb;
   int    failures = 0;
   int    unknown_outputs = 0;
   string case_name = "power-up";
-  real   split_mv[CODES];
+  real   upper_mv[CODES];
+  real   lower_mv[CODES];
   real   offsets_mv[8];
 
   task automatic fail(input string message);
@@ -232,35 +233,51 @@ module trim_tb;
       if (errors[search_code] != 0) first_failing = search_code;
   endtask
 
-  // Split at each code, found by bisecting bit 0's offset on the reference die: a stored 1
-  // reads 1 while the offset is below the split.
-  task automatic measure_splits();
-    logic [7:0] q;
+  // Each code's window of offsets that read both values, found by bisecting bit 0's offset on
+  // the reference die: a stored 1 reads while the offset is below upper_mv, a stored 0 while it
+  // is at or above lower_mv. The read before each trial wants the opposite value at code 0.
+  task automatic bisect(input int stored, input int search_code, output real threshold);
+    logic [7:0] q, wanted, previous;
     real low, high, middle;
+    int address, previous_address;
+    address = stored ? 1 : 0;
+    previous_address = stored ? 0 : 1;
+    wanted = checkerboard_word(address);
+    previous = checkerboard_word(previous_address);
+    low = -OFFSET_RANGE_MV;
+    high = OFFSET_RANGE_MV;
+    for (int step = 0; step < BISECTIONS; step++) begin
+      middle = (low + high) / 2.0;
+      reference.set_offset(0, 0.0);
+      reference_access(1'b0, previous_address, 0, q);
+      if (q[0] !== previous[0]) fail("a word does not read back at code 0 with no offset");
+      reference.set_offset(0, middle);
+      reference_access(1'b0, address, search_code, q);
+      if ((q[0] === wanted[0]) == (stored == 1)) low = middle;
+      else high = middle;
+    end
+    threshold = (low + high) / 2.0;
+    if (high - low > 1e-3 || threshold <= -OFFSET_RANGE_MV + 1.0 || threshold >= OFFSET_RANGE_MV - 1.0)
+      fail($sformatf("no threshold found for a stored %0d at code %0d", stored, search_code));
+  endtask
+
+  task automatic measure_windows();
+    real upper, lower;
     zero_offsets();
     apply_offsets();
     reference_write_all();
     for (int search_code = 0; search_code < CODES; search_code++) begin
-      low = -OFFSET_RANGE_MV;
-      high = OFFSET_RANGE_MV;
-      for (int step = 0; step < BISECTIONS; step++) begin
-        middle = (low + high) / 2.0;
-        reference.set_offset(0, 0.0);
-        reference_access(1'b0, 0, 0, q);
-        if (q[0] !== 1'b0) fail("the zero word does not read back at code 0 with no offset");
-        reference.set_offset(0, middle);
-        reference_access(1'b0, 1, search_code, q);
-        if (q[0] === 1'b1) low = middle;
-        else high = middle;
-      end
-      split_mv[search_code] = (low + high) / 2.0;
-      if (high - low > 1e-3 || split_mv[search_code] <= -OFFSET_RANGE_MV + 1.0
-          || split_mv[search_code] >= OFFSET_RANGE_MV - 1.0)
-        fail($sformatf("no threshold found at code %0d", search_code));
+      // Icarus 13 loses an output bound to an array element, so the bisection returns to locals.
+      bisect(1, search_code, upper);
+      bisect(0, search_code, lower);
+      upper_mv[search_code] = upper;
+      lower_mv[search_code] = lower;
     end
     reference.set_offset(0, 0.0);
-    $display("model splits by code (mV): %.2f %.2f %.2f %.2f %.2f %.2f %.2f %.2f", split_mv[0], split_mv[1],
-             split_mv[2], split_mv[3], split_mv[4], split_mv[5], split_mv[6], split_mv[7]);
+    $display("model window by code, stored 1 reads below (mV): %.2f %.2f %.2f %.2f %.2f %.2f %.2f %.2f",
+             upper_mv[0], upper_mv[1], upper_mv[2], upper_mv[3], upper_mv[4], upper_mv[5], upper_mv[6], upper_mv[7]);
+    $display("model window by code, stored 0 reads from (mV): %.2f %.2f %.2f %.2f %.2f %.2f %.2f %.2f",
+             lower_mv[0], lower_mv[1], lower_mv[2], lower_mv[3], lower_mv[4], lower_mv[5], lower_mv[6], lower_mv[7]);
   endtask
 
   // Engine trim
@@ -340,38 +357,48 @@ module trim_tb;
     $display("%s: first failing code %0d, pass %b, code %0d", name, full_first, trim_pass, trim_code);
   endtask
 
-  // A die whose first failure is at first_failing: one bit whose offset lies between the split of
-  // that code and the smallest split of the codes before it, every other bit without offset.
-  // Bits and signs vary between cases.
-  task automatic place(input int first_failing, output bit placeable, output real offset);
-    real below, above;
-    offset = 0.0;
-    placeable = 1'b1;
-    if (first_failing == NEVER) begin
-      for (int search_code = 0; search_code < CODES; search_code++)
-        if (split_mv[search_code] <= PLACEMENT_MV) placeable = 1'b0;
-    end else begin
-      below = split_mv[first_failing];
-      above = first_failing == 0 ? below + 20.0 : OFFSET_RANGE_MV;
-      for (int earlier = 0; earlier < first_failing; earlier++)
-        if (split_mv[earlier] < above) above = split_mv[earlier];
-      offset = (below + above) / 2.0;
-      placeable = above - below >= 2.0 * PLACEMENT_MV && above >= 2.0 * PLACEMENT_MV;
+  // A die whose first failure is at first_failing: one bit whose offset lies inside the windows
+  // of the codes before it and beyond that code's own, on the side that reads a stored 1
+  // wrong (positive) or a stored 0 wrong (negative), and every other bit without offset. A die
+  // that never fails has no offset, and every window must hold zero.
+  task automatic place(input int first_failing, input bit negative, output bit placeable, output real offset);
+    real inner_low, inner_high, low, high;
+    int last;
+    inner_low = -OFFSET_RANGE_MV;
+    inner_high = OFFSET_RANGE_MV;
+    last = first_failing == NEVER ? CODES : first_failing;
+    for (int earlier = 0; earlier < last; earlier++) begin
+      if (lower_mv[earlier] > inner_low) inner_low = lower_mv[earlier];
+      if (upper_mv[earlier] < inner_high) inner_high = upper_mv[earlier];
     end
+    offset = 0.0;
+    placeable = inner_low <= -PLACEMENT_MV && inner_high >= PLACEMENT_MV;
+    if (first_failing == NEVER) return;
+    if (negative) begin
+      high = lower_mv[first_failing] < inner_high ? lower_mv[first_failing] : inner_high;
+      low = first_failing == 0 ? high - 20.0 : inner_low;
+    end else begin
+      low = upper_mv[first_failing] > inner_low ? upper_mv[first_failing] : inner_low;
+      high = first_failing == 0 ? low + 20.0 : inner_high;
+    end
+    offset = (low + high) / 2.0;
+    placeable = placeable && high - low >= 2.0 * PLACEMENT_MV;
   endtask
 
+  // The side asked for is tried first, then the other one.
   task automatic directed_die(input string name, input int first_failing, input int bit_index, input bit negative);
     real offset;
     bit placeable;
     case_name = name;
     zero_offsets();
-    place(first_failing, placeable, offset);
+    place(first_failing, negative, placeable, offset);
+    if (!placeable && first_failing != NEVER) place(first_failing, !negative, placeable, offset);
     if (!placeable) begin
       fail($sformatf("no die of this model fails first at code %0d", first_failing));
       return;
     end
-    offsets_mv[bit_index] = negative ? -offset : offset;
-    run_die(name, first_failing);
+    offsets_mv[bit_index] = offset;
+    run_die($sformatf("%s (bit %0d at %.2f mV)", name, bit_index, offset), first_failing);
   endtask
 
   // A die whose amplifiers all read right but whose first read at first_failing does not complete
@@ -484,18 +511,19 @@ module trim_tb;
     case_name = "pass-through";
     pass_through(20);
 
-    case_name = "split measurement";
-    measure_splits();
+    case_name = "window measurement";
+    measure_windows();
 
     // The guard's edges are required at every parameter point; the other codes run where the
-    // model's splits let a single offset place them.
+    // model's windows let a single offset place them.
     directed_die("fails at code 0", 0, 3, 1'b0);
     directed_die("fails at code 0, negative offset", 0, 6, 1'b1);
     if (GUARD > 1) directed_die("first failure below the guard", int'(GUARD) - 1, 5, 1'b1);
     directed_die("first failure at the guard", int'(GUARD), 2, 1'b0);
     directed_die("first failure one above the guard", int'(GUARD) + 1, 7, 1'b1);
     for (int first_failing = int'(GUARD) + 2; first_failing < CODES; first_failing++) begin
-      place(first_failing, placeable, offset);
+      place(first_failing, 1'b0, placeable, offset);
+      if (!placeable) place(first_failing, 1'b1, placeable, offset);
       if (placeable)
         directed_die($sformatf("first failure at code %0d", first_failing), first_failing, first_failing, 1'b0);
       else
@@ -504,7 +532,7 @@ module trim_tb;
     // A stuck read needs no offset, so it also runs where the splits leave no room.
     stuck_die("read stuck at code 1", 1, 4);
     stuck_die("read stuck one above the guard", int'(GUARD) + 1, 1);
-    place(NEVER, placeable, offset);
+    place(NEVER, 1'b0, placeable, offset);
     if (never_fails || placeable) directed_die("never fails", NEVER, 0, 1'b0);
     else $display("note: no die of this model passes every code, so that case is not run here");
 
