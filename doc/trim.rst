@@ -212,13 +212,14 @@ output is checked for X and Z right after it, at every falling clock edge from t
 during the reset inside a trim. Each check that finds one counts in unknown_outputs.
 
 The bench trim_logic (benches/trim_logic.py) compiles the engine, the model and the testbench
-once and runs them at two points of the model. At the tester point
-(model/params/tester.txt) the nominal die fails the fastest codes, so no die passes code 7
-there, and it runs every case but the die that never fails, with 200 random dies on seed 1. The
-wide window (tests/cases/trim_wide_window.txt, round test values with splits of 180 mV down to
-10 mV) runs every case including the die that never fails, with 50 random dies on seed 2 and an
-offset sigma of 6 mV. It prints each failure and each unknown output, and the sums as failures and
-unknown_outputs.
+once and runs them at two points of the model. At the tester point (model/params/tester.txt)
+it runs 200 random dies on seed 1 and every directed case that the measured windows allow. The
+die that never fails is required only at the second point, because the extracted slice reads
+wrong bits at the fastest codes on the nominal die (doc/split_table.rst), so the tester point
+may have no die that passes code 7. That point is the wide window
+(tests/cases/trim_wide_window.txt, round test values with splits of 180 mV down to 10 mV), with
+every case, 50 random dies on seed 2 and an offset sigma of 6 mV. The bench prints each failure
+and each unknown output (the first 50 of a run), and the sums as failures and unknown_outputs.
 
 Run on the wide window and on the model's round test values (its tests/cases/model_params.txt,
 copied in as the tester point because the generated tester file was not written yet), the bench
