@@ -9,8 +9,8 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SOURCES = ["rtl/trim_pkg.sv", "rtl/trim_engine.sv", "model/bowlatch_model.sv", "tb/trim_tb.sv"]
 
-# The tester point has no die that passes code 7, so the die that never fails runs at a point of
-# our own whose split is positive at every code.
+# The nominal die may fail the fastest codes at the tester point, so the die that never fails is
+# required only at a point of our own whose split is positive at every code.
 RUNS = [
     ("tester", ["+params=model/params/tester.txt", "+dies=200", "+seed=1"]),
     ("wide_window", ["+params=tests/cases/trim_wide_window.txt", "+dies=50", "+seed=2", "+never_fails"]),
