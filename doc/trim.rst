@@ -152,8 +152,9 @@ Testbench
 
 tb/trim_tb.sv runs the engine against the macro's real-number model (bowlatch_model in
 model/bowlatch_model.sv) in Icarus Verilog 13 with a 10 ns clock. A second instance of the model,
-given the same offsets, serves the testbench's own searches, which are plain procedural code
-with one access every two cycles. Each die is checked in three ways:
+given the same offsets, serves the testbench's own searches. They are plain procedural code that
+launches an access every cycle and takes Q just before the edge after the access was sampled,
+the same timing as the engine's. Each die is checked in three ways:
 
 * the engine's pass and code against the reference full search, in the same address order, and
   against the result the die was built to give;
@@ -171,8 +172,9 @@ The model decides a stored 1 right while the bit's offset is below an upper thre
 stored 0 right while the offset is at or above a lower one. The two are not mirror images,
 because a small part of the data lines' difference does not follow the data. The testbench
 measures both thresholds at every code through the model's ports, by bisecting bit 0's offset on
-the reference instance (40 steps over -1 to 1 V), with the read before each trial wanting the
-opposite value. A directed die has one bit whose offset sits halfway inside the window that the
+a third instance (40 steps over -1 to 1 V), with the read before each trial wanting the
+opposite value. A read near its offset resolves late in the model, so those trials stay away
+from the two dies that are compared. A directed die has one bit whose offset sits halfway inside the window that the
 codes before its failing code share and beyond that code's own threshold, on the side that
 reads a stored 1 wrong or on the side that reads a stored 0 wrong, with every other bit at zero.
 Each case names its side, and the other side is tried when the first leaves no room of at least

@@ -74,6 +74,17 @@ module trim_tb;
       .CLK(clk), .CS(reference_cs), .WE(reference_we), .A(reference_addr), .D(reference_d),
       .TRIM(reference_trim), .Q(reference_q));
 
+  // a third die for measuring the model's windows
+  logic       probe_cs = 1'b0;
+  logic       probe_we = 1'b0;
+  logic [4:0] probe_addr = '0;
+  logic [7:0] probe_d = '0;
+  logic [2:0] probe_trim = '0;
+  logic [7:0] probe_q;
+
+  bowlatch_model probe (
+      .CLK(clk), .CS(probe_cs), .WE(probe_we), .A(probe_addr), .D(probe_d), .TRIM(probe_trim), .Q(probe_q));
+
   always #(PERIOD / 2) clk = ~clk;
 
   int    failures = 0;
@@ -173,69 +184,96 @@ module trim_tb;
     for (int bit_index = 0; bit_index < 8; bit_index++) offsets_mv[bit_index] = 0.0;
   endtask
 
-  // Reference accesses, one every two cycles, Q taken just before the edge after the access
-  // as the engine takes it
-
-  task automatic reference_access(input logic write, input int address, input int code, output logic [7:0] q);
+  // Reference accesses, back to back as the engine makes them. Each cycle launches an access (or
+  // none) at the falling edge and returns Q just before the next rising edge, which is where the
+  // engine takes Q of the access launched one cycle earlier.
+  task automatic reference_cycle(input logic select, input logic write, input int address, input int code,
+                                 output logic [7:0] q);
     @(negedge clk);
-    reference_cs = 1'b1;
+    reference_cs = select;
     reference_we = write;
     reference_addr = 5'(address);
     reference_d = checkerboard_word(address);
     reference_trim = 3'(code);
-    @(posedge clk);
-    #(PERIOD - 0.05);
+    #(PERIOD / 2 - 0.05);
     q = reference_q;
-    reference_cs = 1'b0;
   endtask
 
   task automatic reference_write_all();
     logic [7:0] q;
-    for (int address = WORDS - 1; address >= 0; address--) reference_access(1'b1, address, 0, q);
+    for (int address = WORDS - 1; address >= 0; address--) reference_cycle(1'b1, 1'b1, address, 0, q);
   endtask
 
   int gray_step[4] = '{0, 1, 3, 2};
 
   // Full search: every word at each code, each read unlike the one before it, stop at the first failing code
   task automatic reference_full_search(output int first_failing);
-    logic [7:0] q;
-    int address;
+    logic [7:0] q, expected;
+    int address, expected_code;
+    bit waiting;
     first_failing = NEVER;
+    waiting = 1'b0;
     reference_write_all();
     for (int search_code = 0; search_code < CODES && first_failing == NEVER; search_code++)
       for (int group = 0; group < WORDS; group += 4)
         foreach (gray_step[step]) begin
           address = group + gray_step[step];
-          reference_access(1'b0, address, search_code, q);
-          if (q !== checkerboard_word(address) && first_failing == NEVER) first_failing = search_code;
+          reference_cycle(1'b1, 1'b0, address, search_code, q);
+          if (waiting && q !== expected && first_failing == NEVER) first_failing = expected_code;
+          expected = checkerboard_word(address);
+          expected_code = search_code;
+          waiting = 1'b1;
         end
+    reference_cycle(1'b0, 1'b0, 0, 0, q);
+    if (q !== expected && first_failing == NEVER) first_failing = expected_code;
   endtask
 
   // Short search of the trim bench: the far row's two words at every code
   task automatic reference_short_search(output int first_failing);
     int ONE = 30;
     int ZERO = 31;
-    logic [7:0] q;
+    logic [7:0] q, expected;
     int errors[CODES];
+    int expected_code;
     if (checkerboard_word(ONE) != 8'hFF || checkerboard_word(ZERO) != 8'h00)
       fail("the far row's words are not all ones and all zeros");
-    reference_access(1'b1, ONE, 0, q);
-    reference_access(1'b1, ZERO, 0, q);
-    for (int search_code = 0; search_code < CODES; search_code++) begin
-      errors[search_code] = 0;
-      reference_access(1'b0, ONE, search_code, q);
-      errors[search_code] += wrong_bits(q, checkerboard_word(ONE));
-      reference_access(1'b0, ZERO, search_code, q);
-      errors[search_code] += wrong_bits(q, checkerboard_word(ZERO));
+    reference_cycle(1'b1, 1'b1, ONE, 0, q);
+    reference_cycle(1'b1, 1'b1, ZERO, 0, q);
+    foreach (errors[index]) errors[index] = 0;
+    for (int read = 0; read <= 2 * CODES; read++) begin
+      if (read < 2 * CODES) reference_cycle(1'b1, 1'b0, read % 2 ? ZERO : ONE, read / 2, q);
+      else reference_cycle(1'b0, 1'b0, 0, 0, q);
+      if (read > 0) errors[expected_code] += wrong_bits(q, expected);
+      expected = checkerboard_word(read % 2 ? ZERO : ONE);
+      expected_code = read / 2;
     end
     first_failing = NEVER;
     for (int search_code = CODES - 1; search_code >= 0; search_code--)
       if (errors[search_code] != 0) first_failing = search_code;
   endtask
 
-  // Each code's window of offsets that read both values, found by bisecting bit 0's offset on
-  // the reference die: a stored 1 reads while the offset is below upper_mv, a stored 0 while it
-  // is at or above lower_mv. The read before each trial wants the opposite value at code 0.
+  // Each code's window of offsets that read both values, found by bisecting bit 0's offset on a
+  // die of its own: a stored 1 reads while the offset is below upper_mv, a stored 0 while it is at
+  // or above lower_mv. Each trial reads the opposite value at code 0 first, with idle cycles
+  // around, so a read near its offset that resolves late reaches neither the reference nor the
+  // engine's die.
+  task automatic probe_cycle(input logic select, input logic write, input int address, input int code,
+                             output logic [7:0] q);
+    @(negedge clk);
+    probe_cs = select;
+    probe_we = write;
+    probe_addr = 5'(address);
+    probe_d = checkerboard_word(address);
+    probe_trim = 3'(code);
+    #(PERIOD / 2 - 0.05);
+    q = probe_q;
+  endtask
+
+  task automatic probe_read(input int address, input int code, output logic [7:0] q);
+    probe_cycle(1'b1, 1'b0, address, code, q);
+    probe_cycle(1'b0, 1'b0, 0, 0, q);
+  endtask
+
   task automatic bisect(input int stored, input int search_code, output real threshold);
     logic [7:0] q, wanted, previous;
     real low, high, middle;
@@ -248,11 +286,11 @@ module trim_tb;
     high = OFFSET_RANGE_MV;
     for (int step = 0; step < BISECTIONS; step++) begin
       middle = (low + high) / 2.0;
-      reference.set_offset(0, 0.0);
-      reference_access(1'b0, previous_address, 0, q);
+      probe.set_offset(0, 0.0);
+      probe_read(previous_address, 0, q);
       if (q[0] !== previous[0]) fail("a word does not read back at code 0 with no offset");
-      reference.set_offset(0, middle);
-      reference_access(1'b0, address, search_code, q);
+      probe.set_offset(0, middle);
+      probe_read(address, search_code, q);
       if ((q[0] === wanted[0]) == (stored == 1)) low = middle;
       else high = middle;
     end
@@ -263,9 +301,9 @@ module trim_tb;
 
   task automatic measure_windows();
     real upper, lower;
-    zero_offsets();
-    apply_offsets();
-    reference_write_all();
+    logic [7:0] q;
+    for (int bit_index = 0; bit_index < 8; bit_index++) probe.set_offset(bit_index, 0.0);
+    for (int address = 0; address < 2; address++) probe_cycle(1'b1, 1'b1, address, 0, q);
     for (int search_code = 0; search_code < CODES; search_code++) begin
       // Icarus 13 loses an output bound to an array element, so the bisection returns to locals.
       bisect(1, search_code, upper);
@@ -273,7 +311,6 @@ module trim_tb;
       upper_mv[search_code] = upper;
       lower_mv[search_code] = lower;
     end
-    reference.set_offset(0, 0.0);
     $display("model window by code, stored 1 reads below (mV): %.2f %.2f %.2f %.2f %.2f %.2f %.2f %.2f",
              upper_mv[0], upper_mv[1], upper_mv[2], upper_mv[3], upper_mv[4], upper_mv[5], upper_mv[6], upper_mv[7]);
     $display("model window by code, stored 0 reads from (mV): %.2f %.2f %.2f %.2f %.2f %.2f %.2f %.2f",
