@@ -170,11 +170,16 @@ with test low the macro's pins must equal random system values.
 
 The model decides a stored 1 right while the bit's offset is below an upper threshold, and a
 stored 0 right while the offset is at or above a lower one. The two are not mirror images,
-because a small part of the data lines' difference does not follow the data. The testbench
+because a small part of the data lines' difference does not follow the data, and a read near
+its offset resolves late, after the edge that would take its Q, so the window that the engine
+sees is narrower than the split alone. The testbench
 measures both thresholds at every code through the model's ports, by bisecting bit 0's offset on
 a third instance (40 steps over -1 to 1 V), with the read before each trial wanting the
-opposite value. A read near its offset resolves late in the model, so those trials stay away
-from the two dies that are compared. A directed die has one bit whose offset sits halfway inside the window that the
+opposite value. Those trials stay on a die of their own, away from the two that are compared.
+The model ignores every edge while a read is still resolving, so each search, trim and trial
+starts once all three dies are idle, which the testbench reads from the model's busy flag
+(bounded by 100,000 cycles). The engine and the reference therefore see the same sequence from
+idle, and both take Q at the rising edge. A directed die has one bit whose offset sits halfway inside the window that the
 codes before its failing code share and beyond that code's own threshold, on the side that
 reads a stored 1 wrong or on the side that reads a stored 0 wrong, with every other bit at zero.
 Each case names its side, and the other side is tried when the first leaves no room of at least
@@ -223,18 +228,53 @@ may have no die that passes code 7. That point is the wide window
 every case, 50 random dies on seed 2 and an offset sigma of 6 mV. The bench prints each failure
 and each unknown output (the first 50 of a run), and the sums as failures and unknown_outputs.
 
-Run on the wide window and on the model's round test values (its tests/cases/model_params.txt,
-copied in as the tester point because the generated tester file was not written yet), the bench
-gave 0 failures and 0 unknown outputs in about 6 s. On the round values every directed case ran
-but the die that never fails, since their split at code 7 is -10 mV, and the 200 random dies
-first failed at code 6 (29 dies) or 7 (171). On the wide window the 50 random dies split 24 that
-first fail at code 7 and 26 that never fail. These are runs of the model of this branch, not of
-transistors.
+The figures below come from ``signoff sim signoff/bowlatch.toml trim_logic`` with the model
+and its generated tester point (tt, 0.9 V, 27 C, extracted slice blocks) of the model's own
+branch copied in, so they are runs of the model, not of transistors. Both runs gave 0 failures and
+0 unknown outputs, in about 19 s for the whole bench. The windows that the testbench measured at
+the tester point are:
+
+.. list-table:: Offsets that read both values at the tester point (mV), model
+   :header-rows: 1
+
+   * - Code
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - stored 1 reads below
+     - 86.31
+     - 84.45
+     - 70.60
+     - 63.49
+     - 37.85
+     - 25.20
+     - 5.04
+     - 1.25
+   * - stored 0 reads from
+     - -85.20
+     - -84.00
+     - -69.99
+     - -62.68
+     - -35.44
+     - -21.95
+     - 0.83
+     - 5.24
+
+At code 6 a bit with no offset still reads a 0 wrong (the window starts at 0.83 mV), and at
+code 7 no offset reads both values, so every die there fails by code 6 and no directed die can
+first fail at code 7. Every other directed case ran. Of the 200 random dies, 199 first failed at
+code 6 and one at code 7, and the engine gave code 2 for all of them. At the wide window the 50
+random dies split 27 that first fail at code 7 and 23 that never fail.
 
 The planted fault tests/faults/guard_toward_faster.patch applies the guard toward the faster
 codes (last passing code plus G). Because G = 3, the faulty code differs modulo 8 from the right
 one for every last passing code, so the bench catches it through the code alone, and the pass
-flag stays right under the fault. On a patched copy the same two runs gave 412 and 114
+flag stays right under the fault. On a patched copy the same two runs gave 410 and 114
 failures, the first at the die whose first failure is at G + 1 (code 6 in place of code 0).
 
 Full search on transistors

@@ -11,6 +11,7 @@ module trim_tb;
   localparam int  NEVER = CODES;
   localparam int  TRIM_CYCLES = 400;
   localparam int  BISECTIONS = 40;
+  localparam int  SETTLE_CYCLES = 100000;
   localparam real OFFSET_RANGE_MV = 1000.0;
   // A directed die needs this much room on each side of its offset, so that rounding in the
   // model cannot move its first failing code.
@@ -99,6 +100,19 @@ module trim_tb;
     $display("FAIL %s: %s", case_name, message);
   endtask
 
+  // A read near its amplifier's offset resolves late, and the model ignores every edge until it
+  // has. Each search and trim therefore starts with all three dies idle, which is read from the
+  // model's busy flag, so that the engine and the reference see the same sequence from idle.
+  task automatic settle();
+    int cycles;
+    cycles = 0;
+    while ((macro.busy || reference.busy || probe.busy) && cycles < SETTLE_CYCLES) begin
+      @(negedge clk);
+      cycles++;
+    end
+    if (cycles >= SETTLE_CYCLES) fail($sformatf("a model die was still busy after %0d cycles", SETTLE_CYCLES));
+  endtask
+
   // physical map: bit i of word a in column 2i + a[0] of row a[4:1], every cell unlike its neighbours
   function automatic logic [7:0] checkerboard_word(input int address);
     logic [7:0] word;
@@ -185,8 +199,8 @@ module trim_tb;
   endtask
 
   // Reference accesses, back to back as the engine makes them. Each cycle launches an access (or
-  // none) at the falling edge and returns Q just before the next rising edge, which is where the
-  // engine takes Q of the access launched one cycle earlier.
+  // none) at the falling edge and returns Q at the next rising edge, which is where the engine
+  // takes Q of the access launched one cycle earlier.
   task automatic reference_cycle(input logic select, input logic write, input int address, input int code,
                                  output logic [7:0] q);
     @(negedge clk);
@@ -195,7 +209,7 @@ module trim_tb;
     reference_addr = 5'(address);
     reference_d = checkerboard_word(address);
     reference_trim = 3'(code);
-    #(PERIOD / 2 - 0.05);
+    @(posedge clk);
     q = reference_q;
   endtask
 
@@ -213,6 +227,7 @@ module trim_tb;
     bit waiting;
     first_failing = NEVER;
     waiting = 1'b0;
+    settle();
     reference_write_all();
     for (int search_code = 0; search_code < CODES && first_failing == NEVER; search_code++)
       for (int group = 0; group < WORDS; group += 4)
@@ -237,6 +252,7 @@ module trim_tb;
     int expected_code;
     if (checkerboard_word(ONE) != 8'hFF || checkerboard_word(ZERO) != 8'h00)
       fail("the far row's words are not all ones and all zeros");
+    settle();
     reference_cycle(1'b1, 1'b1, ONE, 0, q);
     reference_cycle(1'b1, 1'b1, ZERO, 0, q);
     foreach (errors[index]) errors[index] = 0;
@@ -265,11 +281,12 @@ module trim_tb;
     probe_addr = 5'(address);
     probe_d = checkerboard_word(address);
     probe_trim = 3'(code);
-    #(PERIOD / 2 - 0.05);
+    @(posedge clk);
     q = probe_q;
   endtask
 
   task automatic probe_read(input int address, input int code, output logic [7:0] q);
+    settle();
     probe_cycle(1'b1, 1'b0, address, code, q);
     probe_cycle(1'b0, 1'b0, 0, 0, q);
   endtask
@@ -321,6 +338,7 @@ module trim_tb;
 
   task automatic engine_trim(output logic trim_done, output logic trim_pass, output logic [2:0] trim_code);
     int cycles;
+    settle();
     clear_monitor();
     @(negedge clk) test = 1'b1;
     @(posedge clk);
@@ -348,7 +366,9 @@ module trim_tb;
   task automatic pass_through(input int cycles);
     repeat (cycles) begin
       @(negedge clk);
+      // writes only, so that a passed-through read cannot leave the macro busy
       {sys_cs, sys_we, sys_addr, sys_d, sys_trim} = 19'($urandom);
+      if (sys_cs) sys_we = 1'b1;
       #1;
       if ({mem_cs, mem_we, mem_addr, mem_d, mem_trim} !== {sys_cs, sys_we, sys_addr, sys_d, sys_trim})
         fail("with test low the macro's pins differ from the system's");
@@ -473,6 +493,7 @@ module trim_tb;
     zero_offsets();
     apply_offsets();
     reference_full_search(full_first);
+    settle();
     clear_monitor();
     @(negedge clk) test = 1'b1;
     repeat (100) @(negedge clk);
@@ -506,6 +527,7 @@ module trim_tb;
   // test falling in the middle of a trim hands the pins back at once and leaves done low
   task automatic test_dropped_in_trim();
     case_name = "test falls during a trim";
+    settle();
     clear_monitor();
     @(negedge clk) test = 1'b1;
     repeat (60) @(negedge clk);
