@@ -268,7 +268,7 @@ the tester point are:
 At code 6 a bit with no offset still reads a 0 wrong (the window starts at 0.83 mV), and at
 code 7 no offset reads both values, so every die there fails by code 6 and no directed die can
 first fail at code 7. Every other directed case ran. Of the 200 random dies, 199 first failed at
-code 6 and one at code 7, and the engine gave code 2 for all of them. At the wide window the 50
+code 6 and one at code 7, and the engine gave them code 2 and code 3. At the wide window the 50
 random dies split 27 that first fail at code 7 and 23 that never fail.
 
 The planted fault tests/faults/guard_toward_faster.patch applies the guard toward the faster
