@@ -153,8 +153,8 @@ Testbench
 tb/trim_tb.sv runs the engine against the macro's real-number model (bowlatch_model in
 model/bowlatch_model.sv) in Icarus Verilog 13 with a 10 ns clock. A second instance of the model,
 given the same offsets, serves the testbench's own searches. They are plain procedural code that
-launches an access every cycle and takes Q just before the edge after the access was sampled,
-the same timing as the engine's. Each die is checked in three ways:
+launches an access every cycle and takes Q at the edge after the access was sampled, the same
+timing as the engine's. Each die is checked in three ways:
 
 * the engine's pass and code against the reference full search, in the same address order, and
   against the result the die was built to give;
@@ -169,21 +169,20 @@ The result must also hold, unchanged, for three cycles with test high and after 
 with test low the macro's pins must equal random system values.
 
 The model decides a stored 1 right while the bit's offset is below an upper threshold, and a
-stored 0 right while the offset is at or above a lower one. The two are not mirror images,
-because a small part of the data lines' difference does not follow the data, and a read near
-its offset resolves late, after the edge that would take its Q, so the window that the engine
-sees is narrower than the split alone. The testbench
-measures both thresholds at every code through the model's ports, by bisecting bit 0's offset on
-a third instance (40 steps over -1 to 1 V), with the read before each trial wanting the
-opposite value. Those trials stay on a die of their own, away from the two that are compared.
-The model ignores every edge while a read is still resolving, so each search, trim and trial
-starts once all three dies are idle, which the testbench reads from the model's busy flag
-(bounded by 100,000 cycles). The engine and the reference therefore see the same sequence from
-idle, and both take Q at the rising edge. A directed die has one bit whose offset sits halfway inside the window that the
-codes before its failing code share and beyond that code's own threshold, on the side that
-reads a stored 1 wrong or on the side that reads a stored 0 wrong, with every other bit at zero.
-Each case names its side, and the other side is tried when the first leaves no room of at least
-0.1 mV.
+stored 0 right while the offset is at or above a lower one. The two are not mirror images, because
+a small part of the data lines' difference does not follow the data, and a read near its offset
+resolves late, after the edge that would take its Q, so the window that the engine sees is
+narrower than the split alone. The testbench measures both thresholds at every code through the
+model's ports, by bisecting bit 0's offset on a third instance (40 steps over -1 to 1 V), with the
+read before each trial wanting the opposite value. Those trials stay on a die of their own, away
+from the two that are compared. The model ignores every edge while a read is still resolving, so
+each search, trim and trial starts once all three dies are idle, which the testbench reads from
+the model's busy flag (bounded by 100,000 cycles). The engine and the reference therefore see the
+same sequence from idle, and both take Q at the rising edge. A directed die has one bit whose
+offset sits halfway inside the window that the codes before its failing code share and beyond that
+code's own threshold, on the side that reads a stored 1 wrong or on the side that reads a stored 0
+wrong, with every other bit at zero. Each case names its side, and the other side is tried when
+the first leaves no room of at least 0.1 mV.
 
 .. list-table:: Cases
    :header-rows: 1
@@ -222,15 +221,15 @@ The bench trim_logic (benches/trim_logic.py) compiles the engine, the model and 
 once and runs them at two points of the model. At the tester point (model/params/tester.txt)
 it runs 200 random dies on seed 1 and every directed case that the measured windows allow. The
 die that never fails is required only at the second point, because the extracted slice reads
-wrong bits at the fastest codes on the nominal die (doc/split_table.rst), so the tester point
+wrong bits at the fastest codes on the nominal die (see Split at sense enable), so the tester point
 may have no die that passes code 7. That point is the wide window
 (tests/cases/trim_wide_window.txt, round test values with splits of 180 mV down to 10 mV), with
 every case, 50 random dies on seed 2 and an offset sigma of 6 mV. The bench prints each failure
 and each unknown output (the first 50 of a run), and the sums as failures and unknown_outputs.
 
-The figures below come from ``signoff sim signoff/bowlatch.toml trim_logic`` with the model
-and its generated tester point (tt, 0.9 V, 27 C, extracted slice blocks) of the model's own
-branch copied in, so they are runs of the model, not of transistors. Both runs gave 0 failures and
+The figures below come from ``signoff sim signoff/bowlatch.toml trim_logic`` with the model and
+its tester point as generated by model/extract.py at tt, 0.9 V, 27 C from block decks with the
+extracted slice. They are runs of the model, not of transistors. Both runs gave 0 failures and
 0 unknown outputs, in about 19 s for the whole bench. The windows that the testbench measured at
 the tester point are:
 
