@@ -178,11 +178,12 @@ read before each trial wanting the opposite value. Those trials stay on a die of
 from the two that are compared. The model ignores every edge while a read is still resolving, so
 each search, trim and trial starts once all three dies are idle, which the testbench reads from
 the model's busy flag (bounded by 100,000 cycles). The engine and the reference therefore see the
-same sequence from idle, and both take Q at the rising edge. A directed die has one bit whose
-offset sits halfway inside the window that the codes before its failing code share and beyond that
-code's own threshold, on the side that reads a stored 1 wrong or on the side that reads a stored 0
-wrong, with every other bit at zero. Each case names its side, and the other side is tried when
-the first leaves no room of at least 0.1 mV.
+same sequence from idle, and both take Q at the rising edge.
+
+A directed die has one bit whose offset sits halfway inside the window that the codes before its
+failing code share and beyond that code's own threshold, on the side that reads a stored 1 wrong
+or on the side that reads a stored 0 wrong, with every other bit at zero. Each case names its
+side, and the other side is tried when the first leaves no room of at least 0.1 mV.
 
 .. list-table:: Cases
    :header-rows: 1
