@@ -290,3 +290,7 @@ physical map, plays the 32 writes and 256 reads in one deck of 288 accesses at a
 edge and replays those words into the RTL for the engine's own result. In the deck the inputs
 change half a period before their edge, as in every macro bench, not just after it as from the
 engine's registers. The macro's setup and hold are not measured yet.
+
+No result is recorded yet. The first run of the deck had taken over 90 minutes of one core
+without finishing when this page was written, against about 10 minutes for the trim bench's
+18-access search.
