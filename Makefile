@@ -104,5 +104,15 @@ model_params: all
 	signoff sim benches/outside_ci.toml model_params --corner typ --at vdd=0.9 --out build/sim/model_params
 	cp build/sim/model_params/spec/model_params/typ_vdd_0.9/params.txt model/params/tester.txt
 
+# Trim engine: synthesis, its testbench, and its full search on the transistor macro at tt, 0.9 V,
+# 27 C outside CI, recorded in doc/trim.rst
+.PHONY: trim
+trim: all
+	@mkdir -p build/trim
+	yosys -q -l build/trim/synth.log -p 'read_slang rtl/trim_pkg.sv rtl/trim_engine.sv; synth -top trim_engine; stat'
+	@grep -E '^ +[0-9]+ +cells$$' build/trim/synth.log | tail -1
+	$(PYTHON) benches/trim_logic.py
+	signoff sim benches/outside_ci.toml trim_full --corner typ --out build/trim/full
+
 clean:
 	rm -rf build
