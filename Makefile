@@ -85,5 +85,21 @@ corners: all
 	signoff sim benches/corners.toml offset snm startup --corner $(CROSSINGS) --samples 0 --out build/corners/blocks
 	signoff sim benches/corners.toml split_window --corner $(CROSSINGS) --at code=0 --out build/corners/split_window
 
+# Input setup and hold, minimum cycle and the tester period's chain ratio, outside CI; results in doc/timing.rst
+.PHONY: timing plots
+TIMING_CORNERS := typ,slow,fast,sf,fs
+WINDOW_SETUP_PS ?= 0
+WINDOW_HOLD_PS ?= 0
+timing: all
+	signoff sim benches/timing.toml input_timing --corner $(TIMING_CORNERS) -j 2 --out build/timing/input
+	signoff sim benches/timing.toml input_window --corner slow --at setup_ps=$(WINDOW_SETUP_PS) --at hold_ps=$(WINDOW_HOLD_PS) --out build/timing/window
+	signoff sim benches/timing.toml minimum_cycle --corner slow,typ,fast -j 2 --out build/timing/cycle
+	signoff sim benches/timing.toml cell_chain --corner liberty_slow,tester,ss_1v08_27 --out build/timing/chain
+
+# Datasheet plots from a run or a table. offset_histogram.png comes from make mc, slice_layout.png from doc/plots/slice_layout.py.
+plots: all
+	$(PYTHON) doc/plots/split_code.py doc/split_table.rst doc/plots/split_code.png
+	$(PYTHON) doc/plots/butterfly.py doc/plots/butterfly.png
+
 clean:
 	rm -rf build

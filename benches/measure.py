@@ -89,14 +89,14 @@ def fired(table, index, start, stop, vdd):
     return high > vdd / 2
 
 
-def read_errors(table, accesses, vdd, sample_before=0.5e-9):
+def read_errors(table, accesses, vdd, sample_before=0.5e-9, period=PERIOD):
     """{index of each read: its bits that were not read back}. A bit counts as read back only when Q shows
     it just before the next edge and its amplifier fired in that cycle, so a read that never happened fails."""
     errors = {}
     for index, access in enumerate(accesses):
         if access.write:
             continue
-        start, stop = edge_time(index), edge_time(index) + PERIOD - sample_before
+        start, stop = edge_time(index, period), edge_time(index, period) + period - sample_before
         word = read_word(table, "q{bit}", stop, vdd)
         errors[index] = sum(((word >> bit) & 1) != ((access.word >> bit) & 1) or not fired(table, bit, start, stop, vdd)
                             for bit in range(BITS))

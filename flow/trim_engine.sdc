@@ -1,0 +1,39 @@
+# Trim engine: clk is the tester's clock and also the macro's CLK during a trim
+
+set period 10.0
+create_clock -name clk -period $period [get_ports clk]
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+  set_propagated_clock [all_clocks]
+}
+
+# 5% derate, early and late, on cells and nets
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# Macro pins. The macro takes CLK straight from the tester, not through our tree, so the delays
+# count from the clk port rather than from the mean arrival at our registers.
+# Setup and hold at the macro's pins, worst over typ, slow, fast, sf and fs (input_timing bench, RUN_INPUT)
+set macro_setup 0.0
+set macro_hold 0.0
+# Clock-to-data at code 0, ss, 0.9 V, 27 C (trim bench, CI run of the fourth cut, ctd_code0_ns)
+set macro_clock_to_data 7.622
+# Q holds the last read word until the next read completes, so it never changes before the edge.
+set macro_q_earliest 0.0
+
+set macro_inputs [get_ports {mem_cs mem_we mem_addr[*] mem_d[*] mem_trim[*]}]
+set_output_delay -clock clk -max $macro_setup $macro_inputs
+set_output_delay -clock clk -min [expr {-$macro_hold}] $macro_inputs
+set_input_delay -clock clk -max $macro_clock_to_data [get_ports {mem_q[*]}]
+set_input_delay -clock clk -min $macro_q_earliest [get_ports {mem_q[*]}]
+
+# tester and system side, a fifth of the period
+set outside [expr {0.2 * $period}]
+set system_inputs [get_ports {rst_n test sys_cs sys_we sys_addr[*] sys_d[*] sys_trim[*]}]
+set_input_delay -clock clk -max $outside $system_inputs
+set_input_delay -clock clk -min 0 $system_inputs
+set_output_delay -clock clk -max $outside [get_ports {done pass code[*]}]
+set_output_delay -clock clk -min 0 [get_ports {done pass code[*]}]
+
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+# a macro pin with its wire, and the tester's probe
+set_load 0.010 [all_outputs]
