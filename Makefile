@@ -88,8 +88,9 @@ corners: all
 # Input setup and hold, minimum cycle and the tester period's chain ratio, outside CI; results in doc/timing.rst
 .PHONY: timing plots
 TIMING_CORNERS := typ,slow,fast,sf,fs
-WINDOW_SETUP_PS ?= 0
-WINDOW_HOLD_PS ?= 0
+# the worst setup and hold at slow (input_timing, make timing of 2026-12-25) plus 100 ps
+WINDOW_SETUP_PS ?= 520
+WINDOW_HOLD_PS ?= 759
 timing: all
 	signoff sim benches/timing.toml input_timing --corner $(TIMING_CORNERS) -j 2 --out build/timing/input
 	signoff sim benches/timing.toml input_window --corner slow --at setup_ps=$(WINDOW_SETUP_PS) --at hold_ps=$(WINDOW_HOLD_PS) --out build/timing/window

@@ -212,20 +212,29 @@ def holds(table, node, level, vdd, start, stop):
     return bool(numpy.all(inside > vdd / 2) if level else numpy.all(inside < vdd / 2))
 
 
+def access_started(table, vdd, edge):
+    """Whether WLEN rose between this edge and the next."""
+    time = measure.signal(table, "time")
+    return measure.crossing(time, measure.signal(table, "wlen"), vdd / 2, True, edge, edge + PERIOD - EDGE) is not None
+
+
 def verdicts(table, tests, vdd):
     """{group: [(trial, passed)]}. A group passes a trial when every register of the deck shows its
-    expected level when WLEN rises, as late after CLK as in the slot's first write, and keeps it until
-    just before the next edge. The registers of groups that moved half a period ahead must pass
-    every time, or the bench itself is wrong."""
+    expected level when WLEN rises, as late after CLK as in the slot's first write, and keeps it
+    until just before the next edge, and when an access starts in that cycle exactly if CS was
+    high. The registers of groups that moved half a period ahead must pass every time, or the
+    bench itself is wrong."""
     found = {}
     for index, expected, trials in tests:
         edge = edge_time(index)
         start, stop = edge + wordline_delay(table, vdd, edge_time(index - 1)), edge + PERIOD - EDGE
         good = {pin: holds(table, OUTPUTS[pin], level, vdd, start, stop) for pin, level in expected.items()}
+        # an access starts exactly when CS was high at the edge
+        good["access"] = access_started(table, vdd, edge) == bool(expected["CS"])
         for group, pins in GROUPS.items():
             if group in trials:
                 continue
-            if not all(good[pin] for pin in pins):
+            if not all(good[pin] for pin in pins) or (group == "cs" and not good["access"]):
                 if any(trial.group in ("cs", "we") for trial in trials.values()):
                     continue
                 raise measure.MeasureError(f"the {group} registers missed an input set up half a period ahead at {edge:.4g} s")

@@ -14,13 +14,15 @@ import trim
 from sequence import Access
 
 # A chip-select-low cycle stands between accesses, and every read's word differs from the last read's.
+# TRIM stays at code 5 or below, which reads right at slow on the drawn slice, where codes 6 and 7
+# fail by design.
 IDLE = None
 
 
 def accesses():
     return [Access(True, 30, 0xFF, 0), Access(True, 28, 0x00, 5), Access(True, 13, 0x5A, 2),
             Access(False, 30, 0xFF, 0), IDLE, Access(False, 28, 0x00, 3),
-            Access(False, 13, 0x5A, 7), IDLE, Access(True, 28, 0xA5, 1), Access(False, 30, 0xFF, 0),
+            Access(False, 13, 0x5A, 4), IDLE, Access(True, 28, 0xA5, 1), Access(False, 30, 0xFF, 0),
             Access(False, 28, 0xA5, 0)]
 
 

@@ -26,7 +26,7 @@ set reg_paths [find_timing_paths -from [all_registers] -to [all_registers] -path
 puts "corner slow register setup [format %.4f [get_property [lindex $reg_paths 0] slack]]"
 set q_paths [find_timing_paths -from [get_ports {mem_q[*]}] -path_delay max -corner slow]
 puts "corner slow mem_q setup [format %.4f [get_property [lindex $q_paths 0] slack]]"
-set out_paths [find_timing_paths -to [get_ports {mem_cs mem_we mem_addr[*] mem_d[*] mem_trim[*]}] -path_delay max -corner slow]
+set out_paths [find_timing_paths -from [all_registers] -to [get_ports {mem_cs mem_we mem_addr[*] mem_d[*] mem_trim[*]}] -path_delay max -corner slow]
 puts "corner slow macro inputs setup [format %.4f [get_property [lindex $out_paths 0] slack]]"
 puts "max slew violations [sta::max_slew_violation_count]"
 puts "max capacitance violations [sta::max_capacitance_violation_count]"

@@ -98,6 +98,15 @@ def test_verdict_fails_a_register_that_settles_after_the_wordline():
     assert [passed for _, passed in found["a"]] == [True]
 
 
+def test_verdict_fails_an_access_that_starts_with_chip_select_low():
+    changes, tests = input_timing.plan("cs", [{"cs": Trial("cs", "setup", 0, 0.3e-9)}])
+    table = synthetic(changes, tests)
+    assert [passed for _, passed in input_timing.verdicts(table, tests, VDD)["cs"]] == [False]
+    edge = edge_time(tests[0][0])
+    table["wlen"][(table["time"] >= edge) & (table["time"] < edge + PERIOD)] = 0
+    assert [passed for _, passed in input_timing.verdicts(table, tests, VDD)["cs"]] == [True]
+
+
 def test_verdict_fails_when_a_register_that_moved_early_misses():
     changes, tests = input_timing.plan("data", data_slots(0.3e-9))
     table = synthetic(changes, tests)

@@ -1,0 +1,309 @@
+bowlatch datasheet
+==================
+
+bowlatch is a synchronous 256-bit SRAM hard macro, 32 words of 8 bits, for IHP SG13G2 with
+sg13_lv devices only. It runs from one supply between 0.9 V and 1.32 V over -40 to 85 C. Every
+access is self-timed from the rising edge of CLK. The sense amplifier is a body-biased
+pre-discharge latch: each of its four PMOS sits in its own n-well tied to the opposite data line,
+so the split forward-biases the stronger side and reverse-biases the weaker one. The time from
+the wordline to sense enable follows the bitcell's read current through a replica wordline and
+a chain of tracking stages, and TRIM[2:0] selects one of eight taps on that chain. A production
+trim at 0.9 V and 27 C picks the code for each die.
+
+The array has 16 rows of 16 columns. Each row holds two words, and bit i of the word in column
+a sits in physical column 2i + a behind a 2:1 column mux, so one column slice (two columns, mux,
+amplifier and write driver) serves one bit.
+
+.. image:: plots/slice_layout.png
+   :alt: Drawn column slice
+
+The drawn column slice (doc/plots/slice_layout.py from the slice GDS of ``make slice``).
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - An access starts at the rising edge. The enables of the register clock gates are latched
+       while CLK is low.
+   * - CS
+     - input
+     - Chip select, sampled at the rising edge. Low means no access, and the address, TRIM and
+       data registers keep their contents.
+   * - WE
+     - input
+     - Sampled with CS high. High writes, low reads.
+   * - A[4:0]
+     - input
+     - Word address, sampled with CS high. A[4:1] selects the row and A[0] the column of each
+       bit's pair.
+   * - D[7:0]
+     - input
+     - Write data, sampled in a write.
+   * - TRIM[2:0]
+     - input
+     - Sense-enable code, sampled with CS high. 0 is the slowest tap and 7 the fastest. The
+       system drives the code that the trim found.
+   * - Q[7:0]
+     - output
+     - Read data. Q holds the last word read until the next read completes.
+   * - VDD, VSS
+     - supply
+     - 0.9 V to 1.32 V. There is no second supply.
+
+Operation
+---------
+
+The macro has no reset pin. It comes up idle (precharge on, wordlines low, sense amplifiers
+pre-discharged) from a supply ramp with CLK low, as the start-up bench shows for a 10 us ramp.
+
+A read starts when CLK rises with CS high and WE low. The registers capture the address and
+TRIM, the precharge is released and the selected row's wordline rises. The replica wordline
+starts the sense timer, and the tap that TRIM selects closes the read gates and fires the
+amplifiers on the split that the data lines hold. The output latches take the result, and Q
+changes once for each bit whose value differs from the last read. The access ends when every
+amplifier has resolved, and the precharge is then restored.
+
+A write starts when CLK rises with CS and WE high. The data registers take D only in a write,
+so a read leaves them still. The write driver pulls one bitline of the selected column low while
+the wordline is up, and the write timer ends the wordline. The amplifiers stay isolated from the
+bitlines throughout a write.
+
+A cycle with CS low does nothing. Only the CS register takes every edge. The WE, address and
+TRIM registers are clocked only in cycles with CS high, and the data registers only in writes,
+each through a gated clock whose enable is latched while CLK is low. CS and WE therefore need
+their setup before the rising edge at those latches as well as at their registers.
+
+A read whose split is near an amplifier's offset resolves slowly. The access ends only when
+every amplifier has resolved, and there is no timeout yet, so a read near balance at the slow
+corner can outlast a cycle. The completion bound is an open item of the design.
+
+Timing diagram
+~~~~~~~~~~~~~~
+
+A write of word W to address X followed by a read of address Y::
+
+             edge 1                          edge 2                          edge 3
+                 ____________                    ____________                    ____
+    CLK    _____|            |__________________|            |__________________|
+           ___ _______________ __________________ _______________ _________________
+    CS, WE ___X__ write, X, W_X__________________X__ read, Y ____X_________________
+              |<-tSU->|<-tH->|                  |<-tSU->|<-tH->|
+    Q      ==================================================X== word at Y =======
+                                                |<---- tCQ ---->|
+                        |<------------------ tCYC ----------->|
+
+tSU and tH count from each input's crossing of half the supply to CLK's, at the pins. tCQ is
+the clock-to-data of the read, from CLK's rise to the last bit of Q crossing half the supply
+with 10 fF on each bit. tCYC is the period.
+
+Timing
+------
+
+Setup and hold come from the input stage (clock buffer, clock gates, the 18 input registers and
+the blocks that they drive, as in the macro) with each input driven through 500 Ohm and 5 fF
+with 100 ps edges. A capture counts only when the register shows its new value by the time the
+wordline enable rises and keeps it for the rest of the cycle, and when an access starts exactly
+in the cycles with CS high. Negative setup means that the input may change after the edge. The
+figures are the worst of a rising and a falling input, searched to 40 ps, and at each corner the
+worst of every input of the group. The minimum cycle is the shortest period at which a write
+followed by a read of the opposite word in the same column still reads right, with Q strobed
+0.1 ns before the next edge, at TRIM = 0.
+
+@TIMING_TABLE@
+
+Limits and results
+------------------
+
+Every row of the specification, and the project's own rows, with the figure of its last run.
+"Extracted" means that the eight column slices are the drawn slice, extracted with its n-well
+junctions, and every other block is the schematic. "Schematic" means leaf cells from xschem and
+the levels above in SPICE with estimated wire loads. CI's run is ``make test`` on 2026-12-25 for
+the fourth cut, from a clean clone with an empty HOME, which ended SIGNOFF OPEN with every
+failing row in the pending list.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Corner
+     - Source
+     - Run
+   * - offset_sigma
+     - at most 10 mV
+     - 4.32 mV
+     - typ process, 0.9 V, 27 C, 40 samples
+     - extracted
+     - offset bench, CI run of the fourth cut
+   * - offset_sigma_tied (stretch)
+     - offset_sigma at least 10% lower than tied
+     - 4.95 mV tied, ratio 0.873
+     - the same 40 draws
+     - extracted
+     - offset bench, CI run of the fourth cut
+   * - function_typ
+     - 0 bit errors
+     - 0
+     - typ
+     - extracted
+     - pattern bench, CI run of the fourth cut
+   * - function
+     - 0 bit errors
+     - 0, 0 and 0
+     - typ, slow, fast
+     - extracted
+     - pattern bench, CI run of the fourth cut
+   * - split_max
+     - at most 300 mV
+     - 177.6, 156.8 and 181.0 mV
+     - typ, slow, fast, code 0
+     - extracted
+     - pattern bench, CI run of the fourth cut
+   * - read_energy
+     - at most 2 pJ
+     - 2.48 pJ, not met
+     - typ
+     - extracted
+     - pattern bench, CI run of the fourth cut
+   * - standby_leakage
+     - at most 800 nA
+     - 766.9 nA
+     - fast
+     - extracted
+     - pattern bench, CI run of the fourth cut
+   * - split_sae
+     - at least 60 mV
+     - 84.77 mV (code 2), 80.39 mV (code 3), 83.33 mV (code 2)
+     - typ, slow, fast, the trim's code
+     - extracted
+     - trim bench, CI run of the fourth cut
+   * - clock_to_data
+     - at most 8 ns at 0.9 V
+     - 5.083, 7.323 and 3.750 ns
+     - typ, slow and fast, each at 0.9 V, the trim's code
+     - extracted
+     - trim bench, CI run of the fourth cut
+   * - clock_to_data_typ (stretch)
+     - at most 2.5 ns
+     - 2.501 ns, missed by 1 ps
+     - typ, code 2
+     - extracted
+     - trim bench, CI run of the fourth cut
+   * - read_noise_margin
+     - at least 60 mV, mean less 3 sigma
+     - 92.0 mV worst
+     - ff, 0.9 V, 85 C (worst of ten conditions), 30 samples
+     - schematic
+     - snm bench, CI run of the fourth cut
+   * - model_agreement
+     - at most 15%
+     - its run is not in this table yet
+     - typ, slow, fast
+     - model
+     - not in this table yet
+   * - trim_bench
+     - 0 failures
+     - its run is not in this table yet
+     - typ (logic)
+     - model
+     - not in this table yet
+   * - trim_reset
+     - 0 unknown outputs
+     - its run is not in this table yet
+     - typ (logic)
+     - model
+     - not in this table yet
+   * - trim_flow_violations
+     - 0
+     - its run is not in this table yet
+     - the flow's slow and fast Liberty corners
+     - extracted (routed engine)
+     - not in this table yet
+   * - trim_flow_setup
+     - at least 0 ns
+     - its run is not in this table yet
+     - the flow's slow and fast Liberty corners, 5% derate
+     - extracted (routed engine)
+     - not in this table yet
+   * - trim_flow_hold
+     - at least 0 ns
+     - its run is not in this table yet
+     - the flow's slow and fast Liberty corners, 5% derate
+     - extracted (routed engine)
+     - not in this table yet
+   * - startup_idle (own)
+     - 0 wrong idle signals
+     - 0 and 0
+     - slow, fast, 10 us ramp
+     - schematic
+     - startup bench, CI run of the fourth cut
+   * - slice_read_errors (own)
+     - 0
+     - 0, 0 and 0
+     - typ, slow, fast
+     - extracted slice alone
+     - slice_read bench, CI run of the fourth cut (slice configuration)
+   * - slice_sense_delay (own)
+     - at most 0.8 ns
+     - 0.485, 1.606 and 0.341 ns, not met at slow
+     - typ, slow, fast
+     - extracted slice alone
+     - slice_read bench, CI run of the fourth cut (slice configuration)
+
+Production trim
+---------------
+
+The trim engine (rtl/trim_engine.sv) sits between the tester, the system and the macro. With
+test high it drives the macro's pins. It writes the checkerboard to all 32 words, reads all 32
+at code 0, then at code 1 and onward, and stops at the first code that reads a wrong bit or
+after code 7. The result is the last passing code less the guard G = 3 (rtl/trim_pkg.sv). pass
+is set only when code 0 passed and the last passing code is at least G, and code is 0 whenever
+pass is low. The system then drives TRIM[2:0] with that code at every supply and temperature.
+
+Tester procedure at 0.9 V and 27 C:
+
+1. Hold the die at 27 C, ramp VDD to 0.9 V with clk and every input low, and keep rst_n low.
+2. Run clk at the tester period below, and hold sys_cs low.
+3. Release rst_n, and after two clk cycles raise test. The tester changes rst_n and test on the
+   falling edge of clk, which is how the engine's flow times them.
+4. Wait for done: 32 writes and at most 8 times 32 reads, so done rises within 300 cycles.
+5. Read pass and code while done is high. A die with pass low is rejected. Otherwise store code
+   in the die's trim memory, from which the system drives TRIM[2:0].
+6. Lower test. The engine hands the macro's pins back to the system, and done, pass and code
+   hold until the next trim.
+
+@TESTER_PERIOD@
+
+Plots
+-----
+
+.. image:: plots/split_code.png
+   :alt: Split at sense enable against code
+
+Split at sense enable against TRIM code on the drawn slice at six points, drawn by
+doc/plots/split_code.py from the first table of the split table record, whose columns are the
+trim bench's search runs and the split_column bench (extracted). A cross marks a code at which
+the nominal die read wrong bits. That table was measured before the register clock gates and
+the WLEN gate for each group of rows went in, which moved the splits at a given code up.
+
+.. image:: plots/offset_histogram.png
+   :alt: Offset histogram of both well ties
+
+Offset of the body-biased and the tied amplifier on the same draws, from ``make mc`` on the
+extracted slice (132 of 200 seeds, tt, 0.9 V, 27 C), drawn by doc/plots/offset_histogram.py.
+
+.. image:: plots/butterfly.png
+   :alt: Read butterfly at fs, 0.9 V, 85 C
+
+Read butterfly of the nominal bitcell at fs, 0.9 V, 85 C, drawn by doc/plots/butterfly.py from a
+run of the snm bench (``signoff sim signoff/bowlatch.toml snm --corner fs --at vdd=0.9 --at
+temp=85 --samples 0``, schematic, 2026-12-25). The nominal cell's margin there is 134.7 mV. The
+read noise margin row takes mean minus 3 sigma over 30 samples, which is lower.

@@ -73,6 +73,8 @@ Open items are in signoff/pending. The largest are the read energy (2.48 pJ, whe
 | `make slice` | Draws the column slice in Magic, reports the n-well capacitance on each bitline and data line, runs the project's own LU.b and wide-metal scripts and `signoff run signoff/slice.toml` (DRC, LVS, extraction and the slice's rows). |
 | `make corners` | Runs the pattern at sf and fs and each block's shortest bench at the crossings of the specification's ranges (benches/corners.toml), outside CI. Results are in doc/corners.rst. |
 | `make mc` | Runs the offset over 200 seeds and the read noise margin over 100 seeds at fs, outside CI, and draws the offset histogram. Results are in doc/mismatch.rst. |
+| `make timing` | Searches the input setup and hold of every input at typ, slow, fast, sf and fs on the control's input stage, checks the slow figures on the whole macro, bisects the minimum cycle of a write followed by an opposite read at slow, typ and fast, and simulates the kit-cell chain for the tester period, outside CI. Results are in doc/timing.rst. |
+| `make plots` | Draws the datasheet's plot of split against code and the read butterfly at fs, 0.9 V, 85 C. |
 
 `make trim` and `make model` come with their parts and stand in signoff/pending until then.
 
