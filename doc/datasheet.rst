@@ -87,17 +87,19 @@ corner can outlast a cycle. The completion bound is an open item of the design.
 Timing diagram
 ~~~~~~~~~~~~~~
 
-A write of word W to address X followed by a read of address Y::
+A write followed by a read. "inputs" stands for CS, WE, A, D and TRIM, each valid from its
+setup time before the edge to its hold time after it::
 
-             edge 1                          edge 2                          edge 3
-                 ____________                    ____________                    ____
-    CLK    _____|            |__________________|            |__________________|
-           ___ _______________ __________________ _______________ _________________
-    CS, WE ___X__ write, X, W_X__________________X__ read, Y ____X_________________
-              |<-tSU->|<-tH->|                  |<-tSU->|<-tH->|
-    Q      ==================================================X== word at Y =======
-                                                |<---- tCQ ---->|
-                        |<------------------ tCYC ----------->|
+                       edge 1                        edge 2
+                          +--------------+              +--------------+
+    CLK         __________|              |______________|              |____________________
+                     :    :     :                  :    :     :
+    inputs      =====X write    X==================X read     X=============================
+                     :    :     :                  :    :     :
+                      tSU   tH                      tSU   tH
+    Q           ================================================================X word read ======
+                                                        |--------- tCQ ---------|
+                          |----------- tCYC ------------|
 
 tSU and tH count from each input's crossing of half the supply to CLK's, at the pins. tCQ is
 the clock-to-data of the read, from CLK's rise to the last bit of Q crossing half the supply
@@ -116,7 +118,90 @@ worst of every input of the group. The minimum cycle is the shortest period at w
 followed by a read of the opposite word in the same column still reads right, with Q strobed
 0.1 ns before the next edge, at TRIM = 0.
 
-@TIMING_TABLE@
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Symbol
+     - Worst figure
+     - Corner of the worst
+     - Source and run
+   * - CS setup
+     - tSU
+     - 420 ps
+     - slow
+     - schematic input stage, input_timing bench, make timing of 2026-12-25
+   * - CS hold
+     - tH
+     - 420 ps
+     - slow
+     - as above
+   * - WE setup
+     - tSU
+     - 380 ps
+     - slow
+     - as above
+   * - WE hold
+     - tH
+     - 620 ps
+     - slow
+     - as above
+   * - A[4:0] setup
+     - tSU
+     - -60 ps
+     - fast
+     - as above
+   * - A[4:0] hold
+     - tH
+     - 619 ps
+     - slow
+     - as above
+   * - D[7:0] setup
+     - tSU
+     - -100 ps
+     - fast
+     - as above
+   * - D[7:0] hold
+     - tH
+     - 659 ps
+     - slow
+     - as above
+   * - TRIM[2:0] setup
+     - tSU
+     - -60 ps
+     - fast
+     - as above
+   * - TRIM[2:0] hold
+     - tH
+     - 619 ps
+     - slow
+     - as above
+   * - Clock-to-data at 0.9 V, the trim's code
+     - tCQ
+     - 7.323 ns
+     - slow
+     - extracted, trim bench, CI run of the fourth cut
+   * - Clock-to-data at 0.9 V, code 0
+     - tCQ
+     - 7.622 ns
+     - ss die, 0.9 V, 27 C
+     - extracted, trim bench, CI run of the fourth cut
+   * - Minimum cycle, write then opposite read, code 0
+     - tCYC
+     - 7.625 ns
+     - slow
+     - extracted, minimum_cycle bench, make timing of 2026-12-25
+   * - Tester period with the trim engine
+     - 
+     - 10.5 ns
+     - 0.9 V, 27 C
+     - engine flow and kit-cell chain, see below
+
+The setup and hold at every corner (typ, slow, fast, sf and fs) are in the timing record,
+which also gives the minimum cycle at the corners where it was run. On the whole macro at slow
+(extracted slices) every input held its level only from 520 ps before each rising CLK to 759 ps
+after it, the worst figures there plus 100 ps, and every read was right
+(input_window bench, make timing of 2026-12-25).
 
 Limits and results
 ------------------
@@ -274,13 +359,21 @@ Tester procedure at 0.9 V and 27 C:
 2. Run clk at the tester period below, and hold sys_cs low.
 3. Release rst_n, and after two clk cycles raise test. The tester changes rst_n and test on the
    falling edge of clk, which is how the engine's flow times them.
-4. Wait for done: 32 writes and at most 8 times 32 reads, so done rises within 300 cycles.
+4. Wait for done, which rises after the 32 writes and at most 256 reads (32 at each code).
 5. Read pass and code while done is high. A die with pass low is rejected. Otherwise store code
    in the die's trim memory, from which the system drives TRIM[2:0].
 6. Lower test. The engine hands the macro's pins back to the system, and done, pass and code
    hold until the next trim.
 
-@TESTER_PERIOD@
+The tester period is 10.5 ns. It is the larger of the two figures that bound it, rounded up to
+0.5 ns. The engine's critical path between registers at the slow Liberty corner (1.08 V, 125 C,
+5% derate) is 2.161 ns, which scales to 3.842 ns at 0.9 V and 27 C by the delay ratio 1.778 of a
+kit standard-cell chain on the ss die (0.9 V, 27 C against 1.08 V, 125 C). The macro's
+clock-to-data at code 0 on the ss die at 0.9 V, 27 C is 7.622 ns, and the engine's path from
+mem_q through its compare into a register, with setup, is 1.500 ns at the slow Liberty corner,
+2.667 ns scaled, which gives 10.289 ns. The engine's flow run, the chain's runs and the
+arithmetic are in the timing record (engine flow of 2026-12-25, cell_chain bench of the same
+day).
 
 Plots
 -----

@@ -44,7 +44,33 @@ fail stops the bench too. Both directions of each input are searched, and the fi
 larger requirement. The tests in tests/test_input_timing.py check the plan, the verdict and the
 search's bookkeeping on traces with known answers.
 
-@SETUP_HOLD@
+.. list-table:: Setup and hold at the pins (ps), worst of a rising and a falling input
+   :header-rows: 1
+
+Slow is the worst corner for every figure but the setup of A, D and TRIM, which is negative at
+every corner and least so at fast. The hold of the registers behind the gated clocks is longer
+than their setup because the clock reaches them through the clock buffer, the gate's NOR and
+the register's own two inverters, while the data goes straight to the master's pass gates. CS
+and WE also need setup at the enable latches, which close on the rising edge one inverter after
+the gated clocks rise, so their setup is positive. Where CS is low at the edge and rises inside
+its hold window, the search saw the access start, which is how the hold of a low CS fails.
+
+At slow the start pulse opens 1.25 ns after CLK, while the row address registers reach half the
+supply about 1.45 ns after it with their inputs set up 2 ns ahead (a trial run of the data deck
+on the same netlist). WLEN rises 2.5 ns after CLK, so the search's criterion at WLEN holds, but
+the start pulse itself does not wait for the address registers at slow, as the comment on it in
+the control's netlist says it does.
+
+The runs of 2026-12-25, each on one core, with the bench that ``make timing`` runs at all five
+corners::
+
+    signoff sim benches/timing.toml input_timing --corner typ    (36 minutes)
+    signoff sim benches/timing.toml input_timing --corner slow   (31 minutes)
+    signoff sim benches/timing.toml input_timing --corner fast   (30 minutes)
+    signoff sim benches/timing.toml input_timing --corner sf     (30 minutes)
+    signoff sim benches/timing.toml input_timing --corner fs     (29 minutes)
+
+Each ran nine decks (three rounds of the data, CS and WE decks) of 32 edges.
 
 Minimum cycle
 -------------
@@ -57,7 +83,37 @@ passes when every read shows its word on Q 0.1 ns before the next rising edge an
 amplifier fired in its cycle. The search checks that 10 ns passes and 2 ns fails, then halves
 the interval six times. A run that the solver stops ('timestep too small') counts as no pass.
 
-@MIN_CYCLE@
+.. list-table:: Minimum cycle, whole macro, TRIM = 0
+   :header-rows: 1
+
+   * - Corner
+     - Shortest passing period
+     - Longest failing period
+     - Margin of the pattern's 10 ns
+   * - slow (ss, 0.9 V, -40 C)
+     - 7.625 ns
+     - 7.5 ns
+     - 2.375 ns
+   * - typ (tt, 1.2 V, 27 C)
+     - 2.75 ns
+     - 2.625 ns
+     - 7.25 ns
+@MIN_CYCLE_FAST@
+
+At slow the period is set by the read's clock-to-data, not by the restore after the write. Q's
+last bit reached half the supply 7.478 ns after CLK in the last read at 7.5 ns (Q strobed at
+7.4 ns, 8 wrong bits) and 7.49 ns after it at 7.625 ns and at 10 ns, so the bitlines were
+restored in time at every period that read right. The 10 ns of the pattern therefore has
+2.375 ns of margin at slow. At typ the same holds: Q's last bit came 2.55 ns after CLK at
+2.625 ns (strobed at 2.525 ns) and 2.56 ns after it at 2.75 ns.
+
+The runs on 2026-12-25 took 22 minutes at slow (eight simulations of 83 to 209 s of transient)
+and 16 minutes at typ (eight of 99 to 142 s), each on one core, with the bench that
+``make timing`` runs::
+
+    signoff sim benches/timing.toml minimum_cycle --corner slow
+    signoff sim benches/timing.toml minimum_cycle --corner typ
+@MIN_CYCLE_FAST_COMMAND@
 
 Input window on the whole macro
 -------------------------------
@@ -68,7 +124,16 @@ the rest of the cycle. Its eleven cycles hold writes and reads at several addres
 words and TRIM codes, and two cycles with CS low, so CS falls and rises inside its window and the
 pins swing hard around every edge.
 
-@WINDOW@
+At slow the window was the worst setup and hold of the search there (420 ps and 659 ps) plus
+100 ps, so every input held its level only from 520 ps before each rising CLK to 759 ps after
+it. Every read was right (``bit_errors = 0``), in one run of 4.6 minutes (270 s of transient)::
+
+    signoff sim benches/timing.toml input_window --corner slow --at setup_ps=520 --at hold_ps=759
+
+Its first run read code 7 in one cycle, which reads wrong at slow by design (see the split
+table record), and failed that read with 8 wrong bits. The bench now keeps TRIM at code 5 or
+below.
+
 
 Trim engine flow
 ----------------
@@ -93,7 +158,30 @@ cut, ctd_code0_ns), and no earlier than the edge itself. The system pins pass th
 only in system mode, when the macro runs on the system's clock, so they are false paths here.
 The tester changes rst_n and test on the falling edge of clk.
 
-@FLOW@
+One run of ``flow/run.sh`` (2 minutes of flow on two threads, 2026-12-25, also run once as
+``signoff sim signoff/bowlatch.toml trim_flow``, which judged the three rows met) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow Liberty
+     - fast Liberty
+   * - Worst setup slack
+     - 0.8779 ns
+     - 1.7884 ns
+   * - Worst hold slack
+     - 0.3735 ns
+     - 0.1157 ns
+
+and 0 violations (routing, antenna, slew, capacitance, fanout, check_setup), so the bench prints
+``violations = 0``, ``setup_slack_ns = 0.8779`` and ``hold_slack_ns = 0.1157``. The routed
+engine has 246 cells, 22 of them registers and 84 buffers and delay cells that the repair put
+in. The worst setup path runs from mem_q through the compare to the index register. The worst
+hold path at the fast corner ends on mem_d, where the flow put a delay cell after the index
+register so that mem_d holds for the macro's 659 ps.
+The tests in tests/test_flow_report.py check the report's parsing.
+
 
 Tester period at 0.9 V and 27 C
 -------------------------------
@@ -125,4 +213,32 @@ rising and falling delay::
 The ratio is 1.778 against the Liberty's point and 1.770 at the same temperature, and we take
 the larger.
 
-@TESTER@
+From the flow's run above, at the slow Liberty corner with the 5% derate:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - At 1.08 V, 125 C
+     - Scaled by 1.778
+     - At 0.9 V, 27 C
+   * - Register to register (10 ns less its 7.8394 ns of slack)
+     - 2.161 ns
+     - 3.842 ns
+     - 3.842 ns
+   * - mem_q to a register, with setup (10 ns less 7.622 ns and its 0.8779 ns of slack)
+     - 1.500 ns
+     - 2.667 ns
+     - 10.289 ns with the macro's 7.622 ns
+   * - Register to the macro's pins (10 ns less 0.420 ns and its 6.9257 ns of slack)
+     - 2.654 ns
+     - 4.720 ns
+     - 5.140 ns with the macro's 420 ps setup
+
+The third path is not one of the plan's two, and it is shorter than both. The largest is the
+read path, so the tester period at 0.9 V and 27 C is at least 10.29 ns, and the datasheet takes
+10.5 ns. That is also above the macro's minimum cycle of 7.625 ns at slow. The scaled paths
+include the engine's clock latency at 1.08 V scaled by the same ratio. The engine's hold at
+0.9 V was not simulated. Its paths there are slower than at the fast Liberty corner where the
+flow closed hold, and the macro's hold at slow (0.9 V, -40 C) is the largest of the five corners.
+
