@@ -1,5 +1,4 @@
-"""Input setup and hold of the macro's input stage: clock buffer, clock gates and input registers
-with their loads, searched by a fixed count of rounds."""
+"""Input setup and hold on the macro's input stage."""
 
 import dataclasses
 import os

@@ -1,5 +1,4 @@
-"""Whole-macro check of the input window: every input holds its level only from the setup time
-before each rising CLK to the hold time after it, and takes the opposite level the rest of the cycle."""
+"""Whole macro with every input valid only inside its setup and hold window."""
 
 import os
 import pathlib

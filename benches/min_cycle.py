@@ -1,5 +1,4 @@
-"""Minimum cycle: the shortest clock period at which a write followed by an opposite read in one
-column still reads right, bisected over whole-macro runs."""
+"""Minimum cycle of a write followed by an opposite read in one column, whole macro."""
 
 import os
 import pathlib

@@ -47,6 +47,73 @@ search's bookkeeping on traces with known answers.
 .. list-table:: Setup and hold at the pins (ps), worst of a rising and a falling input
    :header-rows: 1
 
+   * - Input
+     - typ (tt, 1.2 V, 27 C)
+     - slow (ss, 0.9 V, -40 C)
+     - fast (ff, 1.32 V, 85 C)
+     - sf (0.9 V, -40 C)
+     - fs (0.9 V, 85 C)
+   * - CS setup
+     - 139
+     - 420
+     - 99
+     - 300
+     - 220
+   * - CS hold
+     - 180
+     - 420
+     - 140
+     - 340
+     - 300
+   * - WE setup
+     - 140
+     - 380
+     - 100
+     - 300
+     - 220
+   * - WE hold
+     - 220
+     - 620
+     - 180
+     - 460
+     - 420
+   * - A[4:0] setup
+     - -99
+     - -379
+     - -60
+     - -259
+     - -259
+   * - A[4:0] hold
+     - 219
+     - 619
+     - 179
+     - 459
+     - 419
+   * - D[7:0] setup
+     - -140
+     - -419
+     - -100
+     - -299
+     - -259
+   * - D[7:0] hold
+     - 259
+     - 659
+     - 179
+     - 459
+     - 419
+   * - TRIM[2:0] setup
+     - -99
+     - -379
+     - -60
+     - -259
+     - -259
+   * - TRIM[2:0] hold
+     - 219
+     - 619
+     - 179
+     - 459
+     - 419
+
 Slow is the worst corner for every figure but the setup of A, D and TRIM, which is negative at
 every corner and least so at fast. The hold of the registers behind the gated clocks is longer
 than their setup because the clock reaches them through the clock buffer, the gate's NOR and

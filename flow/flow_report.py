@@ -1,4 +1,4 @@
-"""Figures of the engine's flow from its logs: violations after routing and the worst slack of both corners."""
+"""Violations and worst slack of the engine's flow, from its logs."""
 
 import json
 import pathlib

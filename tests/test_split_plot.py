@@ -31,3 +31,10 @@ def test_a_missing_table_or_cell_fails():
         split_code.columns(TABLE.replace("Split at sense enable", "Split"))
     with pytest.raises(split_code.TableError):
         split_code.columns(TABLE.replace("     - 45.33\n", ""))
+
+
+def test_butterfly_fails_without_its_curves(tmp_path):
+    import butterfly
+    with pytest.raises(butterfly.snm_margin.CurveError):
+        butterfly.plot(tmp_path, tmp_path / "butterfly.png")
+    assert not (tmp_path / "butterfly.png").exists()
