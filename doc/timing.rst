@@ -165,22 +165,28 @@ the interval six times. A run that the solver stops ('timestep too small') count
      - 2.75 ns
      - 2.625 ns
      - 7.25 ns
-@MIN_CYCLE_FAST@
+   * - fast (ff, 1.32 V, 85 C)
+     - 2.125 ns
+     - 2.0 ns
+     - 7.875 ns
 
 At slow the period is set by the read's clock-to-data, not by the restore after the write. Q's
 last bit reached half the supply 7.478 ns after CLK in the last read at 7.5 ns (Q strobed at
 7.4 ns, 8 wrong bits) and 7.49 ns after it at 7.625 ns and at 10 ns, so the bitlines were
 restored in time at every period that read right. The 10 ns of the pattern therefore has
 2.375 ns of margin at slow. At typ the same holds: Q's last bit came 2.55 ns after CLK at
-2.625 ns (strobed at 2.525 ns) and 2.56 ns after it at 2.75 ns.
+2.625 ns (strobed at 2.525 ns) and 2.56 ns after it at 2.75 ns, and at fast it came 1.94 ns
+after CLK at 2.0 ns (strobed at 1.9 ns) and 1.93 ns after it at 2.125 ns. The longest failing
+period at fast is the search's own bottom of 2 ns.
 
-The runs on 2026-12-25 took 22 minutes at slow (eight simulations of 83 to 209 s of transient)
-and 16 minutes at typ (eight of 99 to 142 s), each on one core, with the bench that
-``make timing`` runs::
+The runs on 2026-12-25 took 22 minutes at slow (eight simulations of 83 to 209 s of transient),
+16 minutes at typ (eight of 99 to 142 s) and 16 minutes at fast (eight of 89 to 135 s), each on
+one core, with the bench that ``make timing`` runs::
 
     signoff sim benches/timing.toml minimum_cycle --corner slow
     signoff sim benches/timing.toml minimum_cycle --corner typ
-@MIN_CYCLE_FAST_COMMAND@
+    signoff sim benches/timing.toml minimum_cycle --corner fast
+
 
 Input window on the whole macro
 -------------------------------
