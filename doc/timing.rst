@@ -194,8 +194,9 @@ Input window on the whole macro
 benches/input_window.py runs the whole macro at slow with every input at its level only from
 the setup time before each rising CLK to the hold time after it, and at the opposite level for
 the rest of the cycle. Its eleven cycles hold writes and reads at several addresses, data
-words and TRIM codes, and two cycles with CS low, so CS falls and rises inside its window and the
-pins swing hard around every edge.
+words and TRIM codes, and two cycles with CS low. Every input whose level differs from the last
+cycle's changes at both ends of its window, so CS rises at the start of the window and falls at
+its end in each access, and in each cycle with CS low it rises at the end of the window.
 
 At slow the window was the worst setup and hold of the search there (420 ps and 659 ps) plus
 100 ps, so every input held its level only from 520 ps before each rising CLK to 759 ps after
@@ -229,7 +230,8 @@ delay and its worst hold as a negative minimum output delay. mem_q arrives 7.622
 edge, the clock-to-data at code 0 on the ss die at 0.9 V, 27 C (trim bench, CI run of the fourth
 cut, ctd_code0_ns), and no earlier than the edge itself. The system pins pass through the engine
 only in system mode, when the macro runs on the system's clock, so they are false paths here.
-The tester changes rst_n and test on the falling edge of clk.
+The tester changes rst_n and test on the falling edge of clk, and holds sys_cs low while test
+moves, so test's own paths to the macro pins are false paths as well.
 
 One run of ``flow/run.sh`` (2 minutes of flow on two threads, 2026-12-25, also run once as
 ``signoff sim signoff/bowlatch.toml trim_flow``, which judged the three rows met) gave:
@@ -252,8 +254,8 @@ and 0 violations (routing, antenna, slew, capacitance, fanout, check_setup), so 
 engine has 246 cells, 22 of them registers and 84 buffers and delay cells that the repair put
 in. The worst setup path runs from mem_q through the compare to the index register. The worst
 hold path at the fast corner ends on mem_d, where the flow put a delay cell after the index
-register so that mem_d holds for the macro's 659 ps.
-The tests in tests/test_flow_report.py check the report's parsing.
+register so that mem_d holds for the macro's 659 ps. The tests in tests/test_flow_report.py
+check the report's parsing.
 
 
 Tester period at 0.9 V and 27 C
@@ -308,8 +310,8 @@ From the flow's run above, at the slow Liberty corner with the 5% derate:
      - 4.720 ns
      - 5.140 ns with the macro's 420 ps setup
 
-The third path is not one of the plan's two, and it is shorter than both. The largest is the
-read path, so the tester period at 0.9 V and 27 C is at least 10.29 ns, and the datasheet takes
+The third path is not one of the two that the architecture's Trim section names. It is longer
+than the first and shorter than the second. The largest is the read path, so the tester period at 0.9 V and 27 C is at least 10.29 ns, and the datasheet takes
 10.5 ns. That is also above the macro's minimum cycle of 7.625 ns at slow. The scaled paths
 include the engine's clock latency at 1.08 V scaled by the same ratio. The engine's hold at
 0.9 V was not simulated. Its paths there are slower than at the fast Liberty corner where the
