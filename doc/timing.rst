@@ -194,9 +194,11 @@ Input window on the whole macro
 benches/input_window.py runs the whole macro at slow with every input at its level only from
 the setup time before each rising CLK to the hold time after it, and at the opposite level for
 the rest of the cycle. Its eleven cycles hold writes and reads at several addresses, data
-words and TRIM codes, and two cycles with CS low. Every input whose level differs from the last
-cycle's changes at both ends of its window, so CS rises at the start of the window and falls at
-its end in each access, and in each cycle with CS low it rises at the end of the window.
+words and TRIM codes, and two cycles with CS low. Each input takes the opposite of its level
+at the end of its window and keeps it until the next window, so it changes at the start of a
+window only where two cycles in a row want the same level. CS therefore rises at the start of
+the window in each access that follows an access, falls at the end of every access's window,
+and rises at the end of the window in each cycle with CS low.
 
 At slow the window was the worst setup and hold of the search there (420 ps and 659 ps) plus
 100 ps, so every input held its level only from 520 ps before each rising CLK to 759 ps after
