@@ -352,7 +352,7 @@ def main():
         for key, found in search(deck, header_text, vdd).items():
             figure, width = report(key, found, vdd)
             group, kind, level = key
-            print(f"{group} {kind} ({'rising' if level else 'falling'}): {figure * 1e12:.1f} ps, window {width * 1e12:.1f} ps", flush=True)
+            print(f"{group} {kind}, level {level}: {figure * 1e12:.1f} ps, window {width * 1e12:.1f} ps", flush=True)
             results.setdefault((group, kind), []).append(figure)
     for (group, kind), figures in results.items():
         print(f"{kind}_{group}_ps = {worst(figures) * 1e12:.1f}")
