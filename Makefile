@@ -88,7 +88,7 @@ corners: all
 # Input setup and hold, minimum cycle and the tester period's chain ratio, outside CI; results in doc/timing.rst
 .PHONY: timing plots
 TIMING_CORNERS := typ,slow,fast,sf,fs
-# the worst setup and hold at slow (input_timing, make timing of 2026-12-25) plus 100 ps
+# the worst setup and hold at slow (input_timing run of 2026-12-25) plus 100 ps
 WINDOW_SETUP_PS ?= 520
 WINDOW_HOLD_PS ?= 759
 timing: all

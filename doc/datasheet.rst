@@ -130,7 +130,7 @@ followed by a read of the opposite word in the same column still reads right, wi
      - tSU
      - 420 ps
      - slow
-     - schematic input stage, input_timing bench, make timing of 2026-12-25
+     - schematic input stage, input_timing bench, run of 2026-12-25
    * - CS hold
      - tH
      - 420 ps
@@ -190,7 +190,7 @@ followed by a read of the opposite word in the same column still reads right, wi
      - tCYC
      - 7.625 ns
      - slow
-     - extracted, minimum_cycle bench, make timing of 2026-12-25
+     - extracted, minimum_cycle bench, run of 2026-12-25
    * - Tester period with the trim engine
      - 
      - 10.5 ns
@@ -201,7 +201,7 @@ The setup and hold at every corner (typ, slow, fast, sf and fs) are in the timin
 which also gives the minimum cycle at the corners where it was run. On the whole macro at slow
 (extracted slices) every input held its level only from 520 ps before each rising CLK to 759 ps
 after it, the worst figures there plus 100 ps, and every read was right
-(input_window bench, make timing of 2026-12-25).
+(input_window bench, run of 2026-12-25).
 
 Limits and results
 ------------------

@@ -13,7 +13,7 @@ set_timing_derate -late 1.05
 # Macro pins. The macro takes CLK straight from the tester, not through our tree, so the delays
 # count from the clk port rather than from the mean arrival at our registers.
 # Setup and hold at the macro's pins, worst over typ, slow, fast, sf and fs: CS setup and D hold
-# at slow (input_timing bench, make timing run of 2026-12-25, 40 ps search window)
+# at slow (input_timing bench, run of 2026-12-25, 40 ps search window)
 set macro_setup 0.420
 set macro_hold 0.659
 # Clock-to-data at code 0, ss, 0.9 V, 27 C (trim bench, CI run of the fourth cut, ctd_code0_ns)
