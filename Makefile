@@ -114,5 +114,22 @@ trim: all
 	$(PYTHON) benches/trim_logic.py
 	signoff sim benches/outside_ci.toml trim_full --corner typ --out build/trim/full
 
+# Input setup and hold, minimum cycle and the tester period's chain ratio, outside CI; results in doc/timing.rst
+.PHONY: timing plots
+TIMING_CORNERS := typ,slow,fast,sf,fs
+# the worst setup and hold at slow (input_timing run of 2026-12-25) plus 100 ps
+WINDOW_SETUP_PS ?= 520
+WINDOW_HOLD_PS ?= 759
+timing: all
+	signoff sim benches/timing.toml input_timing --corner $(TIMING_CORNERS) -j 2 --out build/timing/input
+	signoff sim benches/timing.toml input_window --corner slow --at setup_ps=$(WINDOW_SETUP_PS) --at hold_ps=$(WINDOW_HOLD_PS) --out build/timing/window
+	signoff sim benches/timing.toml minimum_cycle --corner slow,typ,fast -j 2 --out build/timing/cycle
+	signoff sim benches/timing.toml cell_chain --corner liberty_slow,tester,ss_1v08_27 --out build/timing/chain
+
+# Datasheet plots from a run or a table. offset_histogram.png comes from make mc, slice_layout.png from doc/plots/slice_layout.py.
+plots: all
+	$(PYTHON) doc/plots/split_code.py doc/split_table.rst doc/plots/split_code.png
+	$(PYTHON) doc/plots/butterfly.py doc/plots/butterfly.png
+
 clean:
 	rm -rf build

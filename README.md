@@ -61,7 +61,9 @@ The offset bench runs the body-biased and the tied amplifier in two ngspice runs
 
 Outside CI, `make corners` ran the pattern at sf (0.9 V, -40 C) and fs (0.9 V, 85 C) with the extracted slice with 0 bit errors and at most 152 mV of split, and the start-up, read-margin, offset and split-window benches at the four crossings, all reading right (doc/corners.rst).
 
-Open items are in signoff/pending. The largest are the read energy (2.48 pJ, where the bitline restore and the column slices take 0.88 pJ), the run time, a read whose end has no time bound when an amplifier's offset equals the split, and the model, trim engine and datasheet, which are not built yet.
+Outside CI, `make timing` searched the input setup and hold on the control's input stage at typ, slow, fast, sf and fs (worst 420 ps of setup on CS and 659 ps of hold on D, both at slow), confirmed the slow window plus 100 ps on the whole macro with every read right, and bisected the minimum cycle of a write followed by an opposite read in one column to 7.625 ns at slow, 2.75 ns at typ and 2.125 ns at fast, each set by the clock-to-data at code 0 (doc/timing.rst). The datasheet (doc/datasheet.rst) gives the tester period at 0.9 V and 27 C as 10.5 ns.
+
+Open items are in signoff/pending. The largest are the read energy (2.48 pJ, where the bitline restore and the column slices take 0.88 pJ), the run time, a read whose end has no time bound when an amplifier's offset equals the split, and the model and trim engine, which are not built yet, with the datasheet rows that wait for them.
 
 ## Using it
 
@@ -74,6 +76,8 @@ Open items are in signoff/pending. The largest are the read energy (2.48 pJ, whe
 | `make corners` | Runs the pattern at sf and fs and each block's shortest bench at the crossings of the specification's ranges (benches/corners.toml), outside CI. Results are in doc/corners.rst. |
 | `make mc` | Runs the offset over 200 seeds and the read noise margin over 100 seeds at fs, outside CI, and draws the offset histogram. Results are in doc/mismatch.rst. |
 | `make trim` | Synthesises the trim engine in Yosys, runs its Icarus testbench against the real-number model (trim_logic, also in CI), then plays the engine's full search on the transistor macro at tt, 0.9 V, 27 C with the extracted slice and replays the words read into the RTL. Results are in doc/trim.rst. |
+| `make timing` | Searches the input setup and hold of every input at typ, slow, fast, sf and fs on the control's input stage, checks the slow figures on the whole macro, bisects the minimum cycle of a write followed by an opposite read at slow, typ and fast, and simulates the kit-cell chain for the tester period, outside CI. Results are in doc/timing.rst. |
+| `make plots` | Draws the datasheet's plot of split against code and the read butterfly at fs, 0.9 V, 85 C. |
 
 `make model` comes with its part and stands in signoff/pending until then.
 
