@@ -212,6 +212,8 @@ junctions, and every other block is the schematic. "Schematic" means leaf cells 
 the levels above in SPICE with estimated wire loads. CI's run is ``make test`` on 2026-12-25 for
 the fourth cut, from a clean clone with an empty HOME, which ended SIGNOFF OPEN with every
 failing row in the pending list.
+The rows of the model, the engine and its flow come from the runs named in their last column,
+which were made while those parts were built and before a CI run held them.
 
 .. list-table::
    :header-rows: 1
@@ -290,40 +292,46 @@ failing row in the pending list.
      - snm bench, CI run of the fourth cut
    * - model_agreement
      - at most 15%
-     - its run is not in this table yet
+     - 1.833, 6.037 and 1.710 %, worst code
      - typ, slow, fast
-     - model
-     - not in this table yet
+     - model against the extracted slice
+     - make model, run of 2026-12-25
    * - trim_bench
      - 0 failures
-     - its run is not in this table yet
+     - 0
      - typ (logic)
      - model
-     - not in this table yet
+     - trim_logic bench (signoff sim), run of 2026-12-25
    * - trim_reset
      - 0 unknown outputs
-     - its run is not in this table yet
+     - 0
      - typ (logic)
      - model
-     - not in this table yet
+     - trim_logic bench (signoff sim), run of 2026-12-25
    * - trim_flow_violations
      - 0
-     - its run is not in this table yet
+     - 0
      - the flow's slow and fast Liberty corners
      - extracted (routed engine)
-     - not in this table yet
+     - flow/run.sh, run of 2026-12-25
    * - trim_flow_setup
      - at least 0 ns
-     - its run is not in this table yet
+     - 0.8779 ns
      - the flow's slow and fast Liberty corners, 5% derate
      - extracted (routed engine)
-     - not in this table yet
+     - flow/run.sh, run of 2026-12-25
    * - trim_flow_hold
      - at least 0 ns
-     - its run is not in this table yet
+     - 0.1157 ns
      - the flow's slow and fast Liberty corners, 5% derate
      - extracted (routed engine)
-     - not in this table yet
+     - flow/run.sh, run of 2026-12-25
+   * - tap_step_min (own)
+     - at least 2 ps
+     - 7.94, 31.64 and 6.50 ps
+     - typ, slow, fast
+     - schematic (sense timer and front end)
+     - model bench, make model, run of 2026-12-25
    * - startup_idle (own)
      - 0 wrong idle signals
      - 0 and 0

@@ -148,17 +148,23 @@ Second reading of the plan
        macro's own recovery, so a write followed by an opposite read in one column may fail at
        a period that every row accepts.
      - serious
-     - The pattern now runs at a stated 10 ns period, and its first read after the writes is
-       in the column of the last write with the opposite value. The shortest period is not
-       measured yet.
-     - pattern bench order; pending: minimum_cycle.
+     - The pattern runs at a stated 10 ns period, and its first read after the writes is in
+       the column of the last write with the opposite value. The minimum cycle of a write
+       followed by an opposite read in one column is 7.625 ns at slow, 2.75 ns at typ and
+       2.125 ns at fast, set by the read's clock-to-data at code 0 (extracted slices), so the
+       pattern's period has 2.375 ns of margin at slow. The tester period at 0.9 V, 27 C is
+       10.5 ns.
+     - minimum_cycle bench (make timing, run of 2026-12-25), doc/timing.rst.
    * - S2
      - Setup and hold of the macro's inputs are never defined or checked, so the engine's
        outputs can change inside the macro's capture window.
      - serious
-     - Not built yet: the macro's setup and hold need a bench, and the engine's flow needs
-       them as output delays.
-     - pending: input_setup_hold, trim_flow.
+     - Setup and hold of every input are searched on the control's input stage at typ, slow,
+       fast, sf and fs (worst 420 ps of setup on CS and 659 ps of hold on D, both at slow), and
+       the slow window plus 100 ps read right on the whole macro. The engine's SDC takes them
+       as output delays on mem_*.
+     - input_timing and input_window benches (make timing, runs of 2026-12-25),
+       doc/timing.rst; trim_flow_setup and trim_flow_hold.
    * - S3
      - The trim rows could pass on a die that the engine rejects, because the bench applied the
        guard and still printed figures at code 0.

@@ -33,7 +33,7 @@ Only the CS register takes every clock edge. The WE, address and TRIM registers 
 
 ## Results
 
-"Schematic" means leaf cells from xschem and the levels above in SPICE, with estimated wire loads. "Extracted slice" means that the eight column slices are the drawn slice, extracted with its well junctions and without its estimated wire loads, while every other block is schematic. Every bench that holds the slice runs it extracted. There is no model yet.
+"Schematic" means leaf cells from xschem and the levels above in SPICE, with estimated wire loads. "Extracted slice" means that the eight column slices are the drawn slice, extracted with its well junctions and without its estimated wire loads, while every other block is schematic. Every bench that holds the slice runs it extracted. "Model" means the real-number SystemVerilog model in model/, whose parameters the model bench extracts from block runs at the same corner (doc/model.rst).
 
 Each figure comes from CI's `make test` on this machine (run of 2026-12-25, from a clean clone with an empty HOME), through `signoff run signoff/bowlatch.toml` with the extracted slice, and for the slice's own rows through `signoff run signoff/slice.toml` on the extracted slice. The macro's configuration ended SIGNOFF OPEN and the slice's SIGNOFF OPEN, with every failing item in signoff/pending.
 
@@ -53,7 +53,12 @@ Each figure comes from CI's `make test` on this machine (run of 2026-12-25, from
 | startup_idle (own row) | 0 wrong idle signals | 0 at slow and fast | startup, slow and fast, 10 us ramp, schematic | met |
 | slice_read_errors (own row) | 0 | 0 at typ, slow and fast | slice_read, extracted slice | met |
 | slice_sense_delay (own row) | at most 0.8 ns | 0.485 ns (typ), 1.606 ns (slow), 0.341 ns (fast) | slice_read, extracted slice | not met at slow, in signoff/pending |
-| model_agreement, trim_* | | | | not built yet |
+| model_agreement | at most 15 % | 1.833 % (typ), 6.037 % (slow), 1.710 % (fast) | model, worst code, model against transistors with the extracted slice, `make model` run of 2026-12-25 (not CI) | met |
+| tap_step_min (own row) | at least 2 ps | 7.94 ps (typ), 31.64 ps (slow), 6.50 ps (fast) | taps (the model generator's timer decks), `make model` run of 2026-12-25 (not CI) | met |
+| trim_bench (failures) | 0 | 0 | trim_logic, engine against the model in Icarus, `signoff sim` run of 2026-12-25 (not CI) | met |
+| trim_reset (unknown outputs) | 0 | 0 | trim_logic, the same run | met |
+| trim_flow_violations | 0 | 0 | trim_flow, stock OpenROAD flow, `flow/run.sh` run of 2026-12-25 (not CI) | met |
+| trim_flow_setup, trim_flow_hold | at least 0 ns | 0.8779 ns, 0.1157 ns (worst of the slow and fast Liberty corners, 5% derate) | trim_flow, the same run | met |
 
 The trim bench's short search at 0.9 V and 27 C fails the fastest codes on every die with the drawn slice, so the tt and ff dies pick code 2 and the ss die code 3 (the last passing code less the guard of 3). Clock-to-data at code 0 is 7.622 ns on the slow corner, one of the two figures from which the tester period will be derived. The ff die at 0.9 V, 85 C gives 58.6 mV at its code, which the split row does not judge (signoff/pending, split_at_trim_point). The extracted slice also shifts the offset: the 40 samples of CI's offset run at 0.9 V have a mean of -3.4 mV, where the schematic's nominal die gave -0.04 mV.
 
@@ -63,7 +68,7 @@ Outside CI, `make corners` ran the pattern at sf (0.9 V, -40 C) and fs (0.9 V, 8
 
 Outside CI, `make timing` searched the input setup and hold on the control's input stage at typ, slow, fast, sf and fs (worst 420 ps of setup on CS and 659 ps of hold on D, both at slow), confirmed the slow window plus 100 ps on the whole macro with every read right, and bisected the minimum cycle of a write followed by an opposite read in one column to 7.625 ns at slow, 2.75 ns at typ and 2.125 ns at fast, each set by the clock-to-data at code 0 (doc/timing.rst). The datasheet (doc/datasheet.rst) gives the tester period at 0.9 V and 27 C as 10.5 ns.
 
-Open items are in signoff/pending. The largest are the read energy (2.48 pJ, where the bitline restore and the column slices take 0.88 pJ), the run time, a read whose end has no time bound when an amplifier's offset equals the split, and the model and trim engine, which are not built yet, with the datasheet rows that wait for them.
+Open items are in signoff/pending. The largest are the read energy (2.48 pJ, where the bitline restore and the column slices take 0.88 pJ), the run time of CI, and a read whose end has no time bound when an amplifier's offset equals the split.
 
 ## Using it
 
@@ -76,10 +81,10 @@ Open items are in signoff/pending. The largest are the read energy (2.48 pJ, whe
 | `make corners` | Runs the pattern at sf and fs and each block's shortest bench at the crossings of the specification's ranges (benches/corners.toml), outside CI. Results are in doc/corners.rst. |
 | `make mc` | Runs the offset over 200 seeds and the read noise margin over 100 seeds at fs, outside CI, and draws the offset histogram. Results are in doc/mismatch.rst. |
 | `make trim` | Synthesises the trim engine in Yosys, runs its Icarus testbench against the real-number model (trim_logic, also in CI), then plays the engine's full search on the transistor macro at tt, 0.9 V, 27 C with the extracted slice and replays the words read into the RTL. Results are in doc/trim.rst. |
+| `make model` | Compiles the model and runs the model bench at typ, slow and fast: the generator's block runs, the transistor macro's read at every code and the model on the same accesses, printing ctd_error_pct. Results are in doc/model.rst. |
 | `make timing` | Searches the input setup and hold of every input at typ, slow, fast, sf and fs on the control's input stage, checks the slow figures on the whole macro, bisects the minimum cycle of a write followed by an opposite read at slow, typ and fast, and simulates the kit-cell chain for the tester period, outside CI. Results are in doc/timing.rst. |
 | `make plots` | Draws the datasheet's plot of split against code and the read butterfly at fs, 0.9 V, 85 C. |
 
-`make model` comes with its part and stands in signoff/pending until then.
 
 ## Sign-off
 
@@ -93,9 +98,12 @@ The project needs the `signoff` command, installed on the build machine, which j
 | spice/ | The levels above the leaves, in SPICE. spice/array.sp is generated by spice/array.py. |
 | layout/ | The Magic Tcl script of the column slice, its well report and the project's own LU.b and wide-metal spacing scripts. |
 | benches/ | ngspice decks, the trim and offset command benches, the measurement code and the configurations run outside CI. |
-| rtl/ | The trim engine's package, which holds the guard. |
+| rtl/ | The trim engine and its package, which holds the guard. |
+| tb/ | The engine's self-checking Icarus testbench and the replay bench of its transistor search. |
+| model/ | The real-number model, its parameter generator and the tester point's parameters. |
+| flow/ | The engine's OpenROAD configuration, SDC and flow script. |
 | signoff/ | The locked limits, the configurations and the pending list. |
 | tests/ | Tests of the project's own measurement and rule code, tests/cases/ for inputs we write and tests/faults/ for planted faults. |
 | doc/ | Design review, split table, slice, mismatch and corner records, design failure notes and measured costs, with the plots and their generators in doc/plots/. |
 
-Tools used: ngspice 45, xschem, Magic, netgen, KLayout with its Python module, Python 3 with NumPy and pytest (matplotlib for the plots), GNU make, on the IHP SG13G2 kit under $PDK_ROOT.
+Tools used: ngspice 45, xschem, Magic, netgen, KLayout with its Python module, Icarus Verilog 13, Yosys, OpenROAD-flow-scripts, Python 3 with NumPy and pytest (matplotlib for the plots), GNU make, on the IHP SG13G2 kit under $PDK_ROOT.
