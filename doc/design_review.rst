@@ -656,3 +656,121 @@ cases, each checked against the netlists and the runs:
 The reviewer also noted that the start-up is shown only for a 10 us ramp and that the
 registers' power-up state rests on a gate load on the slave node, so slower ramps are not
 covered.
+
+Review of the model, the trim engine and the macro timing
+---------------------------------------------------------
+
+The model, its generator and benches, the trim engine with its testbench, SDC and flow, the
+macro's setup, hold and minimum cycle and the tester period were written into the plan, and a
+fresh reviewer who received only the specification and that plan worked by reading and
+arithmetic. Its cases, each checked against what was built:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - M1
+     - With G = 4 the guard applied toward the faster codes gives last + 4, whose low three bits
+       equal last - 4, so the planted fault could not be caught.
+     - serious
+     - Not a fault as built, because G is 3 and the fault's patched copy gave 524 failures.
+       A move to G = 4 or 5 must keep a guard fault that the bench can tell apart.
+     - trim_bench under the guard fault; pending: guard_fault_wider_guard.
+   * - M2
+     - The model has no sense bound, no end of access and no busy time after a write, so a read
+       near balance stays busy for ever and the model goes idle earlier than the macro.
+     - serious
+     - Agreed. The macro has no bound either, and the model follows it. The bound, the Q
+       rule on a timeout and the end-of-access time come with the sense bound.
+     - pending: sense_completion_bound, busy_edge_ignored.
+   * - M3
+     - The model bench holds clock-to-data only, so a model split that is wrong by a factor
+       of two passes on the nominal die while every random die's code moves.
+     - serious
+     - Agreed. The bench prints both splits at every code but no row holds them.
+     - pending: model_split_row.
+   * - M4
+     - The well slip moves no gating row.
+     - serious
+     - Known (W7). The own row on the known-answer deck comes with the sense bound's round.
+     - pending: fault_well_on_wrong_line.
+   * - M5
+     - On the model, the short search returns the full search's code by construction, since
+       the model has no row or word dependence.
+     - moderate
+     - Agreed for the model. On transistors the recorded full search (make trim, tt, 0.9 V,
+       27 C) gave code 2, as CI's short search does for tt.
+     - doc/trim.rst; pending: short_search_on_transistors.
+   * - M6
+     - No directed die fails only on the last reads of a code, so booking a late miss to the
+       right code is not tested.
+     - moderate
+     - Agreed. It needs a fault hook for one word in the model.
+     - pending: trim_late_failure_case.
+   * - M7
+     - The minimum cycle was measured for a write followed by a read only, and a read followed
+       by another access at code 0 may need longer.
+     - moderate
+     - Agreed. The pattern's 10 ns period has 2.375 ns of margin over the write-read figure at
+       slow, and the read-read and read-write cycles are not measured.
+     - pending: minimum_cycle_after_read.
+   * - M8
+     - At a failing code a slow bit of Q can change inside the engine's capture window at the
+       10.5 ns tester period.
+     - moderate
+     - Agreed. The sense bound must end every read before the capture deadline.
+     - pending: tester_capture_window.
+   * - M9
+     - The system's pins are false paths, so hold buffers that the flow puts after the
+       multiplexer slow the system's path unchecked.
+     - moderate
+     - Agreed. The routed netlist was not read for it.
+     - pending: system_path_timing.
+   * - M10
+     - tap_step_min checks falling steps only, not even ones.
+     - moderate
+     - The even steps are the split table's open row, which the taps' round takes.
+     - pending: split_table_targets.
+   * - M11
+     - The plan's CPU table does not hold with the model and taps benches.
+     - moderate
+     - Agreed. Benches share no results, so taps cannot reuse the generator's output.
+     - pending: ci_budget, model_runtime.
+   * - M12
+     - trim_logic runs on a committed tester-point parameter file that no CI run makes.
+     - moderate
+     - Agreed. It was generated from a recorded run and says so in its first lines.
+     - pending: model_tester_params_in_ci.
+   * - M13
+     - The model's clock-to-data leaves out the delay from SAE to SAE_N.
+     - minor
+     - Agreed. It is inside the 6.0% error at slow.
+     - pending: model_sae_to_sae_n.
+   * - M14
+     - The code-0 read is the first after the ramp, so the bits that move depend on the
+       latches' power-up state.
+     - minor
+     - Not a fault as built. The output latches come up holding ones and the first read is
+       of the zeros, so every bit moves.
+     - model bench (benches/model.py).
+   * - M15
+     - "Otherwise takes the offset's sign" reads a failing bit right when split and offset
+       share a sign.
+     - minor
+     - Not a fault as built. The model decides on the split less the offset
+       (model/bowlatch_model.sv), so a split of +30 mV against an offset of +40 mV reads 0.
+     - model/bowlatch_model.sv; tests/test_model_bench.py checks the offset's sign with large
+       offsets only.
+   * - M16
+     - The bisection can pin a sample at the window's edge, and a merged well of P1 and P3
+       would pass LVS.
+     - minor
+     - Not faults as built. A search that never flips between -60 and +60 mV fails the
+       bench, and the planted merged well joins the P1 well on DLB with the P2 well on DL,
+       which LVS fails.
+     - benches/bisect.ctl; the merged-well fault in signoff/slice.toml.
