@@ -212,8 +212,8 @@ junctions, and every other block is the schematic. "Schematic" means leaf cells 
 the levels above in SPICE with estimated wire loads. CI's run is ``make test`` on 2026-12-25 for
 the fourth cut, from a clean clone with an empty HOME, which ended SIGNOFF OPEN with every
 failing row in the pending list.
-The rows of the model, the engine and its flow come from the runs named in their last column,
-which were made while those parts were built and before a CI run held them.
+The rows of the model, the taps, the engine and its flow come from CI's run of the fifth cut on
+the same day, whose other figures equal the fourth cut's, since no circuit changed between them.
 
 .. list-table::
    :header-rows: 1
@@ -292,46 +292,46 @@ which were made while those parts were built and before a CI run held them.
      - snm bench, CI run of the fourth cut
    * - model_agreement
      - at most 15%
-     - 1.833, 6.037 and 1.710 %, worst code
+     - 1.833, 6.026 and 1.710 %, worst code
      - typ, slow, fast
      - model against the extracted slice
-     - make model, run of 2026-12-25
+     - model bench, CI run of the fifth cut
    * - trim_bench
      - 0 failures
      - 0
      - typ (logic)
      - model
-     - trim_logic bench (signoff sim), run of 2026-12-25
+     - trim_logic bench, CI run of the fifth cut
    * - trim_reset
      - 0 unknown outputs
      - 0
      - typ (logic)
      - model
-     - trim_logic bench (signoff sim), run of 2026-12-25
+     - trim_logic bench, CI run of the fifth cut
    * - trim_flow_violations
      - 0
      - 0
      - the flow's slow and fast Liberty corners
      - extracted (routed engine)
-     - flow/run.sh, run of 2026-12-25
+     - trim_flow bench, CI run of the fifth cut
    * - trim_flow_setup
      - at least 0 ns
      - 0.8779 ns
      - the flow's slow and fast Liberty corners, 5% derate
      - extracted (routed engine)
-     - flow/run.sh, run of 2026-12-25
+     - trim_flow bench, CI run of the fifth cut
    * - trim_flow_hold
      - at least 0 ns
      - 0.1157 ns
      - the flow's slow and fast Liberty corners, 5% derate
      - extracted (routed engine)
-     - flow/run.sh, run of 2026-12-25
+     - trim_flow bench, CI run of the fifth cut
    * - tap_step_min (own)
      - at least 2 ps
      - 7.94, 31.64 and 6.50 ps
      - typ, slow, fast
      - schematic (sense timer and front end)
-     - model bench, make model, run of 2026-12-25
+     - taps bench, CI run of the fifth cut
    * - startup_idle (own)
      - 0 wrong idle signals
      - 0 and 0

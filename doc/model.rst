@@ -189,6 +189,10 @@ decks run side by side, two ngspice runs at a time, so the bench's wall time is 
 longer of the two sides. The three corners take about 22 core-minutes against the
 plan's 10.
 
+CI's run of the fifth cut gave ctd_error_pct of 1.833, 6.026 and 1.710 % at typ, slow and fast,
+with no pass or fail disagreement, and took 9.4, 12.1 and 8.7 core-minutes there on a loaded
+machine (doc/simulation_cost.rst).
+
 At typ and fast the model and the transistors agree on every read. The nominal die reads 0x00
 wrong at code 6 there, where the split is within 2 mV of zero and the nominal offset (-6.18 mV
 at typ) decides it, and every other read is right on both. At slow the read at code 6 sees

@@ -391,3 +391,37 @@ as in the third cut, the extracted slice left the count of time points about whe
 (19,993 against 20,314). The total is about 240 core-minutes against the plan's 200, because
 the offset bench now takes about 71 core-minutes where it took 45. On a 2-core machine CI would
 take about 120 minutes, at the limit. Every pattern run is still over the 30-minute bound.
+
+The CI run of the fifth cut
+---------------------------
+
+``make test`` from a clean clone with an empty HOME (``bash .ci/run``) on 2026-12-25 ended
+SIGNOFF OPEN with exit 0 after 50 minutes of wall time on 8 cores, with 226 minutes of user CPU
+time for the whole run. This cut adds the model bench, the taps bench, the engine's logic bench
+and its flow, two faults on them, and takes the offset bisection down from 12 steps to 10. The
+analysis times are ngspice's own figures, and the offset, taps and flow shares are the spans of
+their run folders.
+
+========================  ====  ========================================  ==============
+Bench                     Runs  Figures                                   Core-minutes
+========================  ====  ========================================  ==============
+pattern, typ (5e-4)       1     2,013 s of analysis                       34
+pattern, slow (2e-4)      1     2,350 s                                   39
+pattern, fast (5e-4)      1     1,907 s                                   32
+trim                      8     three searches of 455 to 460 s, five      39
+                                measurement decks of 160 to 237 s
+offset                    40    two decks a run, ten bisection steps      about 49
+model                     3     block decks 4.2 to 6.6 min and the        30
+                                macro 4.5 to 5.6 min a corner
+taps                      3     front end and sense timer                 about 3
+faults                    4     taps at three corners, trim_logic         about 4
+trim_flow                 1     3.2 minutes on two threads                about 6
+snm, startup, slice,                                                      about 10
+trim_logic, unit tests
+========================  ====  ========================================  ==============
+
+The total is about 230 core-minutes against the plan's 200 (the user time of 226 minutes
+agrees). The model bench alone is three times its budget of 10, since its macro run reads at
+every code at the corner's own point and its generator runs four block decks. On a 2-core
+machine this CI would take about 115 to 120 minutes, at CI's limit.
+

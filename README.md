@@ -35,7 +35,7 @@ Only the CS register takes every clock edge. The WE, address and TRIM registers 
 
 "Schematic" means leaf cells from xschem and the levels above in SPICE, with estimated wire loads. "Extracted slice" means that the eight column slices are the drawn slice, extracted with its well junctions and without its estimated wire loads, while every other block is schematic. Every bench that holds the slice runs it extracted. "Model" means the real-number SystemVerilog model in model/, whose parameters the model bench extracts from block runs at the same corner (doc/model.rst).
 
-Each figure comes from CI's `make test` on this machine (run of 2026-12-25, from a clean clone with an empty HOME), through `signoff run signoff/bowlatch.toml` with the extracted slice, and for the slice's own rows through `signoff run signoff/slice.toml` on the extracted slice. The macro's configuration ended SIGNOFF OPEN and the slice's SIGNOFF OPEN, with every failing item in signoff/pending.
+Each figure comes from CI's `make test` on this machine (run of the fifth cut on 2026-12-25, from a clean clone with an empty HOME, 50 minutes on 8 cores), through `signoff run signoff/bowlatch.toml` with the extracted slice, and for the slice's own rows through `signoff run signoff/slice.toml` on the extracted slice. The macro's configuration ended SIGNOFF OPEN and the slice's SIGNOFF OPEN, with every failing item in signoff/pending.
 
 | Row | Limit | Figure | Bench and corner | Status |
 |---|---|---|---|---|
@@ -53,12 +53,12 @@ Each figure comes from CI's `make test` on this machine (run of 2026-12-25, from
 | startup_idle (own row) | 0 wrong idle signals | 0 at slow and fast | startup, slow and fast, 10 us ramp, schematic | met |
 | slice_read_errors (own row) | 0 | 0 at typ, slow and fast | slice_read, extracted slice | met |
 | slice_sense_delay (own row) | at most 0.8 ns | 0.485 ns (typ), 1.606 ns (slow), 0.341 ns (fast) | slice_read, extracted slice | not met at slow, in signoff/pending |
-| model_agreement | at most 15 % | 1.833 % (typ), 6.037 % (slow), 1.710 % (fast) | model, worst code, model against transistors with the extracted slice, `make model` run of 2026-12-25 (not CI) | met |
-| tap_step_min (own row) | at least 2 ps | 7.94 ps (typ), 31.64 ps (slow), 6.50 ps (fast) | taps (the model generator's timer decks), `make model` run of 2026-12-25 (not CI) | met |
-| trim_bench (failures) | 0 | 0 | trim_logic, engine against the model in Icarus, `signoff sim` run of 2026-12-25 (not CI) | met |
-| trim_reset (unknown outputs) | 0 | 0 | trim_logic, the same run | met |
-| trim_flow_violations | 0 | 0 | trim_flow, stock OpenROAD flow, `flow/run.sh` run of 2026-12-25 (not CI) | met |
-| trim_flow_setup, trim_flow_hold | at least 0 ns | 0.8779 ns, 0.1157 ns (worst of the slow and fast Liberty corners, 5% derate) | trim_flow, the same run | met |
+| model_agreement | at most 15 % | 1.833 % (typ), 6.026 % (slow), 1.710 % (fast) | model bench, worst code, model against transistors with the extracted slice | met |
+| tap_step_min (own row) | at least 2 ps | 7.94 ps (typ), 31.64 ps (slow), 6.50 ps (fast) | taps (the model generator's front-end and sense-timer decks), schematic | met |
+| trim_bench (failures) | 0 | 0 | trim_logic, engine against the model in Icarus, model | met |
+| trim_reset (unknown outputs) | 0 | 0 | trim_logic, model | met |
+| trim_flow_violations | 0 | 0 | trim_flow, stock OpenROAD flow, routed engine | met |
+| trim_flow_setup, trim_flow_hold | at least 0 ns | 0.8779 ns, 0.1157 ns (worst of the slow and fast Liberty corners, 5% derate) | trim_flow, routed engine | met |
 
 The trim bench's short search at 0.9 V and 27 C fails the fastest codes on every die with the drawn slice, so the tt and ff dies pick code 2 and the ss die code 3 (the last passing code less the guard of 3). Clock-to-data at code 0 is 7.622 ns on the slow corner, one of the two figures from which the tester period will be derived. The ff die at 0.9 V, 85 C gives 58.6 mV at its code, which the split row does not judge (signoff/pending, split_at_trim_point). The extracted slice also shifts the offset: the 40 samples of CI's offset run at 0.9 V have a mean of -3.4 mV, where the schematic's nominal die gave -0.04 mV.
 
