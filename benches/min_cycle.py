@@ -1,7 +1,6 @@
 """Minimum cycle of a write followed by an opposite read in one column, whole macro."""
 
 import os
-import pathlib
 import re
 import subprocess
 import sys
@@ -20,7 +19,6 @@ SHORTEST = 2e-9
 STEPS = 6
 # Q is strobed this long before the next rising edge
 STROBE = 0.1e-9
-ACCESS_RELTOL = trim.ACCESS_RELTOL
 
 
 class CycleError(Exception):
@@ -56,20 +54,10 @@ def simulate(period, header_text, sequence_accesses):
     name = f"period_{period * 1e12:.0f}ps"
     folder = measure.run_folder() / name
     folder.mkdir(parents=True, exist_ok=True)
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    (folder / "bowlatch.sp").write_text(trim.macro_text(pathlib.Path(netlist).read_text()))
-    deck = "\n".join([
-        f"* bowlatch minimum cycle, {period * 1e9:.4f} ns",
-        header_text,
-        f".include {netlist}",
-        f".include {folder / 'bowlatch.sp'}",
-        sequence.stimulus(sequence_accesses, period=period),
-        f".tran 50p {(sequence.edge_time(len(sequence_accesses), period) + period) * 1e9:.4f}n 0 1n",
-        f".csparam access_reltol={ACCESS_RELTOL}",
-        f".include {trim.ROOT}/benches/macro_probe.sp",
-        ".end",
-    ])
-    (folder / "deck.sp").write_text(deck + "\n")
+    tran = f".tran 50p {(sequence.edge_time(len(sequence_accesses), period) + period) * 1e9:.4f}n 0 1n"
+    deck = trim.macro_deck(folder, f"bowlatch minimum cycle, {period * 1e9:.4f} ns", sequence_accesses,
+                           header_text, tran, period)
+    (folder / "deck.sp").write_text(deck)
     return run_deck(folder)
 
 

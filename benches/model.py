@@ -46,19 +46,8 @@ def read_indices(sequence_accesses):
 # transistors
 
 def macro_deck(folder, sequence_accesses):
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    (folder / "bowlatch.sp").write_text(trim.macro_text(pathlib.Path(netlist).read_text()))
-    return "\n".join([
-        "* bowlatch model bench, transistor macro",
-        pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text(),
-        f".include {netlist}",
-        f".include {folder / 'bowlatch.sp'}",
-        sequence.stimulus(sequence_accesses),
-        f".tran 50p {sequence.edge_time(len(sequence_accesses)) * 1e9:.4f}n 0 1n",
-        f".csparam access_reltol={trim.ACCESS_RELTOL}",
-        f".include {ROOT}/benches/macro_probe.sp",
-        ".end",
-    ]) + "\n"
+    tran = f".tran 50p {sequence.edge_time(len(sequence_accesses)) * 1e9:.4f}n 0 1n"
+    return trim.macro_deck(folder, "bowlatch model bench, transistor macro", sequence_accesses, trim.header(), tran)
 
 
 def start_macro(folder, sequence_accesses):

@@ -16,14 +16,7 @@ def main():
     folder = measure.run_folder()
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    front = folder / "front"
-    front.mkdir(parents=True, exist_ok=True)
-    extract.run_deck(front, "front", extract.front_deck(front))
-    timing = extract.front_timing(measure.read_table(front / "front.txt"), vdd)
-
-    timer = folder / "timer"
-    extract.run_deck(timer, "timer", extract.timer_deck(timer, timing))
-    delays = extract.timer_delays(measure.read_table(timer / "timer.txt"), vdd)
+    timing, delays = extract.front_and_timer(folder, vdd, {})
 
     for code, delay in enumerate(delays):
         print(f"wordline_to_sense{code}_ns = {(delay - timing['wordline_lead']) * 1e9:.4f}")

@@ -127,6 +127,24 @@ def macro_text(netlist_text):
     return "\n".join(lines) + "\n"
 
 
+def macro_deck(folder, title, accesses, header_text, tran, period=sequence.PERIOD):
+    """A whole-macro deck: the macro written to folder, the stimulus of accesses at period, the transient
+    card tran and the shared supply, loads and probe."""
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    (folder / "bowlatch.sp").write_text(macro_text(pathlib.Path(netlist).read_text()))
+    return "\n".join([
+        f"* {title}",
+        header_text,
+        f".include {netlist}",
+        f".include {folder / 'bowlatch.sp'}",
+        sequence.stimulus(accesses, period=period),
+        tran,
+        f".csparam access_reltol={ACCESS_RELTOL}",
+        f".include {ROOT}/benches/macro_probe.sp",
+        ".end",
+    ]) + "\n"
+
+
 def simulate(name, accesses, header_text):
     """Runs one deck, or takes the trace of an identical deck that an earlier point of this bench ran.
 
@@ -136,20 +154,8 @@ def simulate(name, accesses, header_text):
     """
     folder = measure.run_folder() / name
     folder.mkdir(parents=True, exist_ok=True)
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    (folder / "bowlatch.sp").write_text(macro_text(pathlib.Path(netlist).read_text()))
-    deck = "\n".join([
-        f"* bowlatch trim bench, {name}",
-        header_text,
-        f".include {netlist}",
-        f".include {folder / 'bowlatch.sp'}",
-        sequence.stimulus(accesses),
-        sequence.tran_card(len(accesses)),
-        f".csparam access_reltol={ACCESS_RELTOL}",
-        f".include {ROOT}/benches/macro_probe.sp",
-        ".end",
-    ])
-    (folder / "deck.sp").write_text(deck + "\n")
+    deck = macro_deck(folder, f"bowlatch trim bench, {name}", accesses, header_text, sequence.tran_card(len(accesses)))
+    (folder / "deck.sp").write_text(deck)
     store = ROOT / "build" / "trim_decks" / deck_key(deck, folder)
     store.mkdir(parents=True, exist_ok=True)
     with open(store / "lock", "w") as lock:

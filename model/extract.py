@@ -529,6 +529,17 @@ def parameter_text(title, values, comments):
     return "\n".join(lines) + "\n"
 
 
+def front_and_timer(folder, vdd, seconds):
+    """The front end, then the sense timer on its replayed WLEN_EARLY edge. Returns the front end's timing
+    and each code's timer delay (s), and adds each deck's run time (s) to seconds."""
+    front = folder / "front"
+    front.mkdir(parents=True, exist_ok=True)
+    seconds["front end"] = run_deck(front, "front", front_deck(front))
+    timing = front_timing(measure.read_table(front / "front.txt"), vdd)
+    seconds["sense timer"] = run_deck(folder / "timer", "timer", timer_deck(folder / "timer", timing))
+    return timing, timer_delays(measure.read_table(folder / "timer" / "timer.txt"), vdd)
+
+
 def generate(out, sigma_run=None, seed=1):
     """Runs the block decks at the signoff corner in the environment and writes the parameter file out.
     Returns the parameters, each code's timer delay (s) and each block's run time (s)."""
@@ -538,12 +549,7 @@ def generate(out, sigma_run=None, seed=1):
     corner = f"{os.environ['SIGNOFF_CORNER']} ({os.environ['SIGNOFF_PROCESS']}, {vdd:g} V, {os.environ['SIGNOFF_TEMP']} C)"
     seconds = {}
 
-    front = folder / "front"
-    front.mkdir(parents=True, exist_ok=True)
-    seconds["front end"] = run_deck(front, "front", front_deck(front))
-    timing = front_timing(measure.read_table(front / "front.txt"), vdd)
-    seconds["sense timer"] = run_deck(folder / "timer", "timer", timer_deck(folder / "timer", timing))
-    delays = timer_delays(measure.read_table(folder / "timer" / "timer.txt"), vdd)
+    timing, delays = front_and_timer(folder, vdd, seconds)
     wordline_to_sense = [delay - timing["wordline_lead"] for delay in delays]
 
     seconds["slice"] = run_deck(folder / "slice", "slice", slice_deck(folder / "slice", timing, wordline_to_sense, vdd))
