@@ -66,7 +66,7 @@ The offset bench runs the body-biased and the tied amplifier in two ngspice runs
 
 Outside CI, `make corners` ran the pattern at sf (0.9 V, -40 C) and fs (0.9 V, 85 C) with the extracted slice with 0 bit errors and at most 152 mV of split, and the start-up, read-margin, offset and split-window benches at the four crossings, all reading right (doc/corners.rst).
 
-Outside CI, `make timing` searched the input setup and hold on the control's input stage at typ, slow, fast, sf and fs (worst 420 ps of setup on CS and 659 ps of hold on D, both at slow), confirmed the slow window plus 100 ps on the whole macro with every read right, and bisected the minimum cycle of a write followed by an opposite read in one column to 7.625 ns at slow, 2.75 ns at typ and 2.125 ns at fast, each set by the clock-to-data at code 0 (doc/timing.rst). The datasheet (doc/datasheet.rst) gives the tester period at 0.9 V and 27 C as 10.5 ns.
+Outside CI, `make timing` (runs of 2026-12-25) searched the input setup and hold on the control's input stage (schematic) at typ, slow, fast, sf and fs (worst 420 ps of setup on CS and 659 ps of hold on D, both at slow), confirmed the slow window plus 100 ps on the whole macro (extracted slice) with every read right, and bisected on the whole macro (extracted slice) the minimum cycle of a write followed by an opposite read in one column to 7.625 ns at slow, 2.75 ns at typ and 2.125 ns at fast, each set by the clock-to-data at code 0 (doc/timing.rst). The datasheet (doc/datasheet.rst) gives the tester period at 0.9 V and 27 C as 10.5 ns.
 
 Open items are in signoff/pending. The largest are the read energy (2.48 pJ, where the bitline restore and the column slices take 0.88 pJ), the run time of CI, and a read whose end has no time bound when an amplifier's offset equals the split.
 
