@@ -509,3 +509,11 @@ less load than in the macro. The read gates opened 173 ps after the wordline aga
 the macro, and the splits at codes 4 and 5 came out 19 and 21 mV high at typ. The deck now also
 copies the gates that load those nets (the busy inverter, the write gates, the end of access and
 the wordline stop).
+
+Input window bench read a failing code
+--------------------------------------
+
+The first whole-macro run of the input window at slow failed one read with 8 wrong bits. Its
+cycles cycled TRIM through every code, and code 7 reads wrong at slow by design (the split table
+gives it no split there), so the miss came from the bench, not from the inputs' window. The
+bench now keeps TRIM at code 5 or below, and the same window then read every word right.
