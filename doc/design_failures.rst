@@ -513,7 +513,7 @@ the wordline stop).
 Input window bench read a failing code
 --------------------------------------
 
-The first whole-macro run of the input window at slow failed one read with 8 wrong bits. Its
-cycles cycled TRIM through every code, and code 7 reads wrong at slow by design (the split table
-gives it no split there), so the miss came from the bench, not from the inputs' window. The
+The first whole-macro run of the input window at slow failed one read with 8 wrong bits. That
+read was at code 7, which reads wrong at slow by design (see the split table record), so the
+miss came from the bench, not from the inputs' window. The
 bench now keeps TRIM at code 5 or below, and the same window then read every word right.
