@@ -515,5 +515,5 @@ Input window bench read a failing code
 
 The first whole-macro run of the input window at slow failed one read with 8 wrong bits. That
 read was at code 7, which reads wrong at slow by design (see the split table record), so the
-miss came from the bench, not from the inputs' window. The
-bench now keeps TRIM at code 5 or below, and the same window then read every word right.
+miss came from the bench, not from the inputs' window. The bench now keeps TRIM at code 5 or
+below, and the same window then read every word right.
