@@ -1,8 +1,11 @@
 * Idle check after the supply ramp, included by the start-up bench and its stand-in deck.
 .control
 set num_threads=1
-save v(vdd) v(pre_n) v(wlen) v(sae_n) v(wen) v(wsel0) v(wsel1) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5)
-+ v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
+save v(vdd) v(pre_n) v(wlen) v(sae_n) v(wen) v(wsel0) v(wsel1)
++ v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7)
++ v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
++ v(wl16) v(wl17) v(wl18) v(wl19) v(wl20) v(wl21) v(wl22) v(wl23)
++ v(wl24) v(wl25) v(wl26) v(wl27) v(wl28) v(wl29) v(wl30) v(wl31)
 tran 10n $&t_stop
 
 * the supply must have reached its level, or no signal below means anything
@@ -16,7 +19,7 @@ end
 * Every idle signal is judged over the whole hold after the ramp. A failed measure keeps
 * its starting value, which counts as wrong.
 let wrong = 0
-foreach node pre_n wlen wen wsel0 wsel1 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
+foreach node pre_n wlen wen wsel0 wsel1 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wl16 wl17 wl18 wl19 wl20 wl21 wl22 wl23 wl24 wl25 wl26 wl27 wl28 wl29 wl30 wl31
   let highest = 1e3
   meas tran highest max v($node) from=$&t_idle to=$&t_stop
   if highest > 0.1 * supply

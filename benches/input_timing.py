@@ -36,8 +36,8 @@ GROUPS = {
 }
 PINS = ["CLK"] + [pin for group in GROUPS.values() for pin in group]
 # register outputs in the control, by the pin that they capture
-OUTPUTS = {"CS": "xcontrol.cs_q", "WE": "xcontrol.we_q", "A0": "xcontrol.a0_q"}
-OUTPUTS |= {f"A{i}": f"ra{i}" for i in range(1, 5)}
+OUTPUTS = {"CS": "xcontrol.cs_q", "WE": "xcontrol.we_q"}
+OUTPUTS |= {f"A{i}": f"ra{i}" for i in range(5)}
 OUTPUTS |= {f"D{i}": f"dq{i}" for i in range(8)}
 OUTPUTS |= {f"TRIM{i}": f"tq{i}" for i in range(3)}
 # Each deck searches the groups that it lets change late. The other pins either stay put or

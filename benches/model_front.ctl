@@ -3,7 +3,7 @@
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(clk) v(xmem.wl15) v(xmem.wlen_early) v(xmem.xcontrol.active) v(xmem.sae)
+save v(clk) v(xmem.wl31) v(xmem.wlen_early) v(xmem.xcontrol.active) v(xmem.sae)
 option reltol=1e-5
 stop when time > 50n
 run
@@ -11,5 +11,5 @@ delete all
 option reltol=$&access_reltol
 resume
 rusage totiter traniter tranpoints trantime
-wrdata front.txt v(clk) v(xmem.wl15) v(xmem.wlen_early) v(xmem.xcontrol.active) v(xmem.sae)
+wrdata front.txt v(clk) v(xmem.wl31) v(xmem.wlen_early) v(xmem.xcontrol.active) v(xmem.sae)
 .endc

@@ -19,7 +19,7 @@ rd d 0 1k
 .include other_slices.sp
 
 * the far row of slice 0's columns, every other row off
-xcolumns bl0 blb0 bl1 blb1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl15 vdd 0 column_pair
+xcolumns bl0 blb0 bl1 blb1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl30 wl31 vdd 0 column_pair
 xslice0 bl0 blb0 bl1 blb1 rsel_n0 rsel_n1 wsel0 wsel1 pre_n sae_n d wen out0 outb0 vdd 0 column_slice
 
 * output latches, their loads and the completion tree
@@ -47,12 +47,13 @@ xdone out0 outb0 out1 outb1 out2 outb2 out3 outb3 out4 outb4 out5 outb5 out6 out
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(wl15) v(sae) v(sae_n) v(xslice0.dl) v(xslice0.dlb) v(q0) v(rsel_n0) v(rsel_n1) v(pre_n)
+save v(wl30) v(wl31) v(sae) v(sae_n) v(xslice0.dl) v(xslice0.dlb) v(q0) v(rsel_n0) v(rsel_n1) v(pre_n)
 run
+let wl = v(wl30) + v(wl31)
 let dl = v(xslice0.dl)
 let dlb = v(xslice0.dlb)
 rusage totiter traniter tranpoints trantime
-wrdata slice.txt v(wl15) v(sae) v(sae_n) dl dlb v(q0) v(rsel_n0) v(rsel_n1) v(pre_n)
+wrdata slice.txt wl v(sae) v(sae_n) dl dlb v(q0) v(rsel_n0) v(rsel_n1) v(pre_n)
 .endc
 
 .end

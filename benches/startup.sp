@@ -50,7 +50,7 @@ cin_trim2 trim2 0 5f
 
 * control and timers as the top level wires them
 xcontrol clk cs we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 trim0 trim1 trim2 resolved sae write_end
-+ pre_n wlen rsel_n0 rsel_n1 wsel0 wsel1 wen sae_n ra1 ra2 ra3 ra4 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7
++ pre_n wlen rsel_n0 rsel_n1 wsel0 wsel1 wen sae_n ra0 ra1 ra2 ra3 ra4 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7
 + tq0 tq1 tq2 wlen_early wstart vdd 0 control
 xsense wlen_early tq0 tq1 tq2 sae vdd 0 sense_timer
 xwrite wstart write_end vdd 0 write_timer
@@ -75,10 +75,10 @@ routb6 outb6 0 10k
 rout7 out7 0 10k
 routb7 outb7 0 10k
 
-* rows: the decoder on WLEN and RA, each wordline with 32 access gates and its Metal1
-xdecoder ra1 ra2 ra3 ra4 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 row_decoder
+* rows: the decoder on WLEN and RA, each wordline with 16 access gates and its Metal1
+xdecoder ra0 ra1 ra2 ra3 ra4 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wl16 wl17 wl18 wl19 wl20 wl21 wl22 wl23 wl24 wl25 wl26 wl27 wl28 wl29 wl30 wl31 vdd 0 row_decoder
 .subckt row_load WL VSS
-xm1 VSS WL VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=32 m=1
+xm1 VSS WL VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=16 m=1
 xc1 WL VSS cap_cmim w=2.3u l=2.3u m=1
 .ends row_load
 xrow0 wl0 0 row_load
@@ -97,6 +97,22 @@ xrow12 wl12 0 row_load
 xrow13 wl13 0 row_load
 xrow14 wl14 0 row_load
 xrow15 wl15 0 row_load
+xrow16 wl16 0 row_load
+xrow17 wl17 0 row_load
+xrow18 wl18 0 row_load
+xrow19 wl19 0 row_load
+xrow20 wl20 0 row_load
+xrow21 wl21 0 row_load
+xrow22 wl22 0 row_load
+xrow23 wl23 0 row_load
+xrow24 wl24 0 row_load
+xrow25 wl25 0 row_load
+xrow26 wl26 0 row_load
+xrow27 wl27 0 row_load
+xrow28 wl28 0 row_load
+xrow29 wl29 0 row_load
+xrow30 wl30 0 row_load
+xrow31 wl31 0 row_load
 
 * Eight column slices as the gates that each control line drives, with the top level's 8 fF of wire
 xload_pre vdd pre_n vdd vdd sg13_lv_pmos w=52u l=0.13u ng=26 m=1

@@ -23,38 +23,38 @@ C {lab_pin.sym} 280 0 0 0 {name=p12 lab=PB}
 C {lab_pin.sym} 320 30 0 1 {name=p13 lab=WL_N}
 C {lab_pin.sym} 320 0 0 1 {name=p14 lab=VDD}
 T {only holds WL_N high in unselected rows, minimum size} 360 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M3 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M3 l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=p15 lab=VDD}
 C {lab_pin.sym} 580 0 0 0 {name=p16 lab=WLEN}
 C {lab_pin.sym} 620 30 0 1 {name=p17 lab=WL_N}
 C {lab_pin.sym} 620 0 0 1 {name=p18 lab=VDD}
 T {sets the wordline fall, no drain bias in standby so minimum length} 660 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=M4 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=M4 l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 120 0 1 {name=p19 lab=WL_N}
 C {lab_pin.sym} -20 150 0 0 {name=p20 lab=WLEN}
 C {lab_pin.sym} 20 180 0 1 {name=p21 lab=STACK_UPPER}
 C {lab_pin.sym} 20 150 0 1 {name=p22 lab=VSS}
 T {stack of three, wide for the wordline rise, minimum length for leakage} 60 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=M5 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=M5 l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 220 0 1 {name=p23 lab=STACK_UPPER}
 C {lab_pin.sym} -20 250 0 0 {name=p24 lab=PB}
 C {lab_pin.sym} 20 280 0 1 {name=p25 lab=STACK_LOWER}
 C {lab_pin.sym} 20 250 0 1 {name=p26 lab=VSS}
 T {stack of three, wide for the wordline rise, minimum length for leakage} 60 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 350 0 0 {name=M6 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 350 0 0 {name=M6 l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 320 0 1 {name=p27 lab=STACK_LOWER}
 C {lab_pin.sym} -20 350 0 0 {name=p28 lab=PA}
 C {lab_pin.sym} 20 380 0 1 {name=p29 lab=VSS}
 C {lab_pin.sym} 20 350 0 1 {name=p30 lab=VSS}
 T {stack of three, wide for the wordline rise, minimum length for leakage} 60 330 0 0 0.2 0.2 {}
 T {wordline inverter} 1000 -130 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=M7 l=0.25u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=M7 l=0.25u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=p31 lab=VDD}
 C {lab_pin.sym} 980 0 0 0 {name=p32 lab=WL_N}
 C {lab_pin.sym} 1020 30 0 1 {name=p33 lab=WL}
 C {lab_pin.sym} 1020 0 0 1 {name=p34 lab=VDD}
-T {wordline rise into 32 access gates and 40 um of wire, long because it is off in standby} 1060 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 150 0 0 {name=M8 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {wordline rise into 16 access gates and 40 um of wire, long because it is off in standby} 1060 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 150 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 120 0 1 {name=p35 lab=WL}
 C {lab_pin.sym} 980 150 0 0 {name=p36 lab=WL_N}
 C {lab_pin.sym} 1020 180 0 1 {name=p37 lab=VSS}

@@ -25,6 +25,10 @@ from sequence import Access
 CODES = 8
 BITS = sequence.BITS
 FAR_ROW = trim.FAR_ROW
+# the front end reads the far row's word in column 1, and the wordline's number is the address
+FRONT_WORDLINE = f"xmem.wl{trim.ZERO}"
+# the slice deck's wordlines of the far row, by column
+SLICE_WORDLINES = [f"wl{2 * FAR_ROW + column}" for column in (0, 1)]
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted")
 
 # slice deck timing
@@ -126,7 +130,8 @@ def far_row_array(array):
 
 def column_pair(array):
     """Columns 0 and 1 of spice/array.sp, every row, with their bitline wires."""
-    lines = [".subckt column_pair BL0 BLB0 BL1 BLB1 " + " ".join(f"WL{row}" for row in range(sequence.ROWS)) + " VDD VSS"]
+    lines = [".subckt column_pair BL0 BLB0 BL1 BLB1 " + " ".join(f"WL{line}" for line in range(2 * sequence.ROWS))
+             + " VDD VSS"]
     for line in array.splitlines():
         words = line.split()
         if not words:
@@ -273,11 +278,11 @@ def front_timing(table, vdd):
     """Clock to wordline, the replica's lead, and the times and shapes of the edges that the timer and
     slice decks replay (s, V)."""
     edge = edge_crossing(table, "clk", vdd / 2, True, sequence.edge_time(FRONT_READ) - sequence.PERIOD / 4)
-    wordline = edge_crossing(table, "xmem.wl15", vdd / 2, True, edge)
+    wordline = edge_crossing(table, FRONT_WORDLINE, vdd / 2, True, edge)
     early = edge_crossing(table, "xmem.wlen_early", vdd / 2, True, edge)
     active = edge_crossing(table, "xmem.xcontrol.active", vdd / 2, True, edge)
     sense = edge_crossing(table, "xmem.sae", vdd / 2, True, early)
-    wordline_fall = edge_crossing(table, "xmem.wl15", vdd / 2, False, wordline)
+    wordline_fall = edge_crossing(table, FRONT_WORDLINE, vdd / 2, False, wordline)
     sense_fall = edge_crossing(table, "xmem.sae", vdd / 2, False, sense)
     return {
         "clock_to_wordline": wordline - edge,
@@ -288,8 +293,8 @@ def front_timing(table, vdd):
         "shapes": {
             "early": edge_shape(table, "xmem.wlen_early", early, True, vdd),
             "active": edge_shape(table, "xmem.xcontrol.active", active, True, vdd),
-            "wordline": edge_shape(table, "xmem.wl15", wordline, True, vdd),
-            "wordline_fall": edge_shape(table, "xmem.wl15", wordline_fall, False, vdd),
+            "wordline": edge_shape(table, FRONT_WORDLINE, wordline, True, vdd),
+            "wordline_fall": edge_shape(table, FRONT_WORDLINE, wordline_fall, False, vdd),
             "sense": edge_shape(table, "xmem.sae", sense, True, vdd),
             "sense_fall": edge_shape(table, "xmem.sae", sense_fall, False, vdd),
         },
@@ -338,7 +343,8 @@ def slice_stimulus(timing, wordline_to_sense, vdd):
     """PWL sources for ACTIVE, A0, the far row's wordline and SAE. Each read replays the front end's
     edges, with SAE at the code's own wordline-to-sense delay."""
     shapes = timing["shapes"]
-    points = {"active": [(0.0, 0.0)], "a0_q": [(0.0, 0.0)], "wl15": [(0.0, 0.0)], "sae": [(0.0, 0.0)]}
+    points = {"active": [(0.0, 0.0)], "a0_q": [(0.0, 0.0)], "sae": [(0.0, 0.0)]}
+    points |= {name: [(0.0, 0.0)] for name in SLICE_WORDLINES}
     step = [(-50e-12, 0.0), (50e-12, 1.0)]
 
     def scaled(shape, level_from, level_to):
@@ -353,9 +359,10 @@ def slice_stimulus(timing, wordline_to_sense, vdd):
         sense = wordline + wordline_to_sense[code]
         wordline_fall = sense + timing["sense_to_wordline_fall"]
         sense_fall = wordline_fall + timing["wordline_fall_to_sense_fall"]
-        replay(points["wl15"], shapes["wordline"], wordline, "WL15")
+        selected = SLICE_WORDLINES[column]
+        replay(points[selected], shapes["wordline"], wordline, selected.upper())
         replay(points["sae"], shapes["sense"], sense, "SAE")
-        replay(points["wl15"], shapes["wordline_fall"], wordline_fall, "WL15")
+        replay(points[selected], shapes["wordline_fall"], wordline_fall, selected.upper())
         replay(points["sae"], shapes["sense_fall"], sense_fall, "SAE")
         # ACTIVE ends on the amplifiers' completion in the macro; here it ends at a fixed time
         replay(points["active"], scaled(step, vdd, 0.0), start + SLICE_ACTIVE * SLICE_PERIOD, "ACTIVE")
@@ -417,7 +424,7 @@ def slice_figures(table, vdd):
         start = SLICE_START + index * SLICE_PERIOD
         stop = start + SLICE_PERIOD
         data = 1 - column
-        wordline = edge_crossing(table, "wl15", vdd / 2, True, start, stop)
+        wordline = edge_crossing(table, "wl", vdd / 2, True, start, stop)
         sense = edge_crossing(table, "sae", vdd / 2, True, start, stop)
         sense_n = edge_crossing(table, "sae_n", vdd / 2, False, start, stop)
         split = measure.value_at(time_axis, measure.signal(table, "dl"), sense_n) - \

@@ -10,14 +10,14 @@
 .subckt bowlatch CLK CS WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 TRIM0 TRIM1 TRIM2 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDD VSS
 
 * control and timers
-xcontrol CLK CS WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 TRIM0 TRIM1 TRIM2 RESOLVED SAE WRITE_END PRE_N WLEN RSEL_N0 RSEL_N1 WSEL0 WSEL1 WEN SAE_N RA1 RA2 RA3 RA4 DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 TQ0 TQ1 TQ2 WLEN_EARLY WSTART VDD VSS control
+xcontrol CLK CS WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 TRIM0 TRIM1 TRIM2 RESOLVED SAE WRITE_END PRE_N WLEN RSEL_N0 RSEL_N1 WSEL0 WSEL1 WEN SAE_N RA0 RA1 RA2 RA3 RA4 DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 TQ0 TQ1 TQ2 WLEN_EARLY WSTART VDD VSS control
 xsense WLEN_EARLY TQ0 TQ1 TQ2 SAE VDD VSS sense_timer
 xdone OUT0 OUTB0 OUT1 OUTB1 OUT2 OUTB2 OUT3 OUTB3 OUT4 OUTB4 OUT5 OUTB5 OUT6 OUTB6 OUT7 OUTB7 RESOLVED VDD VSS sense_done
 xwrite WSTART WRITE_END VDD VSS write_timer
 
 * rows
-xdecoder RA1 RA2 RA3 RA4 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS row_decoder
-xarray BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS array
+xdecoder RA0 RA1 RA2 RA3 RA4 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WL16 WL17 WL18 WL19 WL20 WL21 WL22 WL23 WL24 WL25 WL26 WL27 WL28 WL29 WL30 WL31 VDD VSS row_decoder
+xarray BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WL16 WL17 WL18 WL19 WL20 WL21 WL22 WL23 WL24 WL25 WL26 WL27 WL28 WL29 WL30 WL31 VDD VSS array
 
 * column slices, bit i on columns 2i and 2i+1
 xslice0 BL0 BLB0 BL1 BLB1 RSEL_N0 RSEL_N1 WSEL0 WSEL1 PRE_N SAE_N DQ0 WEN OUT0 OUTB0 VDD VSS column_slice

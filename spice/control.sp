@@ -77,7 +77,7 @@ xmns STACK3 SELECT VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1 m=1
 .ends ctl_read_gate
 
 .subckt control CLK CS WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 TRIM0 TRIM1 TRIM2 RESOLVED SAE WRITE_END
-+ PRE_N WLEN RSEL_N0 RSEL_N1 WSEL0 WSEL1 WEN SAE_N RA1 RA2 RA3 RA4 DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7
++ PRE_N WLEN RSEL_N0 RSEL_N1 WSEL0 WSEL1 WEN SAE_N A0_Q RA1 RA2 RA3 RA4 DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7
 + TQ0 TQ1 TQ2 WLEN_EARLY WSTART VDD VSS
 
 * clock buffer

@@ -2,10 +2,10 @@
 
 .subckt sense_timer WLEN TRIM0 TRIM1 TRIM2 SAE VDD VSS
 
-* replica wordline, a selected driver and the load of one row
+* replica wordline, a selected driver and the load of one wordline
 xreplica VDD VDD WLEN REPLICA_WL VDD VSS wordline_driver
-* 32 access gates and 40 um of Metal1 at 0.2 fF/um
-xm1 VSS REPLICA_WL VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=32 m=1
+* 16 access gates and 40 um of Metal1 at 0.2 fF/um
+xm1 VSS REPLICA_WL VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=16 m=1
 xc1 REPLICA_WL VSS cap_cmim w=2.3u l=2.3u m=1
 
 * Tracking chain. It starts when the replica is up and resets when it falls, and every

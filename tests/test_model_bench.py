@@ -257,7 +257,7 @@ def slice_table(vdd, splits, right):
     """A slice trace: each read's wordline at +0.5 ns, SAE at +0.5 ns plus 0.1 ns a code, SAE_N 50 ps later,
     the held split, and Q at SAE + 0.8 ns, to the data where right says so."""
     time_axis = numpy.arange(0, extract.SLICE_START + len(extract.slice_reads()) * extract.SLICE_PERIOD, 5e-12)
-    table = {name: numpy.zeros_like(time_axis) for name in ("wl15", "sae", "sae_n", "dl", "dlb", "q0")}
+    table = {name: numpy.zeros_like(time_axis) for name in ("wl", "sae", "sae_n", "dl", "dlb", "q0")}
     table["time"] = time_axis
     table["sae_n"] += vdd
     table["dl"] += vdd
@@ -269,7 +269,7 @@ def slice_table(vdd, splits, right):
         sense = wordline + 0.1e-9 * (8 - code)
         data = 1 - column
         inside = (time_axis > wordline) & (time_axis < start + 6e-9)
-        table["wl15"][inside] = vdd
+        table["wl"][inside] = vdd
         table["sae"][(time_axis > sense) & (time_axis < start + 6e-9)] = vdd
         table["sae_n"][(time_axis > sense + 50e-12) & (time_axis < start + 6e-9)] = 0.0
         table["dlb" if data else "dl"][inside] = vdd - splits[index]

@@ -32,6 +32,22 @@ rwl12 wl12 0 1k
 rwl13 wl13 0 1k
 rwl14 wl14 0 1k
 rwl15 wl15 0 1k
+rwl16 wl16 0 1k
+rwl17 wl17 0 1k
+rwl18 wl18 0 1k
+rwl19 wl19 0 1k
+rwl20 wl20 0 1k
+rwl21 wl21 0 1k
+rwl22 wl22 0 1k
+rwl23 wl23 0 1k
+rwl24 wl24 0 1k
+rwl25 wl25 0 1k
+rwl26 wl26 0 1k
+rwl27 wl27 0 1k
+rwl28 wl28 0 1k
+rwl29 wl29 0 1k
+rwl30 wl30 0 1k
+rwl31 wl31 0 1k
 
 .include ../../benches/idle_check.ctl
 .end
