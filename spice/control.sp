@@ -190,8 +190,9 @@ xwlen WLEN_N WLEN VDD VSS ctl_inv wn=1u wp=2.5u lp=0.25u
 
 * The replica wordline takes its own copy of WLEN, which skips the row decoder's group gate and
 * so leads the wordline. The lead brings code 7 close to zero split. The copy is a weak inverter,
-* which keeps the lead near what it was when one WLEN drove all 16 rows.
-xwlen_early WLEN_N WLEN_EARLY VDD VSS ctl_inv wn=0.3u wp=0.4u lp=0.13u
+* which keeps the lead near what it was when one WLEN drove all 16 rows. It is half its former
+* size, since the replica's driver that it drives was halved with the wordline's eight cells.
+xwlen_early WLEN_N WLEN_EARLY VDD VSS ctl_inv wn=0.15u wp=0.2u lp=0.13u
 
 * Sense state, set by SAE in a read and held until the access ends. SAE itself is not held:
 * ending WLEN drops the replica wordline, and the timer resets stage by stage.
