@@ -12,7 +12,9 @@ trim at 0.9 V and 27 C picks the code for each die.
 
 The array has 16 rows of 16 columns. Each row holds two words, and bit i of the word in column
 a sits in physical column 2i + a behind a 2:1 column mux, so one column slice (two columns, mux,
-amplifier and write driver) serves one bit.
+amplifier and write driver) serves one bit. Each word has its own wordline (number A[4:0]), so an
+access turns on only the eight cells of the addressed word and the other column's bitlines stay
+precharged.
 
 .. image:: plots/slice_layout.png
    :alt: Drawn column slice

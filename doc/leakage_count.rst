@@ -70,11 +70,13 @@ at address 00 and 4.72 nA at address 01.
 Wordline driver
 ---------------
 
-The wordline inverter's PMOS (5/0.25) is off in every driver and leaks 2.86 nA. The NAND3
-output is high, so its PMOS have no drain bias. Its NMOS stack is off from the WLEN device
-down, and a stack of two or three off devices leaks far less than one, so we take the NAND3's
-share from a transient of one driver in each input state. That share also holds the gate
-tunnelling of the on inverter NMOS (about 0.6 nA).
+Each row has one wordline for each column of the mux, so the decoder holds 32 drivers, each
+sized for eight cells and the row's 40 um of wire. The wordline inverter's PMOS (2.5/0.25) is
+off in every driver and leaks about half of the 5/0.25 um device above, 1.43 nA. The NAND3
+output is high, so its PMOS have no drain bias. Its NMOS stack (1.25 um) is off from the WLEN
+device down, and a stack of two or three off devices leaks far less than one. Halving every
+device and doubling their number leaves the drivers' share where the sixteen full-size drivers
+had it. The figures of the sixteen drivers, from a transient of one driver in each input state:
 
 =====================  =======  ===============  ================
 Inputs PA, PB          Drivers  One driver (nA)  All of them (nA)
@@ -84,31 +86,32 @@ One high               6        4.91             29.5
 Both low               9        4.42             39.8
 =====================  =======  ===============  ================
 
+The decoder also holds a column select, two inverters that drive the drivers' second input
+(SEL0 and SEL1 from the registered A0) and a small inverter for the complement. Each has one
+device off.
+
 Summary
 -------
 
-The row decoder line adds 78.7 nA for the drivers and 9.0 nA for the two predecoders, 87.7 nA
-in all. A 20 ns transient of the row decoder at the fast corner, with WLEN low and row address
-4, draws 93.0 nA. The difference is mostly the gate current that the NAND3 inputs on high
-predecoded lines draw.
+The sixteen-driver decoder counted 78.7 nA for the drivers and 9.0 nA for the two predecoders,
+87.7 nA in all, and its transient at the fast corner drew 93.0 nA, plus 12.2 nA once the WLEN
+gate for each group of four rows (a NAND2 and an inverter with a 3/0.25 um PMOS) was added.
+
+The decoder with 32 drivers and the column select, run alone at the fast corner with WLEN low
+and row address 4 and each wordline loaded with its 16 access gates and wire
+(``signoff sim benches/outside_ci.toml decoder_standby --corner fast``, schematic, averaged
+from 15 ns to 20 ns), draws 112.6 nA. That is 7.4 nA more than before. We have not split the
+difference by device. The column select's three off devices account for part of it, and the
+count below takes the drivers as before and adds about 4 nA for the select. The line is now
+13% over its 100 nA budget, and the macro's standby figure is the pattern bench's at the fast
+corner (README).
 
 ==================================  ===========  ==============  ==========
 Line                                Count (nA)   Transient (nA)  Budget (nA)
 ==================================  ===========  ==============  ==========
 256 bitcells                        349          366             450
-Row decoder and wordline drivers    88           93              100
+Row decoder and wordline drivers    about 92     112.6           100
 ==================================  ===========  ==============  ==========
-
-Both lines meet their budgets, the row decoder by only 7%. Half of that line is the sixteen
-wordline PMOS, which are sized for the wordline rise, so any change to that device must be
-checked against both.
-
-The row decoder now also holds a WLEN gate for each group of four rows (a NAND2 and an
-inverter with a 3/0.25 um PMOS, described in Read energy by block), which the count above leaves out.
-A transient of the row decoder alone at the fast corner draws 12.2 nA more with them, so the
-line is about 105 nA against its budget of 100 nA. In the metered short deck of the whole macro
-at the same corner the decoder's share rose by 29.7 nA, and the difference to the decoder alone
-has not been traced. The macro's standby of 779.5 nA in that deck still meets the 800 nA limit.
 
 Runs
 ----
@@ -124,4 +127,7 @@ Driver states      Three wordline drivers (PA, PB both high, one high, both low)
                    and two predecoders (address 00 and 01), WLEN low
 Array and decoder  spice/array.sp with a checkerboard and spice/row_decoder.sp at   15 to 20 ns
                    row address 4, each on its own supply, bitlines at VDD
+                   (sixteen-driver decoder)
+Decoder            benches/decoder_standby.sp, the 32-driver decoder at row         15 to 20 ns
+                   address 4, WLEN low, each wordline with its row's load
 =================  ==============================================================  ==========

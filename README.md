@@ -15,19 +15,19 @@ bowlatch is a 256-bit synchronous SRAM hard macro (32 words of 8 bits) for a low
                 |                   |----------->| write_timer      |
                 |                   |<-----------+------------------+
                 +--+-----+-----+----+<---- RESOLVED (sense_done)
-           RA[4:1] |     |     | PRE_N RSEL_N WSEL WEN SAE_N DQ[7:0]
+           RA[4:0] |     |     | PRE_N RSEL_N WSEL WEN SAE_N DQ[7:0]
           +--------v--+  |  +--v---------------------------------------+
           | row_decoder|  |  |  8 column slices (2 columns each):        |
           | 2 predec,  |  |  |  precharge, column mux, data-line caps,   |
-          | 16 WL drv  |  |  |  sense_amp (wells on the opposite line),  |
+          | 32 WL drv  |  |  |  sense_amp (wells on the opposite line),  |
           +-----+------+  |  |  write driver                              |
-                | WL[15:0]|  +------------------+------------------------+
+                | WL[31:0]|  +------------------+------------------------+
           +-----v---------v---------+            | OUT OUTB
           |  array 16 x 16 6T cells |<-----------+  BL/BLB[15:0]
           +-------------------------+     output_latch x 8 --> Q[7:0]
 ```
 
-A read works as follows. The clock edge starts the access, PRE_N releases the precharge, the selected column's read gate opens and WLEN raises the selected wordline through the gate of its group of four rows, so only that group's drivers switch. An early copy of WLEN raises a replica wordline that carries the load of one row, and the replica starts a chain of eight tracking stages, each pulling down through a copy of the cell's read path, with one stage a code. The tap that TRIM selects raises SAE. SAE closes the read gates, so the data lines hold the split that the cell made, then fires SAE_N and ends WLEN. The access ends when every amplifier has resolved (RESOLVED from sense_done), and only then are the latches pre-discharged and the precharge turned on again. Code 0 is the slowest tap and code 7 the replica itself. The trim's guard is 3 codes (rtl/trim_pkg.sv), taken from the table of split against code measured on the drawn slice in doc/split_table.rst.
+A read works as follows. The clock edge starts the access, PRE_N releases the precharge, the selected column's read gate opens and WLEN raises the selected wordline through the gate of its group of four rows, so only that group's drivers switch. Each row has one wordline for each column of the mux, so the read turns on only the eight cells of the addressed word. An early copy of WLEN raises a replica wordline that carries the load of one wordline, and the replica starts a chain of eight tracking stages, each pulling down through a copy of the cell's read path, with one stage a code. The tap that TRIM selects raises SAE. SAE closes the read gates, so the data lines hold the split that the cell made, then fires SAE_N and ends WLEN. The access ends when every amplifier has resolved (RESOLVED from sense_done), and only then are the latches pre-discharged and the precharge turned on again. Code 0 is the slowest tap and code 7 the replica itself. The trim's guard is 3 codes (rtl/trim_pkg.sv), taken from the table of split against code measured on the drawn slice in doc/split_table.rst.
 
 Only the CS register takes every clock edge. The WE, address and TRIM registers are clocked in cycles with CS high and the data registers only in a write, each through a gated clock whose enable is latched while CLK is low, so CS and WE also need setup to the rising edge at those latches.
 
