@@ -126,6 +126,11 @@ timing: all
 	signoff sim benches/timing.toml minimum_cycle --corner slow,typ,fast -j 2 --out build/timing/cycle
 	signoff sim benches/timing.toml cell_chain --corner liberty_slow,tester,ss_1v08_27 --out build/timing/chain
 
+# Read energy by block in the metered short deck at typ, outside CI, recorded in doc/energy.rst
+.PHONY: energy
+energy: all
+	signoff sim benches/outside_ci.toml energy_blocks --corner typ --out build/energy/typ
+
 # Datasheet plots from a run or a table. offset_histogram.png comes from make mc, slice_layout.png from doc/plots/slice_layout.py.
 plots: all
 	$(PYTHON) doc/plots/split_code.py doc/split_table.rst doc/plots/split_code.png

@@ -187,13 +187,16 @@ def charge(table, start, stop):
     """The charge that the supply source delivered between start and stop (C), from its branch current.
 
     ngspice counts current into the source's positive node as positive, so delivered current is -i."""
-    time, current = signal(table, "time"), -signal(table, "i(vsup)")
+    return integral(signal(table, "time"), -signal(table, "i(vsup)"), start, stop)
+
+
+def integral(time, values, start, stop):
+    """The integral of values over time between start and stop, trapezoidal, with both ends interpolated."""
     if not (time[0] <= start < stop <= time[-1]):
         raise MeasureError(f"the window {start:.4g} to {stop:.4g} s lies outside the trace")
     inside = (time > start) & (time < stop)
     grid = numpy.concatenate(([start], time[inside], [stop]))
-    values = numpy.interp(grid, time, current)
-    return float(numpy.trapezoid(values, grid))
+    return float(numpy.trapezoid(numpy.interp(grid, time, values), grid))
 
 
 def read_energy(table, accesses, vdd):
