@@ -535,6 +535,7 @@ def main():
     netlist_text = pathlib.Path(netlist).read_text()
     vdd = float(os.environ["SIGNOFF_VDD"])
 
+    # metered deck
     meter_plan = plan(library_of(netlist_text))
     empty = [meter for meter in METERS if meter not in meter_plan.meters]
     if empty:
@@ -545,6 +546,7 @@ def main():
     (folder / "deck.sp").write_text(deck(folder, netlist, trim.header(), meter_plan.meters, len(sequence_accesses)))
     run_deck(folder)
 
+    # reads and meters checked
     table = measure.read_table(folder / "trace.txt")
     meter_table = measure.read_table(folder / "meters.txt")
     errors = measure.read_errors(table, sequence_accesses, vdd)
@@ -555,6 +557,7 @@ def main():
     if abs(mismatch) > MATCH_TOLERANCE_J:
         raise EnergyError(f"the meters add up to {mismatch * 1e15:+.3f} fJ off the main supply")
 
+    # table and figures
     print(f"column slice: {slice_source(netlist_text)}")
     print(f"meters: {len(meter_plan.meters)}, elements grouped: {len(meter_plan.assignment)}")
     print("\n".join(table_lines(energies, supply)))
@@ -564,9 +567,14 @@ def main():
         print(f"meter_{meter}_pj = {energy * 1e12:.4f}")
     print(f"total_pj = {sum(energies.values()) * 1e12:.4f}")
     print(f"supply_pj = {supply * 1e12:.4f}")
-    print(f"meter_mismatch_fj = {mismatch * 1e15:.4f}")
-    print(f"split_mv = {min(measure.split_at_sense(table, sequence_accesses, vdd, list(MEASURED_READS))) * 1e3:.2f}")
-    print(f"ctd_ns = {max(measure.clock_to_data(table, sequence_accesses, vdd, list(MEASURED_READS))) * 1e9:.4f}")
+    print(f"meter_mismatch_fj = {abs(mismatch) * 1e15:.4f}")
+
+    # split and clock-to-data, means of the same two reads
+    splits = measure.split_at_sense(table, sequence_accesses, vdd, list(MEASURED_READS))
+    smallest = [min(splits[start:start + sequence.BITS]) for start in range(0, len(splits), sequence.BITS)]
+    delays = measure.clock_to_data(table, sequence_accesses, vdd, list(MEASURED_READS))
+    print(f"split_mv = {sum(smallest) / len(smallest) * 1e3:.2f}")
+    print(f"ctd_ns = {sum(delays) / len(delays) * 1e9:.4f}")
 
 
 if __name__ == "__main__":

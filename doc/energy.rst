@@ -9,27 +9,38 @@ and integrate each source's current over the same window.
 How the figures were made
 -------------------------
 
-The short deck is a copy of the whole macro with the same cells, supply ramp, stimulus
-generator and probe as the whole-macro benches, at the pattern's access tolerance for 1.2 V
-(5e-4). It writes 0xFF and 0x00 into the far row (addresses 30 and 31) and then reads 30, 31
-and 30 again at code 0. Only the supply pins of the instances were changed: the control's
-instances were split into groups by their supply, and the sense timer, the completion tree, the
-row decoder, the array, the bitline precharge, the rest of the column slices and the output
-latches each got their own meter. The deck is generated in a scratch folder and is not part of
-the project.
+The short deck is the whole macro with the same cells, supply ramp, stimulus generator and
+probe as the whole-macro benches, at the pattern's access tolerance for 1.2 V (5e-4). It writes
+0xFF and 0x00 into the far row (addresses 30 and 31) and then reads 30, 31 and 30 again at
+code 0. Only the supply pins of the instances are changed, so that each block draws VDD through
+its own 0 V source.
+
+``make energy`` writes and runs the deck at typ (benches/energy_blocks.py, run through
+``signoff sim`` as the bench energy_blocks of benches/outside_ci.toml, so the corner's header
+and the cells come from signoff). The generator reads spice/bowlatch.sp and the files it
+includes, splits the control, the sense timer and the column slice into groups, and gives each
+group its own meter. A table of instance and subcircuit names in the generator assigns every
+element. An element that no group takes, or that two groups take, stops the run, so a changed
+netlist is never metered silently wrong. The groups are listed per element in groups.txt in the
+run folder.
 
 For the drawn slice, the deck takes the extracted slice with its well junctions (the netlist
-that ``make all`` writes from the layout) in all eight places. Its four bitline precharge PMOS
-are found by their gate (PRE_N) and their source (VDD) and moved onto the precharge meter, so
-both versions of the slice are split the same way.
+that ``make all`` writes from the layout) in all eight places. The slice is split device by
+device. Its four bitline precharge PMOS are found by their gate (PRE_N), VDD on one side and a
+bitline on the other, and moved onto the precharge meter. The data-line precharge has the same
+gate and source but sits on the data lines, so it stays with the slice. The schematic slice is
+flattened to its devices first, so both versions of the slice are split the same way.
 
-The deck runs with the default sparse solver instead of KLU. With KLU and the 19 meters, a
-5-access run had not finished after 40 minutes, while without KLU it takes under 3 minutes.
+The deck runs with the default sparse solver instead of KLU, and the bench fails if ngspice
+reports another solver. With KLU and the 19 meters of the first version of the deck, a 5-access
+run had not finished after 40 minutes, while without KLU it takes under 3 minutes.
 
-We take the mean of the second and third reads, because those change every Q bit (one rising, one
-falling) as every read of the pattern does. The sum of the meters matches the main supply's
-charge to 0.1 fJ. On the schematic slice the mean is 2.290 pJ, 1.5% under the 2.3246 pJ that the
-pattern bench gave in CI on the same design, so the short deck reads a little low.
+We take the mean of the second and third reads over the pattern bench's window (one 10 ns
+period from each read's clock edge), because those change every Q bit (one rising, one
+falling) as every read of the pattern does. The bench also checks that the reads return their
+words and that the sum of the meters matches the main supply's charge within 0.5 fJ. On the
+schematic slice the mean is 2.290 pJ, 1.5% under the 2.3246 pJ that the pattern bench gave in CI
+on the same design, so the short deck reads a little low.
 
 Energy per read at tt, 1.2 V, 27 C, code 0
 ------------------------------------------
