@@ -147,6 +147,62 @@ before), with 203 mV of split at code 0 (204 mV before) and 2.329 ns clock-to-da
 before). The registers, the WLEN drivers and the row decoder move as with the drawn slice, and
 the column slices lose 0.025 pJ because DQ stays still in a read.
 
+The committed deck on the present design
+----------------------------------------
+
+The four columns above come from the first version of the deck, which was generated in a
+scratch folder. ``make energy`` ran the committed generator at tt, 1.2 V, 27 C, code 0 (run of
+2026-12-25 at commit a7e4bc9). It ran the present design, which holds both changes below, with
+the drawn slice extracted and every other block schematic. The deck held 17 meters over 1,733
+elements and took 2.2 minutes of one core (122 s of transient analysis). Its rows are the plan's.
+
+.. list-table:: Read energy (pJ) in the plan's rows, short deck, drawn slice
+   :header-rows: 1
+
+   * - Row
+     - With WLEN per group (above)
+     - ``make energy``
+   * - Clock, clock gates and 18 registers
+     - 0.163
+     - 0.163
+   * - Start pulse, access state, write gates and the end of access
+     - 0.195
+     - 0.194
+   * - WLEN, row decoder and wordline drivers
+     - 0.232
+     - 0.232
+   * - PRE_N, read gates, sense state and SAE_N drivers
+     - 0.630
+     - 0.631
+   * - Replica, chain, taps and completion
+     - 0.212
+     - 0.212
+   * - Bitline restore
+     - 0.450
+     - 0.450
+   * - Column slices and output latches
+     - 0.576
+     - 0.576
+   * - Total
+     - 2.459
+     - 2.459
+
+Each figure of the first column is the sum of the rows above that make up the plan's row. Every
+meter agrees with its row of the last column of the table above within 1 fJ, with the operation gates (WE_N, A0_N,
+READ and WRITE) counted with the write gates and the end of access. The array's own supply takes
+0.1 fJ and the write timer less. The meters add up to the main supply's charge within 0.0001 fJ.
+The deck also gives 111.45 mV of split at SAE (the smallest bit, mean of the two reads) and
+2.541 ns clock-to-data (mean of the two reads), as the WLEN section below records. A second run
+with the meters in another order changed no figure by more than 0.6 fJ, and a rerun of the same
+deck repeated every figure.
+
+The same generator with the schematic slice (bench energy_blocks_schematic of
+benches/outside_ci.toml, run of 2026-12-25 with the same generator, 2.2 minutes) flattens
+spice/column_slice.sp to its devices and finds its four bitline precharge PMOS in the precharge
+cells. It gives 1.977 pJ, 202.8 mV of split and 2.328 ns clock-to-data, where the first version
+gave 1.977 pJ, 203 mV and 2.329 ns on the same design. Its rows are 0.162, 0.195, 0.232, 0.467,
+0.212, 0.247 and 0.462 pJ in the order of the table.
+
 What the drawn slice adds
 -------------------------
 

@@ -83,6 +83,7 @@ Open items are in signoff/pending. The largest are the read energy (2.48 pJ, whe
 | `make trim` | Synthesises the trim engine in Yosys, runs its Icarus testbench against the real-number model (trim_logic, also in CI), then plays the engine's full search on the transistor macro at tt, 0.9 V, 27 C with the extracted slice and replays the words read into the RTL. Results are in doc/trim.rst. |
 | `make model` | Compiles the model and runs the model bench at typ, slow and fast: the generator's block runs, the transistor macro's read at every code and the model on the same accesses, printing ctd_error_pct. Results are in doc/model.rst. |
 | `make timing` | Searches the input setup and hold of every input at typ, slow, fast, sf and fs on the control's input stage, checks the slow figures on the whole macro, bisects the minimum cycle of a write followed by an opposite read at slow, typ and fast, and simulates the kit-cell chain for the tester period, outside CI. Results are in doc/timing.rst. |
+| `make energy` | Runs the metered short deck at typ, in which each block draws VDD through its own meter, and prints the read energy in the plan's rows, outside CI. Results are in doc/energy.rst. |
 | `make plots` | Draws the datasheet's plot of split against code and the read butterfly at fs, 0.9 V, 85 C. |
 
 
