@@ -188,13 +188,13 @@ elements and took 2.2 minutes of one core (122 s of transient analysis). Its row
      - 2.459
 
 Each figure of the first column is the sum of the rows above that make up the plan's row. Every
-meter agrees with its row of the last column of the table above within 1 fJ, with the operation gates (WE_N, A0_N,
-READ and WRITE) counted with the write gates and the end of access. The array's own supply takes
-0.1 fJ and the write timer less. The meters add up to the main supply's charge within 0.0001 fJ.
-The deck also gives 111.45 mV of split at SAE (the smallest bit, mean of the two reads) and
-2.541 ns clock-to-data (mean of the two reads), as the WLEN section below records. A second run
-with the meters in another order changed no figure by more than 0.6 fJ, and a rerun of the same
-deck repeated every figure.
+meter agrees with its row of the last column of the table above within 1 fJ, with the operation
+gates (WE_N, A0_N, READ and WRITE) counted with the write gates and the end of access. The
+array's own supply takes 0.1 fJ and the write timer less. The meters add up to the main supply's
+charge within 0.0001 fJ. The deck also gives 111.45 mV of split at SAE (the smallest bit, mean
+of the two reads) and 2.541 ns clock-to-data (mean of the two reads), as the WLEN section below
+records. A second run with the meters in another order changed no figure by more than 0.6 fJ,
+and a rerun of the same deck repeated every figure.
 
 The same generator with the schematic slice (bench energy_blocks_schematic of
 benches/outside_ci.toml, run of 2026-12-25 with the same generator, 2.2 minutes) flattens
