@@ -1,4 +1,5 @@
 * A small macro for the grouping of the read energy by block: control, array, one column slice
+* Never simulated, so each device keeps the size of the cell it stands for.
 .subckt inverter A Y VDD VSS
 xp Y A VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 xn Y A VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
