@@ -9,27 +9,38 @@ and integrate each source's current over the same window.
 How the figures were made
 -------------------------
 
-The short deck is a copy of the whole macro with the same cells, supply ramp, stimulus
-generator and probe as the whole-macro benches, at the pattern's access tolerance for 1.2 V
-(5e-4). It writes 0xFF and 0x00 into the far row (addresses 30 and 31) and then reads 30, 31
-and 30 again at code 0. Only the supply pins of the instances were changed: the control's
-instances were split into groups by their supply, and the sense timer, the completion tree, the
-row decoder, the array, the bitline precharge, the rest of the column slices and the output
-latches each got their own meter. The deck is generated in a scratch folder and is not part of
-the project.
+The short deck is the whole macro with the same cells, supply ramp, stimulus generator and
+probe as the whole-macro benches, at the pattern's access tolerance for 1.2 V (5e-4). It writes
+0xFF and 0x00 into the far row (addresses 30 and 31) and then reads 30, 31 and 30 again at
+code 0. Only the supply pins of the instances are changed, so that each block draws VDD through
+its own 0 V source.
+
+``make energy`` writes and runs the deck at typ (benches/energy_blocks.py, run through
+``signoff sim`` as the bench energy_blocks of benches/outside_ci.toml, so the corner's header
+and the cells come from signoff). The generator reads spice/bowlatch.sp and the files it
+includes, splits the control, the sense timer and the column slice into groups, and gives each
+group its own meter. A table of instance and subcircuit names in the generator assigns every
+element. An element that no group takes, or that two groups take, stops the run, so a changed
+netlist is never metered silently wrong. The groups are listed per element in groups.txt in the
+run folder.
 
 For the drawn slice, the deck takes the extracted slice with its well junctions (the netlist
-that ``make all`` writes from the layout) in all eight places. Its four bitline precharge PMOS
-are found by their gate (PRE_N) and their source (VDD) and moved onto the precharge meter, so
-both versions of the slice are split the same way.
+that ``make all`` writes from the layout) in all eight places. The slice is split device by
+device. Its four bitline precharge PMOS are found by their gate (PRE_N), VDD on one side and a
+bitline on the other, and moved onto the precharge meter. The data-line precharge has the same
+gate and source but sits on the data lines, so it stays with the slice. The schematic slice is
+flattened to its devices first, so both versions of the slice are split the same way.
 
-The deck runs with the default sparse solver instead of KLU. With KLU and the 19 meters, a
-5-access run had not finished after 40 minutes, while without KLU it takes under 3 minutes.
+The deck runs with the default sparse solver instead of KLU, and the bench fails if ngspice
+reports another solver. With KLU and the 19 meters of the first version of the deck, a 5-access
+run had not finished after 40 minutes, while without KLU it takes under 3 minutes.
 
-We take the mean of the second and third reads, because those change every Q bit (one rising, one
-falling) as every read of the pattern does. The sum of the meters matches the main supply's
-charge to 0.1 fJ. On the schematic slice the mean is 2.290 pJ, 1.5% under the 2.3246 pJ that the
-pattern bench gave in CI on the same design, so the short deck reads a little low.
+We take the mean of the second and third reads over the pattern bench's window (one 10 ns
+period from each read's clock edge), because those change every Q bit (one rising, one
+falling) as every read of the pattern does. The bench also checks that the reads return their
+words and that the sum of the meters matches the main supply's charge within 0.5 fJ. On the
+schematic slice the mean is 2.290 pJ, 1.5% under the 2.3246 pJ that the pattern bench gave in CI
+on the same design, so the short deck reads a little low.
 
 Energy per read at tt, 1.2 V, 27 C, code 0
 ------------------------------------------
@@ -135,6 +146,62 @@ With the schematic slice, the design with both changes gives 1.977 pJ in the sam
 before), with 203 mV of split at code 0 (204 mV before) and 2.329 ns clock-to-data (2.326 ns
 before). The registers, the WLEN drivers and the row decoder move as with the drawn slice, and
 the column slices lose 0.025 pJ because DQ stays still in a read.
+
+The committed deck on the present design
+----------------------------------------
+
+The four columns above come from the first version of the deck, which was generated in a
+scratch folder. ``make energy`` ran the committed generator at tt, 1.2 V, 27 C, code 0 (run of
+2026-12-25 at commit a7e4bc9). It ran the present design, which holds both changes below, with
+the drawn slice extracted and every other block schematic. The deck held 17 meters over 1,733
+elements and took 2.2 minutes of one core (122 s of transient analysis). Its rows are the plan's.
+
+.. list-table:: Read energy (pJ) in the plan's rows, short deck, drawn slice
+   :header-rows: 1
+
+   * - Row
+     - With WLEN per group (above)
+     - ``make energy``
+   * - Clock, clock gates and 18 registers
+     - 0.163
+     - 0.163
+   * - Start pulse, access state, write gates and the end of access
+     - 0.195
+     - 0.194
+   * - WLEN, row decoder and wordline drivers
+     - 0.232
+     - 0.232
+   * - PRE_N, read gates, sense state and SAE_N drivers
+     - 0.630
+     - 0.631
+   * - Replica, chain, taps and completion
+     - 0.212
+     - 0.212
+   * - Bitline restore
+     - 0.450
+     - 0.450
+   * - Column slices and output latches
+     - 0.576
+     - 0.576
+   * - Total
+     - 2.459
+     - 2.459
+
+Each figure of the first column is the sum of the rows above that make up the plan's row. Every
+meter agrees with its row of the last column of the table above within 1 fJ, with the operation
+gates (WE_N, A0_N, READ and WRITE) counted with the write gates and the end of access. The
+array's own supply takes 0.1 fJ and the write timer less. The meters add up to the main supply's
+charge within 0.0001 fJ. The deck also gives 111.45 mV of split at SAE (the smallest bit, mean
+of the two reads) and 2.541 ns clock-to-data (mean of the two reads), as the WLEN section below
+records. A second run with the meters in another order changed no figure by more than 0.6 fJ,
+and a rerun of the same deck repeated every figure.
+
+The same generator with the schematic slice (bench energy_blocks_schematic of
+benches/outside_ci.toml, run of 2026-12-25 with the same generator, 2.2 minutes) flattens
+spice/column_slice.sp to its devices and finds its four bitline precharge PMOS in the precharge
+cells. It gives 1.977 pJ, 202.8 mV of split and 2.328 ns clock-to-data, where the first version
+gave 1.977 pJ, 203 mV and 2.329 ns on the same design. Its rows are 0.162, 0.195, 0.232, 0.467,
+0.212, 0.247 and 0.462 pJ in the order of the table.
 
 What the drawn slice adds
 -------------------------
