@@ -86,9 +86,10 @@ One high               6        4.91             29.5
 Both low               9        4.42             39.8
 =====================  =======  ===============  ================
 
-The decoder also holds a column select, two inverters that drive the drivers' second input
-(SEL0 and SEL1 from the registered A0) and a small inverter for the complement. Each has one
-device off.
+The decoder also holds a column select, two small inverters that drive SEL0 and SEL1 from the
+registered A0 and one for the complement, and a WLEN gate for each column of each group of four
+rows (a NAND3 and an inverter with a 1.5/0.25 um PMOS), eight in all. Each select inverter has
+one device off, and each group inverter's PMOS is off.
 
 Summary
 -------
@@ -97,20 +98,21 @@ The sixteen-driver decoder counted 78.7 nA for the drivers and 9.0 nA for the tw
 87.7 nA in all, and its transient at the fast corner drew 93.0 nA, plus 12.2 nA once the WLEN
 gate for each group of four rows (a NAND2 and an inverter with a 3/0.25 um PMOS) was added.
 
-The decoder with 32 drivers and the column select, run alone at the fast corner with WLEN low
-and row address 4 and each wordline loaded with its 16 access gates and wire
-(``signoff sim benches/outside_ci.toml decoder_standby --corner fast``, schematic, averaged
-from 15 ns to 20 ns), draws 112.6 nA. That is 7.4 nA more than before. We have not split the
-difference by device. The column select's three off devices account for part of it, and the
-count below takes the drivers as before and adds about 4 nA for the select. The line is now
-13% over its 100 nA budget, and the macro's standby figure is the pattern bench's at the fast
-corner (README).
+The decoder with 32 drivers, the column select and eight group gates, run alone at the fast
+corner with WLEN low and row address 4 and each wordline loaded with its 16 access gates and
+wire (``signoff sim benches/outside_ci.toml decoder_standby --corner fast``, schematic, averaged
+from 15 ns to 20 ns), draws 106.1 nA, 0.9 nA more than before. The eight group inverters have
+half the PMOS width of the four before, so the group gates leak as they did, and the column
+select's three small off devices make up most of the rest. A first form with four group gates
+and the column select on every driver's second input drew 112.6 nA, and it spent 0.07 pJ more a
+read in the select lines (doc/energy.rst). The line is 6% over its 100 nA budget, and the macro's
+standby figure is the pattern bench's at the fast corner (README).
 
 ==================================  ===========  ==============  ==========
 Line                                Count (nA)   Transient (nA)  Budget (nA)
 ==================================  ===========  ==============  ==========
 256 bitcells                        349          366             450
-Row decoder and wordline drivers    about 92     112.6           100
+Row decoder and wordline drivers    about 90     106.1           100
 ==================================  ===========  ==============  ==========
 
 Runs
