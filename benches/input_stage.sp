@@ -2,8 +2,8 @@
 
 xcontrol clk cs we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 trim0 trim1 trim2 resolved sae write_end
 + pre_n wlen rsel_n0 rsel_n1 wsel0 wsel1 wen sae_n ra1 ra2 ra3 ra4 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7
-+ tq0 tq1 tq2 wlen_early wstart vdd 0 control
-xsense wlen_early tq0 tq1 tq2 sae vdd 0 sense_timer
++ tq0 tq1 tq2 wlen_early wstart pulse_done vdd 0 control
+xsense wlen_early tq0 tq1 tq2 sae pulse_done vdd 0 sense_timer
 xwrite wstart write_end vdd 0 write_timer
 xdecoder ra1 ra2 ra3 ra4 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 row_decoder
 

@@ -1,9 +1,10 @@
-* Front end of the model's generator: start-up at reltol 1e-5 as in macro_probe.sp, then the read.
+* Front end of the model's generator: start-up at reltol 1e-5 as in macro_probe.sp, then the reads.
+* model/extract.py puts its traces in place of TRACES.
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(clk) v(xmem.wl15) v(xmem.wlen_early) v(xmem.xcontrol.active) v(xmem.sae)
+save TRACES
 option reltol=1e-5
 stop when time > 50n
 run
@@ -11,5 +12,5 @@ delete all
 option reltol=$&access_reltol
 resume
 rusage totiter traniter tranpoints trantime
-wrdata front.txt v(clk) v(xmem.wl15) v(xmem.wlen_early) v(xmem.xcontrol.active) v(xmem.sae)
+wrdata front.txt TRACES
 .endc

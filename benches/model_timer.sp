@@ -9,14 +9,14 @@
 vdd vdd 0 {vdd}
 
 * TRIM as the registers hold it, code k on timer k
-xtimer0 wlen_early 0 0 0 sae0 vdd 0 sense_timer
-xtimer1 wlen_early vdd 0 0 sae1 vdd 0 sense_timer
-xtimer2 wlen_early 0 vdd 0 sae2 vdd 0 sense_timer
-xtimer3 wlen_early vdd vdd 0 sae3 vdd 0 sense_timer
-xtimer4 wlen_early 0 0 vdd sae4 vdd 0 sense_timer
-xtimer5 wlen_early vdd 0 vdd sae5 vdd 0 sense_timer
-xtimer6 wlen_early 0 vdd vdd sae6 vdd 0 sense_timer
-xtimer7 wlen_early vdd vdd vdd sae7 vdd 0 sense_timer
+xtimer0 wlen_early 0 0 0 sae0 pulse_done0 vdd 0 sense_timer
+xtimer1 wlen_early vdd 0 0 sae1 pulse_done1 vdd 0 sense_timer
+xtimer2 wlen_early 0 vdd 0 sae2 pulse_done2 vdd 0 sense_timer
+xtimer3 wlen_early vdd vdd 0 sae3 pulse_done3 vdd 0 sense_timer
+xtimer4 wlen_early 0 0 vdd sae4 pulse_done4 vdd 0 sense_timer
+xtimer5 wlen_early vdd 0 vdd sae5 pulse_done5 vdd 0 sense_timer
+xtimer6 wlen_early 0 vdd vdd sae6 pulse_done6 vdd 0 sense_timer
+xtimer7 wlen_early vdd vdd vdd sae7 pulse_done7 vdd 0 sense_timer
 
 .include timer_stimulus.sp
 .include timer_copies.sp

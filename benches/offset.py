@@ -14,7 +14,7 @@ CONTROL = ROOT / "spice" / "control.sp"
 
 # The control's sense-enable and read-gate instances, its access state with the completion
 # gates that end a read, and every net that the bench provides them
-SENSE_PATH = ["xsense_set", "xsense", "xsense_hold", "xsae_n", "xopen", "xrsel0", "xrsel1", "xsensing"]
+SENSE_PATH = ["xsense_set", "xsense", "xsense_hold", "xsae_n", "xopen", "xrsel0", "xrsel1"]
 ACCESS_STATE = ["xactive_set", "xactive_hold", "xactive_n1", "xactive_n2", "xactive_n", "xactive_bias",
                 "xidle", "xidle_fast", "xbusy", "xread", "xidle_late1", "xidle_late2", "xpre",
                 "xread_done", "xdone", "xreset"]
@@ -23,7 +23,7 @@ ACCESS_STATE = ["xactive_set", "xactive_hold", "xactive_n1", "xactive_n2", "xact
 COMPLETION = ["xpending0", "xpair0", "xquad0", "xall"]
 COMPLETION_NETS = {"out0": "out", "outb0": "outb"}
 BENCH_NETS = {"sae", "active", "busy", "read", "we_n", "pre_n", "a0_n", "a0_q", "vdd", "vss",
-              "sense_set_n", "sense_hold_n", "sense", "sae_n", "open", "rsel_n0", "rsel_n1", "sensing",
+              "sense_set_n", "sense_hold_n", "sense", "sae_n", "open", "rsel_n0", "rsel_n1",
               "set_n", "active_n", "active_stack", "reset_n", "idle", "idle_fast", "we_q", "idle_late1",
               "idle_late", "resolved", "read_done_n", "run_write", "done",
               "out", "outb", "pending0", "pending1", "pair0", "pair1", "quad0_n", "quad1_n"}

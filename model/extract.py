@@ -64,29 +64,33 @@ def control_cards(text, subckt, names, rename, suffix=""):
     return lines
 
 
+TIMER_LOADS = ["xsense_set", "xopen", "xrsel0", "xrsel1", "xwlen", "xend_set"]
+
+
 def timer_copies(control):
-    """For each code: the gates on SAE and OPEN, in the read state."""
+    """For each code: the gates on SAE, OPEN and PULSE_DONE, in the read state."""
     lines = ["* copied from spice/control.sp by model/extract.py"]
     for code in range(CODES):
-        rename = {"sae": f"sae{code}",
+        rename = {"sae": f"sae{code}", "pulse_done": f"pulse_done{code}",
                   "active": "vdd", "we_n": "vdd", "sense_set_n": f"sense_set_n{code}", "sense": "0",
-                  "open": f"open{code}", "sensing": f"sensing{code}", "read": "vdd", "pre_n": "vdd",
+                  "open": f"open{code}", "read": "vdd", "pre_n": "vdd",
                   "a0_n": "vdd", "a0_q": "0", "rsel_n0": f"rsel_n0_{code}", "rsel_n1": f"rsel_n1_{code}",
+                  "wlen_n": "0", "wlen": f"wlen{code}", "end_set_n": f"end_set_n{code}",
                   "vdd": "vdd", "vss": "0"}
-        lines += control_cards(control, "control", ["xsense_set", "xopen", "xsensing", "xrsel0", "xrsel1"],
-                               rename, f"_{code}")
+        lines += control_cards(control, "control", TIMER_LOADS, rename, f"_{code}")
     return "\n".join(lines) + "\n"
 
 
 # The control's access state and sense path from ACTIVE and SAE on, with every gate that loads
-# them (the write gates, the end of access, the wordline stop), as a read drives them.
+# them (the write gates, the end of access, the wordline's end state), as a read drives them.
 SLICE_PATH = ["xidle", "xidle_fast", "xbusy", "xread", "xwrite", "xidle_late1", "xidle_late2", "xpre", "xa0_n",
               "xwsel0_n", "xwsel0", "xwsel1_n", "xwsel1", "xwen_n", "xwen", "xwstart", "xsense_set", "xsense",
-              "xsense_hold", "xsae_n", "xopen", "xsensing", "xstop_read", "xread_done", "xdone", "xrsel0", "xrsel1"]
+              "xsense_hold", "xsae_n", "xopen", "xend_set", "xend", "xend_hold", "xread_done", "xdone",
+              "xrsel0", "xrsel1"]
 SLICE_NETS = ["active", "idle", "idle_fast", "busy", "we_q", "we_n", "read", "write", "idle_late1", "idle_late",
               "pre_n", "a0_q", "a0_n", "wsel0_n", "wsel0", "wsel1_n", "wsel1", "wen_n", "wen", "wstart", "sae",
-              "sense_set_n", "sense_hold_n", "sense", "sae_n", "open", "sensing", "run_read", "resolved",
-              "read_done_n", "run_write", "done", "rsel_n0", "rsel_n1"]
+              "sense_set_n", "sense_hold_n", "sense", "sae_n", "open", "pulse_done", "end_set_n", "end",
+              "end_hold_n", "resolved", "read_done_n", "run_write", "done", "rsel_n0", "rsel_n1"]
 
 
 def slice_copies(control, macro):
@@ -208,13 +212,32 @@ def tap_steps(delays):
 # front end
 
 def front_accesses():
-    """The far row's two words written, then the first read at code 0, as the model bench starts.
-    The read's row is already selected, so its wordline does not wait on the row decoder."""
+    """The far row's two words written, then the first read at code 0, as the model bench starts, and
+    the same word read again at code 7 for the shortest wordline pulse. The first read's row is
+    already selected, so its wordline does not wait on the row decoder."""
     one, zero = trim.words()
-    return [Access(True, trim.ONE, one), Access(True, trim.ZERO, zero), Access(False, trim.ZERO, zero, 0)]
+    return [Access(True, trim.ONE, one), Access(True, trim.ZERO, zero), Access(False, trim.ZERO, zero, 0),
+            Access(False, trim.ZERO, zero, CODES - 1)]
 
 
 FRONT_READ = 2
+PULSE_READ = 3
+
+# The read row's wordline at its driver, and its far end, where the shortest pulse is judged
+FRONT_WORDLINE = "xmem.wl15"
+PULSE_WORDLINE = "xmem.wl15"
+# the sense timer's chain node behind PULSE_DONE
+PULSE_NODE = "xmem.xsense.chain10"
+
+# The word read sits in column 1 and its bits are 0, so BL1 carries the read in each slice and
+# BLB0, in the unselected column, discharges alongside.
+SELECTED_BITLINE = "xmem.bl1"
+UNSELECTED_BITLINE = "xmem.blb0"
+CLOSING_GATE = "xmem.rsel_n1"
+
+FRONT_TRACES = ["clk", "vdd", "xmem.wlen_early", "xmem.xcontrol.active", "xmem.sae", "xmem.sae_n", "xmem.wlen",
+                "xmem.pulse_done", "xmem.xsense.replica_wl", PULSE_NODE, CLOSING_GATE, SELECTED_BITLINE, UNSELECTED_BITLINE,
+                "xmem.xslice0.dl", "xmem.xslice0.dlb"]
 
 
 def front_deck(folder):
@@ -242,9 +265,14 @@ def front_deck(folder):
         f".tran 50p {sequence.edge_time(len(accesses)) * 1e9:.4f}n 0 1n",
         f".csparam access_reltol={trim.ACCESS_RELTOL}",
         supply_and_loads,
-        (BENCHES / "model_front.ctl").read_text(),
+        (BENCHES / "model_front.ctl").read_text().replace("TRACES", front_vectors()),
         ".end",
     ]) + "\n"
+
+
+def front_vectors():
+    names = list(dict.fromkeys([FRONT_WORDLINE, PULSE_WORDLINE] + FRONT_TRACES))
+    return " ".join(f"v({name})" for name in names) + " i(vsup)"
 
 
 def edge_crossing(table, name, level, rising, start, stop=math.inf):
@@ -273,26 +301,83 @@ def front_timing(table, vdd):
     """Clock to wordline, the replica's lead, and the times and shapes of the edges that the timer and
     slice decks replay (s, V)."""
     edge = edge_crossing(table, "clk", vdd / 2, True, sequence.edge_time(FRONT_READ) - sequence.PERIOD / 4)
-    wordline = edge_crossing(table, "xmem.wl15", vdd / 2, True, edge)
+    wordline = edge_crossing(table, FRONT_WORDLINE, vdd / 2, True, edge)
     early = edge_crossing(table, "xmem.wlen_early", vdd / 2, True, edge)
     active = edge_crossing(table, "xmem.xcontrol.active", vdd / 2, True, edge)
     sense = edge_crossing(table, "xmem.sae", vdd / 2, True, early)
-    wordline_fall = edge_crossing(table, "xmem.wl15", vdd / 2, False, wordline)
+    wordline_fall = edge_crossing(table, FRONT_WORDLINE, vdd / 2, False, wordline)
     sense_fall = edge_crossing(table, "xmem.sae", vdd / 2, False, sense)
+    shortest = wordline_pulse(table, vdd, FRONT_WORDLINE)
     return {
         "clock_to_wordline": wordline - edge,
         "wordline_lead": wordline - early,
         "active_to_wordline": wordline - active,
         "sense_to_wordline_fall": wordline_fall - sense,
         "wordline_fall_to_sense_fall": sense_fall - wordline_fall,
+        "shortest_wordline": shortest["width"],
         "shapes": {
             "early": edge_shape(table, "xmem.wlen_early", early, True, vdd),
             "active": edge_shape(table, "xmem.xcontrol.active", active, True, vdd),
-            "wordline": edge_shape(table, "xmem.wl15", wordline, True, vdd),
-            "wordline_fall": edge_shape(table, "xmem.wl15", wordline_fall, False, vdd),
+            "wordline": edge_shape(table, FRONT_WORDLINE, wordline, True, vdd),
+            "wordline_fall": edge_shape(table, FRONT_WORDLINE, wordline_fall, False, vdd),
             "sense": edge_shape(table, "xmem.sae", sense, True, vdd),
             "sense_fall": edge_shape(table, "xmem.sae", sense_fall, False, vdd),
         },
+    }
+
+
+def wordline_pulse(table, vdd, name=PULSE_WORDLINE):
+    """The code-7 read's pulse on the named wordline: its highest level before WLEN falls, as a fraction
+    of VDD, its width at half VDD (s), and how far the sense timer's end node comes after the replica
+    beyond the replica's lead plus the wordline's 10-90% rise (s). The peak stops at WLEN's fall
+    because the driver's turn-off kicks the wordline above VDD just before it falls."""
+    start = sequence.edge_time(PULSE_READ)
+    stop = start + sequence.PERIOD
+    time_axis, values = measure.signal(table, "time"), measure.signal(table, name)
+    replica = edge_crossing(table, "xmem.xsense.replica_wl", vdd / 2, True, start, stop)
+    driven = edge_crossing(table, FRONT_WORDLINE, vdd / 2, True, start, stop)
+    end_node = edge_crossing(table, PULSE_NODE, vdd / 2, True, replica, stop)
+    end = edge_crossing(table, "xmem.wlen", vdd / 2, False, replica, stop)
+    low = measure.crossing(time_axis, values, 0.1 * vdd, True, start, stop)
+    high = measure.crossing(time_axis, values, 0.9 * vdd, True, start, end)
+    rise = measure.crossing(time_axis, values, vdd / 2, True, start, end)
+    before_end = (time_axis >= start) & (time_axis <= end)
+    if low is None:
+        raise ExtractError(f"{name} never rose in the code-7 read")
+    # a wordline that never reaches 90% before WLEN falls counts its rise until then
+    rising = (high if high is not None else end) - low
+    found = {"peak": float(values[before_end].max()) / vdd, "width": 0.0,
+             "end_margin": (end_node - replica) - (driven - replica) - rising}
+    if rise is not None:
+        found["width"] = edge_crossing(table, name, vdd / 2, False, rise, stop) - rise
+    return found
+
+
+def read_figures(table, vdd):
+    """The code-0 read of the front end: the wordline's time above half VDD, the split that the read
+    gates hold (DL - DLB of slice 0 as SAE_N falls), the lowest selected and unselected bitline by the
+    gates' close (V), and the supply's energy over the read's period (J)."""
+    edge = sequence.edge_time(FRONT_READ)
+    stop = edge + sequence.PERIOD
+    time_axis = measure.signal(table, "time")
+    rise = edge_crossing(table, FRONT_WORDLINE, vdd / 2, True, edge, stop)
+    fall = edge_crossing(table, FRONT_WORDLINE, vdd / 2, False, rise, stop)
+    sense = edge_crossing(table, "xmem.sae", vdd / 2, True, edge, stop)
+    close = edge_crossing(table, CLOSING_GATE, vdd / 2, True, sense, stop)
+    sense_n = edge_crossing(table, "xmem.sae_n", vdd / 2, False, sense, stop)
+    split = measure.value_at(time_axis, measure.signal(table, "xmem.xslice0.dl"), sense_n) - \
+        measure.value_at(time_axis, measure.signal(table, "xmem.xslice0.dlb"), sense_n)
+    before = (time_axis >= edge) & (time_axis <= close)
+    inside = (time_axis >= edge) & (time_axis <= stop)
+    power = -measure.signal(table, "i(vsup)") * measure.signal(table, "vdd")
+    return {
+        "wordline_up": fall - rise,
+        "wordline_to_close": close - rise,
+        "close_to_wordline_fall": fall - close,
+        "held_split": split,
+        "selected_low": float(measure.signal(table, SELECTED_BITLINE)[before].min()),
+        "unselected_low": float(measure.signal(table, UNSELECTED_BITLINE)[before].min()),
+        "read_energy": float(numpy.trapezoid(power[inside], time_axis[inside])),
     }
 
 
@@ -351,7 +436,8 @@ def slice_stimulus(timing, wordline_to_sense, vdd):
         replay(points["active"], shapes["active"], start, "ACTIVE")
         wordline = start + timing["active_to_wordline"]
         sense = wordline + wordline_to_sense[code]
-        wordline_fall = sense + timing["sense_to_wordline_fall"]
+        # the wordline ends at the later of the sense enable and the timer's earliest end
+        wordline_fall = max(sense + timing["sense_to_wordline_fall"], wordline + timing["shortest_wordline"])
         sense_fall = wordline_fall + timing["wordline_fall_to_sense_fall"]
         replay(points["wl15"], shapes["wordline"], wordline, "WL15")
         replay(points["sae"], shapes["sense"], sense, "SAE")
@@ -535,7 +621,10 @@ def front_and_timer(folder, vdd, seconds):
     front = folder / "front"
     front.mkdir(parents=True, exist_ok=True)
     seconds["front end"] = run_deck(front, "front", front_deck(front))
-    timing = front_timing(measure.read_table(front / "front.txt"), vdd)
+    table = measure.read_table(front / "front.txt")
+    timing = front_timing(table, vdd)
+    timing["pulse"] = wordline_pulse(table, vdd)
+    timing["read"] = read_figures(table, vdd)
     seconds["sense timer"] = run_deck(folder / "timer", "timer", timer_deck(folder / "timer", timing))
     return timing, timer_delays(measure.read_table(folder / "timer" / "timer.txt"), vdd)
 

@@ -10,8 +10,8 @@
 .subckt bowlatch CLK CS WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 TRIM0 TRIM1 TRIM2 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDD VSS
 
 * control and timers
-xcontrol CLK CS WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 TRIM0 TRIM1 TRIM2 RESOLVED SAE WRITE_END PRE_N WLEN RSEL_N0 RSEL_N1 WSEL0 WSEL1 WEN SAE_N RA1 RA2 RA3 RA4 DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 TQ0 TQ1 TQ2 WLEN_EARLY WSTART VDD VSS control
-xsense WLEN_EARLY TQ0 TQ1 TQ2 SAE VDD VSS sense_timer
+xcontrol CLK CS WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 TRIM0 TRIM1 TRIM2 RESOLVED SAE WRITE_END PRE_N WLEN RSEL_N0 RSEL_N1 WSEL0 WSEL1 WEN SAE_N RA1 RA2 RA3 RA4 DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 TQ0 TQ1 TQ2 WLEN_EARLY WSTART PULSE_DONE VDD VSS control
+xsense WLEN_EARLY TQ0 TQ1 TQ2 SAE PULSE_DONE VDD VSS sense_timer
 xdone OUT0 OUTB0 OUT1 OUTB1 OUT2 OUTB2 OUT3 OUTB3 OUT4 OUTB4 OUT5 OUTB5 OUT6 OUTB6 OUT7 OUTB7 RESOLVED VDD VSS sense_done
 xwrite WSTART WRITE_END VDD VSS write_timer
 

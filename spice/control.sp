@@ -76,9 +76,26 @@ xmnp STACK2 PRE_N STACK3 VSS sg13_lv_nmos w=2.4u l=0.13u ng=1 m=1
 xmns STACK3 SELECT VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1 m=1
 .ends ctl_read_gate
 
+* WLEN gate, the inverse of WLEN_N or of SAE, PULSE_DONE and READ all high, so that the later of
+* SAE and PULSE_DONE ends a read's wordline through this one gate
+.subckt ctl_wordline_gate WLEN_N SAE PULSE_DONE READ WLEN VDD VSS
+xmpw WLEN WLEN_N UPPER VDD sg13_lv_pmos w=3u l=0.25u ng=1 m=1
+* WLEN rises through PULSE_DONE's PMOS, which is low at every start. SAE's stays small to keep
+* the sense enable's load down, and READ's only holds WLEN up in a write once PULSE_DONE is high.
+xmpd UPPER PULSE_DONE VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 m=1
+xmps UPPER SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+xmpr UPPER READ VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+* the old inverter's pull-down, for the end of a write and the idle state
+xmnw WLEN WLEN_N VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+* stack of 2 um, about the pull-down of the 1 um inverter; SAE, mostly the last to rise, on top
+xmns WLEN SAE STACK1 VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xmnd STACK1 PULSE_DONE STACK2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xmnr STACK2 READ VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+.ends ctl_wordline_gate
+
 .subckt control CLK CS WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 TRIM0 TRIM1 TRIM2 RESOLVED SAE WRITE_END
 + PRE_N WLEN RSEL_N0 RSEL_N1 WSEL0 WSEL1 WEN SAE_N RA1 RA2 RA3 RA4 DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7
-+ TQ0 TQ1 TQ2 WLEN_EARLY WSTART VDD VSS
++ TQ0 TQ1 TQ2 WLEN_EARLY WSTART PULSE_DONE VDD VSS
 
 * clock buffer
 * xclock2 drives only the CS register, the two enable latches and the start pulse
@@ -178,15 +195,21 @@ xwen WEN_N WEN VDD VSS ctl_inv wn=0.6u wp=4u lp=0.25u
 * The write timer starts with the driver, so that its delay is all overlap of WEN and the wordline.
 xwstart WEN_N WSTART VDD VSS ctl_inv wn=0.3u wp=0.9u lp=0.25u
 
-* Wordline enable, until the sense enable in a read or WRITE_END in a write. The start pulse
-* already waits for the registers, so the row address has crossed the predecoder before WLEN rises.
-xsensing OPEN SENSING VDD VSS ctl_inv wn=0.3u wp=0.6u lp=0.13u
-xstop_read SENSING WE_N RUN_READ VDD VSS ctl_nand2 wn=0.6u wp=0.6u lp=0.13u
+* Wordline enable, until WRITE_END in a write. In a read it ends at SAE or at PULSE_DONE from the
+* sense timer, whichever comes later, straight through the WLEN gate, and the end state holds it
+* from then on. The start pulse already waits for the registers, so the row address has crossed
+* the predecoder before WLEN rises.
 xstop_write WRITE_END RUN_WRITE VDD VSS ctl_inv wn=0.3u wp=0.6u lp=0.13u
-* 1 um, since WLEN_N drives only the WLEN inverter and the replica's copy
-xwlen_n ACTIVE RUN_READ RUN_WRITE WLEN_N VDD VSS ctl_nand3 wn=1u wp=1u lp=0.13u
-* four group gates of the row decoder, about 20 fF
-xwlen WLEN_N WLEN VDD VSS ctl_inv wn=1u wp=2.5u lp=0.25u
+* 1 um, since WLEN_N drives only the WLEN gate and the replica's copy
+xwlen_n ACTIVE RUN_WRITE END_HOLD_N WLEN_N VDD VSS ctl_nand3 wn=1u wp=1u lp=0.13u
+xwlen WLEN_N SAE PULSE_DONE READ WLEN VDD VSS ctl_wordline_gate
+
+* End state, set in a read once the sense state and PULSE_DONE are both up, and held until the
+* access ends. SAE and PULSE_DONE fall with the replica, which follows WLEN_N, so they stay up
+* until this state holds the wordline down.
+xend_set SENSE PULSE_DONE END_SET_N VDD VSS ctl_nand2 wn=0.3u wp=0.3u lp=0.13u
+xend END_SET_N END_HOLD_N END VDD VSS ctl_nand2 wn=0.3u wp=0.3u lp=0.13u
+xend_hold END ACTIVE END_HOLD_N VDD VSS ctl_nand2 wn=0.3u wp=0.3u lp=0.13u
 
 * The replica wordline takes its own copy of WLEN, which skips the row decoder's group gate and
 * so leads the wordline. The lead brings code 7 close to zero split. The copy is a weak inverter,

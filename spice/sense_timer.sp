@@ -1,6 +1,6 @@
 * Sense timer, a replica wordline followed by tracking stages and eight taps selected by TRIM
 
-.subckt sense_timer WLEN TRIM0 TRIM1 TRIM2 SAE VDD VSS
+.subckt sense_timer WLEN TRIM0 TRIM1 TRIM2 SAE PULSE_DONE VDD VSS
 
 * replica wordline, a selected driver and the load of one row
 xreplica VDD VDD WLEN REPLICA_WL VDD VSS wordline_driver
@@ -56,5 +56,16 @@ xtaps TAP0_N TAP1_N TAP2_N TAP3_N TAP4_N TAP5_N TAP6_N TAP7_N TRIM0 TRIM1 TRIM2 
 * cuts its standby leakage.
 xm2 SAE TAP_N VDD VDD sg13_lv_pmos w=1.2u l=0.18u ng=1 m=1
 xm3 SAE TAP_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+
+* Earliest end of a read's wordline. Two more stages after CHAIN8 place it a full wordline rise
+* after the row's wordline at every corner, so codes 6 and 7 still give the row a whole pulse.
+* The stages sit past the last tap and change no code's delay but code 0's, by one gate load.
+xstage9 CHAIN8 CHAIN9 VDD VSS delay_stage
+xstage10 CHAIN9 CHAIN10 VDD VSS delay_stage
+* minimum inverter on the chain, then the drive for the WLEN gate and the end state, about 6 fF
+xpulse_done1_p PULSE_DONE_N CHAIN10 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+xpulse_done1_n PULSE_DONE_N CHAIN10 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xpulse_done2_p PULSE_DONE PULSE_DONE_N VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+xpulse_done2_n PULSE_DONE PULSE_DONE_N VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
 
 .ends sense_timer

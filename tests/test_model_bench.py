@@ -526,3 +526,82 @@ def test_macro_analysis_time_known_answer(tmp_path):
 def test_macro_log_without_one_analysis_time_or_with_a_failure_fails(tmp_path, log):
     with pytest.raises(model.ModelBenchError):
         model.finish_macro(macro_folder(tmp_path, log), Finished(), Log())
+
+
+# front end: the wordline's end
+
+def ramp(time_axis, middle, rising, vdd, width=40e-12):
+    """A linear edge through middle, from 0 to VDD or back, width long."""
+    fraction = numpy.clip((time_axis - middle) / width + 0.5, 0.0, 1.0)
+    return vdd * (fraction if rising else 1.0 - fraction)
+
+
+def pulse_table(vdd, replica, rise, node, end, fall, kick=0.0):
+    """The code-7 read of the front end with the replica, the wordline, the timer's end node and WLEN's
+    fall at the given times from the read's edge; the wordline kicks above VDD just before it falls."""
+    edge = sequence.edge_time(extract.PULSE_READ)
+    time_axis = numpy.arange(edge - 1e-9, edge + sequence.PERIOD, 5e-12)
+    wordline = numpy.minimum(ramp(time_axis, edge + rise, True, vdd), ramp(time_axis, edge + fall, False, vdd))
+    wordline += kick * ((time_axis > edge + fall - 60e-12) & (time_axis < edge + fall - 20e-12))
+    return {
+        "time": time_axis,
+        extract.FRONT_WORDLINE: wordline,
+        extract.PULSE_WORDLINE: wordline,
+        "xmem.xsense.replica_wl": ramp(time_axis, edge + replica, True, vdd),
+        extract.PULSE_NODE: ramp(time_axis, edge + node, True, vdd),
+        "xmem.wlen": ramp(time_axis, edge + end, False, vdd),
+    }
+
+
+def test_wordline_pulse_known_answer():
+    found = extract.wordline_pulse(pulse_table(1.2, 1.2e-9, 1.4e-9, 1.55e-9, 1.7e-9, 2.0e-9, kick=0.1), 1.2)
+    assert found["peak"] == pytest.approx(1.0)
+    assert found["width"] == pytest.approx(0.6e-9, abs=6e-12)
+    # the node comes 0.35 ns after the replica, the lead is 0.2 ns and the 10-90% rise 32 ps
+    assert found["end_margin"] == pytest.approx(0.35e-9 - 0.2e-9 - 32e-12, abs=6e-12)
+
+
+def test_wordline_pulse_cut_short_has_a_low_peak():
+    found = extract.wordline_pulse(pulse_table(1.2, 1.2e-9, 1.4e-9, 1.3e-9, 1.39e-9, 1.42e-9), 1.2)
+    assert found["peak"] < 0.3
+    assert found["width"] == 0.0
+    assert found["end_margin"] < 0
+
+
+def test_wordline_pulse_without_a_wordline_fails():
+    table = pulse_table(1.2, 1.2e-9, 1.4e-9, 1.55e-9, 1.7e-9, 2.0e-9)
+    table[extract.PULSE_WORDLINE] = numpy.zeros_like(table["time"])
+    with pytest.raises(extract.ExtractError):
+        extract.wordline_pulse(table, 1.2)
+
+
+def test_timer_copies_load_sae_and_the_end_with_their_gates():
+    lines = extract.timer_copies((ROOT / "spice" / "control.sp").read_text()).splitlines()[1:]
+    assert len(lines) == len(extract.TIMER_LOADS) * extract.CODES
+    wordline_gate = [line.split() for line in lines if line.startswith("xwlen_3 ")]
+    assert wordline_gate == [["xwlen_3", "0", "sae3", "pulse_done3", "vdd", "wlen3", "vdd", "0", "ctl_wordline_gate"]]
+
+
+def test_slice_copies_cover_the_end_state():
+    lines = extract.slice_copies((ROOT / "spice" / "control.sp").read_text(),
+                                 (ROOT / "spice" / "bowlatch.sp").read_text()).splitlines()
+    names = [line.split()[0] for line in lines if not line.startswith("*")]
+    assert {"xend_set", "xend", "xend_hold"} <= set(names)
+
+
+def test_slice_wordline_ends_no_sooner_than_the_shortest_pulse():
+    shape = [(-20e-12, 0.0), (0.0, 0.6), (20e-12, 1.2)]
+    fall = [(-20e-12, 1.2), (0.0, 0.6), (20e-12, 0.0)]
+    timing = {"active_to_wordline": 1e-9, "sense_to_wordline_fall": 0.3e-9, "wordline_fall_to_sense_fall": 0.2e-9,
+              "shortest_wordline": 0.6e-9,
+              "shapes": {"active": shape, "wordline": shape, "wordline_fall": fall, "sense": shape, "sense_fall": fall}}
+    delays = [0.5e-9 - 0.05e-9 * code for code in range(extract.CODES)]
+    text = extract.slice_stimulus(timing, delays, 1.2)
+    tokens = " ".join(line[1:] for line in text.split("vwl15 ")[1].split("rwl15")[0].splitlines()[1:-1]).split()
+    times = [float(token[:-1]) * 1e-9 for token in tokens[0::2]]
+    levels = [float(token) for token in tokens[1::2]]
+    middles = [moment for moment, level in zip(times, levels) if level == 0.6]
+    widths = [fall_time - rise_time for rise_time, fall_time in zip(middles[0::2], middles[1::2])]
+    reads = extract.slice_reads()
+    for (code, _), width in zip(reads, widths):
+        assert width == pytest.approx(max(delays[code] + 0.3e-9, 0.6e-9), abs=1e-13)

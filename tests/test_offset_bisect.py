@@ -239,7 +239,6 @@ xsae_n SENSE SAE_N VDD VSS ctl_inv
 xopen SAE SENSE OPEN VDD VSS ctl_nor2 wn=2.5u wp=1.5u lp=0.13u
 xrsel0 READ PRE_N A0_N OPEN RSEL_N0 VDD VSS ctl_read_gate
 xrsel1 READ PRE_N A0_Q OPEN RSEL_N1 VDD VSS ctl_read_gate
-xsensing OPEN SENSING VDD VSS ctl_inv wn=0.3u wp=0.6u lp=0.13u
 xother CLK CLOCK_N VDD VSS ctl_inv
 .ends control
 """
