@@ -517,3 +517,30 @@ The first whole-macro run of the input window at slow failed one read with 8 wro
 read was at code 7, which reads wrong at slow by design (see the split table record), so the
 miss came from the bench, not from the inputs' window. The bench now keeps TRIM at code 5 or
 below, and the same window then read every word right.
+
+Wordline end from code 6's node came too early
+----------------------------------------------
+
+The first PULSE_DONE was an inverter on TAP6_N, the inverse of CHAIN2. At typ it rose at the
+wordline's own half-VDD crossing, 0.17 ns after the replica, where the replica's lead plus the
+wordline's rise is 0.27 ns, and its 1.2 um of gate on the minimum tap inverter made code 6
+27 ps slower. The whole chain to CHAIN8 spans only about 0.3 ns at typ, so no tap node is late
+enough. PULSE_DONE now comes from two more stages after CHAIN8 (CHAIN10), past every tap.
+
+Wider group gate slowed the wordline's rise
+-------------------------------------------
+
+To shorten the row decoder's 0.30 ns from WLEN's fall to the wordline's, the group gate's NAND
+pull-up on WLEN was widened to 2 um and its inverter's pull-down to 2.5 um, with the WLEN gate's
+pull-down stack at 2.5 um (front-end deck at typ). The wordline fell 0.08 ns sooner after WLEN,
+but it rose 59 ps later, and the code-0 split fell by 10 mV. The group gate keeps its sizes and
+the stack is 2 um.
+
+Wordline peak read above VDD
+----------------------------
+
+The first pulse check took the far end's highest level over the whole read at code 7 and gave
+1.07 of VDD at typ. When the driver's NAND3 output rises at the end, it kicks the wordline up
+through the output stage's gate-drain capacitance just before the pull-down takes it, so the
+peak hid whether the rise had finished. The check now takes the highest level before WLEN
+falls.

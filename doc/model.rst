@@ -103,9 +103,10 @@ Front end (``benches/model_front.ctl`` on the supply ramp and loads of
 ``benches/macro_probe.sp``)
    The macro with its array cut to the far row (row 15) and that row's bitline and wordline
    wires, from a supply ramp. It writes the far row's two words and then reads the zeros at
-   code 0, as the model bench does, so the read's row is already selected. It gives clock to
-   wordline, the replica wordline's lead over the row's wordline, ACTIVE to wordline, and the
-   shapes of the WLEN_EARLY, ACTIVE, wordline and SAE edges. A read whose row changes came
+   code 0, as the model bench does, so the read's row is already selected, and once more at
+   code 7. It gives clock to wordline, the replica wordline's lead over the row's wordline,
+   ACTIVE to wordline, the shapes of the WLEN_EARLY, ACTIVE, wordline and SAE edges, and from
+   the read at code 7 the shortest wordline pulse. A read whose row changes came
    about 0.1 ns later at typ (1.407 ns against 1.303 ns in two development runs of this deck),
    because its wordline waits on the row decoder, and the model does not carry that difference.
 Sense timer (``benches/model_timer.sp``)
@@ -117,8 +118,10 @@ Slice (``benches/model_slice.sp``)
    slices on ideal copies of slice 0's bitlines so that every control line carries its eight
    slices, the output latches and the completion tree. The control's access state and sense path
    are copied from ``spice/control.sp`` with every gate that loads them, and ACTIVE, the
-   wordline and SAE replay the front end's edges, SAE at each code's own delay. It reads a 0 and
-   a 1 at every code. It gives the splits at SAE_N's fall and SAE to Q.
+   wordline and SAE replay the front end's edges, SAE at each code's own delay. The wordline
+   falls at the later of SAE plus the front end's SAE-to-fall delay and the shortest pulse, as
+   in the macro. It reads a 0 and a 1 at every code. It gives the splits at SAE_N's fall and SAE
+   to Q.
 Offset (``benches/offset.sp`` through ``benches/offset.py``)
    The offset bench's body-well deck on the nominal die at the corner.
 

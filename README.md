@@ -10,7 +10,7 @@ bowlatch is a 256-bit synchronous SRAM hard macro (32 words of 8 bits) for a low
                 +---------v---------+ WLEN_EARLY +------------------+
                 |      control      |----------->| sense_timer      |
                 | 18 registers,     |<-----------| replica wordline,|
-                | access and sense  |    SAE     |  8 stages, 8 taps|
+                | access and sense  |    SAE     | 10 stages, 8 taps|
                 | state, read gates |            +------------------+
                 |                   |----------->| write_timer      |
                 |                   |<-----------+------------------+
@@ -27,7 +27,7 @@ bowlatch is a 256-bit synchronous SRAM hard macro (32 words of 8 bits) for a low
           +-------------------------+     output_latch x 8 --> Q[7:0]
 ```
 
-A read works as follows. The clock edge starts the access, PRE_N releases the precharge, the selected column's read gate opens and WLEN raises the selected wordline through the gate of its group of four rows, so only that group's drivers switch. An early copy of WLEN raises a replica wordline that carries the load of one row, and the replica starts a chain of eight tracking stages, each pulling down through a copy of the cell's read path, with one stage a code. The tap that TRIM selects raises SAE. SAE closes the read gates, so the data lines hold the split that the cell made, then fires SAE_N and ends WLEN. The access ends when every amplifier has resolved (RESOLVED from sense_done), and only then are the latches pre-discharged and the precharge turned on again. Code 0 is the slowest tap and code 7 the replica itself. The trim's guard is 3 codes (rtl/trim_pkg.sv), taken from the table of split against code measured on the drawn slice in doc/split_table.rst.
+A read works as follows. The clock edge starts the access, PRE_N releases the precharge, the selected column's read gate opens and WLEN raises the selected wordline through the gate of its group of four rows, so only that group's drivers switch. An early copy of WLEN raises a replica wordline that carries the load of one row, and the replica starts a chain of eight tracking stages, each pulling down through a copy of the cell's read path, with one stage a code. The tap that TRIM selects raises SAE. SAE closes the read gates, so the data lines hold the split that the cell made, and fires SAE_N. The wordline ends at the later of SAE and PULSE_DONE, which the sense timer raises two stages past its last tap, so that the fastest codes still give the row a whole pulse, and an end state holds it down until the access ends. A write ignores both and keeps its wordline until WRITE_END. The access ends when every amplifier has resolved (RESOLVED from sense_done), and only then are the latches pre-discharged and the precharge turned on again. Code 0 is the slowest tap and code 7 the replica itself. The trim's guard is 3 codes (rtl/trim_pkg.sv), taken from the table of split against code measured on the drawn slice in doc/split_table.rst.
 
 Only the CS register takes every clock edge. The WE, address and TRIM registers are clocked in cycles with CS high and the data registers only in a write, each through a gated clock whose enable is latched while CLK is low, so CS and WE also need setup to the rising edge at those latches.
 
@@ -55,6 +55,7 @@ Each figure comes from CI's `make test` on this machine (run of the fifth cut on
 | slice_sense_delay (own row) | at most 0.8 ns | 0.485 ns (typ), 1.606 ns (slow), 0.341 ns (fast) | slice_read, extracted slice | not met at slow, in signoff/pending |
 | model_agreement | at most 15 % | 1.833 % (typ), 6.026 % (slow), 1.710 % (fast) | model bench, worst code, model against transistors with the extracted slice | met |
 | tap_step_min (own row) | at least 2 ps | 7.94 ps (typ), 31.64 ps (slow), 6.50 ps (fast) | taps (the model generator's front-end and sense-timer decks), schematic | met |
+| wordline_pulse (own row) | at least 0.95 of VDD | 0.9996 (slow), 0.9953 (fast) | taps, code 7, the far row's wordline before WLEN falls, extracted slice (`signoff sim` runs of 2026-12-25, not CI) | met |
 | trim_bench (failures) | 0 | 0 | trim_logic, engine against the model in Icarus, model | met |
 | trim_reset (unknown outputs) | 0 | 0 | trim_logic, model | met |
 | trim_flow_violations | 0 | 0 | trim_flow, stock OpenROAD flow, routed engine | met |
