@@ -10,8 +10,8 @@ chain nodes 3 to 8, so from code 6 on each code adds one stage. The rising nodes
 2, 4, 6, 8) reach the tap mux through one minimum inverter. The falling nodes (3, 5, 7) need two
 inverters for the same edge, and the first has a wide pull-up so that it trips early on the slow
 falling edge. The selected tap raises SAE, which closes the read gates through a 6 um pull-up on
-RSEL_N, then fires SAE_N and ends WLEN. At codes 4 to 7 the sense timer's PULSE_DONE comes
-later and ends WLEN instead (see Read energy by block). The split that the amplifier sees is
+RSEL_N, then fires SAE_N and ends WLEN. At the fastest codes the sense timer's PULSE_DONE
+comes later and ends WLEN instead (see Read energy by block). The split that the amplifier sees is
 frozen on the data lines when the read gates close.
 
 The table below is measured on the drawn column slice. signoff/bowlatch.toml lists the slice as a

@@ -208,7 +208,8 @@ xwlen WLEN_N SAE PULSE_DONE READ WLEN VDD VSS ctl_wordline_gate
 * access ends. SAE and PULSE_DONE fall with the replica, which follows WLEN_N, so they stay up
 * until this state holds the wordline down.
 xend_set SENSE PULSE_DONE END_SET_N VDD VSS ctl_nand2 wn=0.3u wp=0.3u lp=0.13u
-xend END_SET_N END_HOLD_N END VDD VSS ctl_nand2 wn=0.3u wp=0.3u lp=0.13u
+* long pull-ups, since both are off in standby
+xend END_SET_N END_HOLD_N END VDD VSS ctl_nand2 wn=0.3u wp=0.3u lp=0.25u
 xend_hold END ACTIVE END_HOLD_N VDD VSS ctl_nand2 wn=0.3u wp=0.3u lp=0.13u
 
 * The replica wordline takes its own copy of WLEN, which skips the row decoder's group gate and

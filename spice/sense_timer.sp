@@ -62,10 +62,11 @@ xm3 SAE TAP_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 * The stages sit past the last tap and change no code's delay but code 0's, by one gate load.
 xstage9 CHAIN8 CHAIN9 VDD VSS delay_stage
 xstage10 CHAIN9 CHAIN10 VDD VSS delay_stage
-* minimum inverter on the chain, then the drive for the WLEN gate and the end state, about 6 fF
+* minimum inverter on the chain
 xpulse_done1_p PULSE_DONE_N CHAIN10 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 xpulse_done1_n PULSE_DONE_N CHAIN10 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-xpulse_done2_p PULSE_DONE PULSE_DONE_N VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+* drive for the WLEN gate and the end state, about 6 fF; the pull-up is off in standby, so it is long
+xpulse_done2_p PULSE_DONE PULSE_DONE_N VDD VDD sg13_lv_pmos w=1.2u l=0.25u ng=1 m=1
 xpulse_done2_n PULSE_DONE PULSE_DONE_N VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
 
 .ends sense_timer
