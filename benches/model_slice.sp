@@ -11,10 +11,10 @@ vdd vdd 0 {vdd}
 rwe_q we_q 0 1k
 rwe_n vdd we_n 1k
 rrun_write vdd run_write 1k
-
-* The wordline is a source here, so the earliest end only loads the end state's gate.
-rpulse_done vdd pulse_done 1k
 rd d 0 1k
+
+* The wordline is a source here, so the timer's earliest end only loads the end state's gate.
+rpulse_done vdd pulse_done 1k
 
 .include slice_stimulus.sp
 .include slice_copies.sp

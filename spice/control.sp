@@ -79,6 +79,8 @@ xmns STACK3 SELECT VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1 m=1
 * WLEN gate, the inverse of WLEN_N or of SAE, PULSE_DONE and READ all high, so that the later of
 * SAE and PULSE_DONE ends a read's wordline through this one gate
 .subckt ctl_wordline_gate WLEN_N SAE PULSE_DONE READ WLEN VDD VSS
+* 3 um long, the only device off in standby, a little wider than the old inverter's 2.5 um to
+* make up for the series PMOS below it
 xmpw WLEN WLEN_N UPPER VDD sg13_lv_pmos w=3u l=0.25u ng=1 m=1
 * WLEN rises through PULSE_DONE's PMOS, which is low at every start. SAE's stays small to keep
 * the sense enable's load down, and READ's only holds WLEN up in a write once PULSE_DONE is high.
@@ -87,7 +89,7 @@ xmps UPPER SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 xmpr UPPER READ VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 * the old inverter's pull-down, for the end of a write and the idle state
 xmnw WLEN WLEN_N VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-* stack of 2 um, about the pull-down of the 1 um inverter; SAE, mostly the last to rise, on top
+* stack of 2 um, close to the old 1 um pull-down; SAE, mostly the last to rise, on top
 xmns WLEN SAE STACK1 VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xmnd STACK1 PULSE_DONE STACK2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xmnr STACK2 READ VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1

@@ -58,7 +58,7 @@ xm2 SAE TAP_N VDD VDD sg13_lv_pmos w=1.2u l=0.18u ng=1 m=1
 xm3 SAE TAP_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 
 * Earliest end of a read's wordline. Two more stages after CHAIN8 place it a full wordline rise
-* after the row's wordline at every corner, so codes 6 and 7 still give the row a whole pulse.
+* after the row's wordline at every corner, so the fastest codes still give the row a whole pulse.
 * The stages sit past the last tap and change no code's delay but code 0's, by one gate load.
 xstage9 CHAIN8 CHAIN9 VDD VSS delay_stage
 xstage10 CHAIN9 CHAIN10 VDD VSS delay_stage
