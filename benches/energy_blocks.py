@@ -105,7 +105,7 @@ RULES = {
         Rule("write_gates", instance=r"xwe_n|xa0_n|xread|xwrite"),
         Rule("write_gates", instance=r"xwsel\d+(_n)?|xwen(_n)?|xwstart"),
         Rule("write_gates", instance=r"xread_done|xdone|xreset"),
-        Rule("wlen", instance=r"xsensing|xstop_read|xstop_write|xwlen_n|xwlen|xwlen_early"),
+        Rule("wlen", instance=r"xsensing|xstop_read|xstop_write|xwlen_n|xwlen|xwlen_early|xend_set|xend|xend_hold"),
         Rule("sense_state", instance=r"xsense_set|xsense|xsense_hold|xsae_n|xopen"),
     ],
     "sense_timer": [
@@ -115,6 +115,7 @@ RULES = {
         Rule("taps", instance=r"xtap\d+_[pn]\d?"),
         Rule("taps", instance=r"xtaps", cell="tap_mux"),
         Rule("taps", instance=r"xm2|xm3"),
+        Rule("chain", instance=r"xpulse_done\d_[pn]"),
     ],
     # taken device by device, whether the slice comes extracted or as the schematic's cells
     "column_slice": [

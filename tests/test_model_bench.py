@@ -597,11 +597,14 @@ def test_slice_wordline_ends_no_sooner_than_the_shortest_pulse():
               "shapes": {"active": shape, "wordline": shape, "wordline_fall": fall, "sense": shape, "sense_fall": fall}}
     delays = [0.5e-9 - 0.05e-9 * code for code in range(extract.CODES)]
     text = extract.slice_stimulus(timing, delays, 1.2)
-    tokens = " ".join(line[1:] for line in text.split("vwl15 ")[1].split("rwl15")[0].splitlines()[1:-1]).split()
-    times = [float(token[:-1]) * 1e-9 for token in tokens[0::2]]
-    levels = [float(token) for token in tokens[1::2]]
-    middles = [moment for moment, level in zip(times, levels) if level == 0.6]
-    widths = [fall_time - rise_time for rise_time, fall_time in zip(middles[0::2], middles[1::2])]
     reads = extract.slice_reads()
-    for (code, _), width in zip(reads, widths):
-        assert width == pytest.approx(max(delays[code] + 0.3e-9, 0.6e-9), abs=1e-13)
+    for column, name in enumerate(extract.SLICE_WORDLINES):
+        tokens = " ".join(line[1:] for line in text.split(f"v{name} ")[1].split(f"r{name}")[0].splitlines()[1:-1]).split()
+        times = [float(token[:-1]) * 1e-9 for token in tokens[0::2]]
+        levels = [float(token) for token in tokens[1::2]]
+        middles = [moment for moment, level in zip(times, levels) if level == 0.6]
+        widths = [fall_time - rise_time for rise_time, fall_time in zip(middles[0::2], middles[1::2])]
+        codes = [code for code, read_column in reads if read_column == column]
+        assert len(widths) == len(codes)
+        for code, width in zip(codes, widths):
+            assert width == pytest.approx(max(delays[code] + 0.3e-9, 0.6e-9), abs=1e-13)
