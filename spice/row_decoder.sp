@@ -3,14 +3,14 @@
 
 * WLEN for one column of one group, so that only the selected four drivers' gates switch
 .subckt row_group WLEN PB SEL WLEN_GROUP VDD VSS
-* Half the former NAND2 for an inverter of half the size, and a wider stack of three, so WLEN
-* carries about what it did with four groups.
+* Half the former NAND2's pull-ups for an inverter of half the size, and a stack of three at
+* 1.2 um, so the row's wordline keeps its place behind the replica's.
 xnand_pa GROUP_N WLEN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 xnand_pb GROUP_N PB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 xnand_ps GROUP_N SEL VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-xnand_na GROUP_N WLEN UPPER VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1
-xnand_nb UPPER PB LOWER VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1
-xnand_ns LOWER SEL VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1
+xnand_na GROUP_N WLEN UPPER VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
+xnand_nb UPPER PB LOWER VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
+xnand_ns LOWER SEL VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
 * Four drivers' 1.25 um pairs and 5 um of track, about 25 fF. The PMOS is off in standby, so it is long.
 xdrive_p WLEN_GROUP GROUP_N VDD VDD sg13_lv_pmos w=1.5u l=0.25u ng=1 m=1
 xdrive_n WLEN_GROUP GROUP_N VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
