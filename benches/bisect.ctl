@@ -1,4 +1,4 @@
-* Offset bisection of one amplifier, included by the offset bench and its stand-in deck.
+* Offset search of one amplifier, included by the offset bench and its stand-in deck.
 .control
 set num_threads=1
 
@@ -14,15 +14,48 @@ foreach x rise fall
 end
 let slowest = 0
 let step = 0
+let runs = 0
 
-* Ten steps leave a window of 0.12 mV, under 0.04 mV rms of rounding on a sigma of about 4 mV.
+* Each search stops at a window of 0.12 mV, under 0.04 mV rms of rounding on a sigma of about
+* 4 mV, which plain bisection reaches in ten steps. reach is what those ten steps still allow:
+* 0.06 mV times two to the power of the steps left, and 61.44 mV before the first.
+let resolution = 0.12
+let reach = 61.44
+let straddle = 0.1
+let open = 1
+
+* A search with an expected flip (guess_rise, guess_fall, from the other well tie's run)
+* tries the point 0.1 mV either side of it that lies nearer the window's middle. The trial is
+* kept within reach - width / 2 of the middle (the projection of the ITP search), so no search
+* takes more than ten steps. Without a guess in the window every trial is the middle.
 repeat 10
   setplot const
-  let step = step + 1
-  foreach x rise fall
-    let trial_$x = (lo_$x + hi_$x) / 2
-    let value = trial_$x
-    alterparam trial_$x=$&value
+  if open > 0
+    let step = step + 1
+    foreach x rise fall
+      let middle = (lo_$x + hi_$x) / 2
+      let trial_$x = middle
+      let nearest = 1e9
+      foreach side -1 1
+        let point = guess_$x + $side * straddle
+        if point > lo_$x & point < hi_$x
+          if abs(point - middle) < nearest
+            let trial_$x = point
+            let nearest = abs(point - middle)
+          end
+        end
+      end
+      let radius = reach - (hi_$x - lo_$x) / 2
+      if trial_$x > middle + radius
+        let trial_$x = middle + radius
+      end
+      if trial_$x < middle - radius
+        let trial_$x = middle - radius
+      end
+      let value = trial_$x
+      alterparam trial_$x=$&value
+    end
+    let reach = reach / 2
   end
 
   * The sense phase ends when the amplifier has resolved, as in the macro, and must be over by
@@ -32,11 +65,12 @@ repeat 10
   setplot const
   let extension = 0
   let attempt = 0
-  let undecided = 1
+  let undecided = open
   repeat 4
     setplot const
     if undecided > 0
       let attempt = attempt + 1
+      let runs = runs + 1
       let value = extension
       alterparam extension=$&value
       reset
@@ -94,80 +128,86 @@ repeat 10
     echo "offset search failed: read undecided at the limit at step $&step"
     quit 1
   end
-  setplot $tranplot
+  if open > 0
+    setplot $tranplot
 
-  * a read is what Q holds after release
-  foreach phase 1 2 3 4
-    let start = t_start_$phase
-    let fire = -1
-    let settle = -1
-    meas tran fire when v(sae_n)=$&half fall=1 td=$&start
-    meas tran settle when v(resolved)=$&half rise=1 td=$&start
-    let span_$phase = 1e9 * (settle - fire)
-    let when = t_hold_$phase
-    let q_$phase = -1e3
-    meas tran q_$phase find v(q) at=$&when
-    let read_$phase = 0
-    if q_$phase > 0.8 * supply & q_$phase < 1.2 * supply
-      let read_$phase = 1
+    * a read is what Q holds after release
+    foreach phase 1 2 3 4
+      let start = t_start_$phase
+      let fire = -1
+      let settle = -1
+      meas tran fire when v(sae_n)=$&half fall=1 td=$&start
+      meas tran settle when v(resolved)=$&half rise=1 td=$&start
+      let span_$phase = 1e9 * (settle - fire)
+      let when = t_hold_$phase
+      let q_$phase = -1e3
+      meas tran q_$phase find v(q) at=$&when
+      let read_$phase = 0
+      if q_$phase > 0.8 * supply & q_$phase < 1.2 * supply
+        let read_$phase = 1
+      end
+      if q_$phase < 0.2 * supply & q_$phase > -0.2 * supply
+        let read_$phase = -1
+      end
+      if read_$phase = 0
+        echo "offset search failed: no clear read in phase $phase at step $&step"
+        quit 1
+      end
     end
-    if q_$phase < 0.2 * supply & q_$phase > -0.2 * supply
-      let read_$phase = -1
-    end
-    if read_$phase = 0
-      echo "offset search failed: no clear read in phase $phase at step $&step"
+    if read_1 > 0 | read_3 < 0
+      echo "offset search failed: a read of 0 or 1 before the trials went wrong at step $&step"
       quit 1
     end
-  end
-  if read_1 > 0 | read_3 < 0
-    echo "offset search failed: a read of 0 or 1 before the trials went wrong at step $&step"
-    quit 1
-  end
 
-  * the data lines must carry the split that the sources apply when the gates close
-  let when_rise = t_sae_2
-  let when_fall = t_sae_4
-  foreach x rise fall
-    let when = when_$x
-    let dl = -1e3
-    let dlb = 1e3
-    meas tran dl find v(xslice.dl) at=$&when
-    meas tran dlb find v(xslice.dlb) at=$&when
-    let applied = 1000 * (dl - dlb)
-    let value = const.trial_$x
-    if abs(applied - value) > 0.2 + 0.02 * abs(value)
-      echo "offset search failed: $&applied mV on the data lines for a $x trial of $&value mV"
-      quit 1
+    * the data lines must carry the split that the sources apply when the gates close
+    let when_rise = t_sae_2
+    let when_fall = t_sae_4
+    foreach x rise fall
+      let when = when_$x
+      let dl = -1e3
+      let dlb = 1e3
+      meas tran dl find v(xslice.dl) at=$&when
+      meas tran dlb find v(xslice.dlb) at=$&when
+      let applied = 1000 * (dl - dlb)
+      let value = const.trial_$x
+      if abs(applied - value) > 0.2 + 0.02 * abs(value)
+        echo "offset search failed: $&applied mV on the data lines for a $x trial of $&value mV"
+        quit 1
+      end
     end
-  end
-  let result_rise = read_2
-  let result_fall = read_4
-  let longest = span_2
-  if span_4 > span_2
-    let longest = span_4
-  end
-  let rise = const.trial_rise
-  let fall = const.trial_fall
-  echo "step $&step rising trial $&rise mV read $&read_2, falling trial $&fall mV read $&read_4"
+    let result_rise = read_2
+    let result_fall = read_4
+    let longest = span_2
+    if span_4 > span_2
+      let longest = span_4
+    end
+    let rise = const.trial_rise
+    let fall = const.trial_fall
+    echo "step $&step rising trial $&rise mV read $&read_2, falling trial $&fall mV read $&read_4"
 
-  * narrow each window on its own read
-  set tranplot = $curplot
-  setplot const
-  let longest = {$tranplot}.longest
-  if longest > slowest
-    let slowest = longest
-  end
-  foreach x rise fall
-    let result_$x = {$tranplot}.result_$x
-    if result_$x > 0
-      let hi_$x = trial_$x
-      let ones_$x = ones_$x + 1
-    else
-      let lo_$x = trial_$x
-      let zeros_$x = zeros_$x + 1
+    * narrow each window on its own read
+    set tranplot = $curplot
+    setplot const
+    let longest = {$tranplot}.longest
+    if longest > slowest
+      let slowest = longest
     end
+    let open = 0
+    foreach x rise fall
+      let result_$x = {$tranplot}.result_$x
+      if result_$x > 0
+        let hi_$x = trial_$x
+        let ones_$x = ones_$x + 1
+      else
+        let lo_$x = trial_$x
+        let zeros_$x = zeros_$x + 1
+      end
+      if hi_$x - lo_$x > resolution
+        let open = 1
+      end
+    end
+    destroy $tranplot
   end
-  destroy $tranplot
 end
 
 * both reads must have been seen in each search, or the flip lies outside the window
@@ -186,5 +226,6 @@ echo "threshold_rise_mv = $&threshold_rise"
 echo "threshold_fall_mv = $&threshold_fall"
 echo "hysteresis_mv = $&hysteresis"
 echo "slowest_read_ns = $&slowest"
+echo "transient_runs = $&runs"
 echo "offset_mv = $&offset"
 .endc

@@ -32,7 +32,11 @@ AMPLIFIER = re.compile(r"(?im)^xsa DL DLB OUT OUTB SAE_N VSS sense_amp$")
 TIED = "xsa DL DLB OUT OUTB SAE_N VDD VSS sense_amp_tied"
 PROBES = ["xp1", "xp3"]
 SCHEMATIC_PROBES = {name: f"xslice.xsa.{name}" for name in PROBES}
-NAMES = ["offset_mv", "hysteresis_mv", "threshold_rise_mv", "threshold_fall_mv", "slowest_read_ns"]
+NAMES = ["offset_mv", "hysteresis_mv", "threshold_rise_mv", "threshold_fall_mv", "slowest_read_ns", "transient_runs"]
+GUESS = re.compile(r"(?m)^\.param guess_rise=\S+ guess_fall=\S+$")
+# The tied wells give about 15% more offset than the body-biased ones on the same draw
+# (ratio 0.873 over CI's 40 samples at typ), so the tied run expects its flips there.
+TIED_SCALE = 1.15
 FIGURE = re.compile(rf"(?m)^({'|'.join(NAMES)}) = (\S+)\s*$")
 PROBE = re.compile(r"(?m)^@n\.(\S+)\.nsg13_lv_pmos\[delvto\] = (\S+)\s*$")
 GIVEN = re.compile(r"(?ims)^\.subckt\s+column_slice\s.*?^\.ends\b[^\n]*$")
@@ -126,11 +130,11 @@ def sense_path(text, names=SENSE_PATH + ACCESS_STATE, subckt="control", rename=N
     return "\n".join(lines) + "\n"
 
 
-def deck_body(folder, tied, probe_paths=SCHEMATIC_PROBES, own_slice=True):
+def deck_body(folder, tied, probe_paths=SCHEMATIC_PROBES, own_slice=True, guess=None):
     """The bench deck with every include made absolute and the slice of this well tie.
 
     With own_slice false the slice comes from the netlist that signoff hands over, so the deck
-    drops its own.
+    drops its own. guess: the rising and falling searches' expected flips in mV, or None.
     """
     path_path = folder / "sense_path.sp"
     control = CONTROL.read_text()
@@ -140,8 +144,13 @@ def deck_body(folder, tied, probe_paths=SCHEMATIC_PROBES, own_slice=True):
         slice_path = folder / "column_slice.sp"
         slice_path.write_text(slice_text(tied))
         made[SLICE] = slice_path
+    text = DECK.read_text()
+    if len(GUESS.findall(text)) != 1:
+        raise OffsetError(f"{DECK} must set guess_rise and guess_fall on one .param line")
+    if guess:
+        text = GUESS.sub(f".param guess_rise={guess[0]:.4f} guess_fall={guess[1]:.4f}", text)
     lines = []
-    for line in DECK.read_text().splitlines():
+    for line in text.splitlines():
         words = line.split()
         if words[:1] == [".include"]:
             path = (BENCHES / words[1]).resolve()
@@ -155,7 +164,7 @@ def deck_body(folder, tied, probe_paths=SCHEMATIC_PROBES, own_slice=True):
     return lines[1:-1] + [".control", f"print {probes}", ".endc"]
 
 
-def run(folder, header, netlist, tied):
+def run(folder, header, netlist, tied, guess=None):
     folder.mkdir(parents=True, exist_ok=True)
     name = "tied" if tied else "body"
     text = pathlib.Path(netlist).read_text()
@@ -166,7 +175,7 @@ def run(folder, header, netlist, tied):
         if tied:
             netlist = folder / "netlist_tied.spice"
             netlist.write_text(text.replace(given, tied_given(given)))
-    body = deck_body(folder, tied, probe_paths, own_slice=not given)
+    body = deck_body(folder, tied, probe_paths, own_slice=not given, guess=guess)
     deck = [f"* offset bench, {name} wells", header, f".include {netlist}"] + body + [".end"]
     (folder / "deck.sp").write_text("\n".join(deck) + "\n")
     with open(folder / "ngspice.log", "w") as log:
@@ -189,7 +198,8 @@ def main():
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = os.environ["SIGNOFF_NETLIST"]
     body, body_probes = run(folder / "body", header, netlist, tied=False)
-    tied, tied_probes = run(folder / "tied", header, netlist, tied=True)
+    guess = (TIED_SCALE * body["threshold_rise_mv"], TIED_SCALE * body["threshold_fall_mv"])
+    tied, tied_probes = run(folder / "tied", header, netlist, tied=True, guess=guess)
 
     for name in PROBES:
         print(f"{name}_delvto_body_v: {body_probes[name]:.6e}")
@@ -203,6 +213,8 @@ def main():
     print(f"hysteresis_tied_mv = {tied['hysteresis_mv']:.4f}")
     print(f"slowest_read_ns = {body['slowest_read_ns']:.3f}")
     print(f"slowest_read_tied_ns = {tied['slowest_read_ns']:.3f}")
+    print(f"transient_runs = {body['transient_runs']:.0f}")
+    print(f"transient_runs_tied = {tied['transient_runs']:.0f}")
 
 
 if __name__ == "__main__":

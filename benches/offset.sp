@@ -5,6 +5,12 @@
 
 .param split_low=-100 split_high=100 trial_rise=0 trial_fall=0
 
+* Where each search expects its flip, in mV, and outside the window where nothing is known.
+* benches/offset.py gives the tied run the flips of the body-biased run on the same draw.
+.param guess_rise=1000 guess_fall=1000
+.csparam guess_rise={guess_rise}
+.csparam guess_fall={guess_fall}
+
 * Four phases, each from its start pulse: a read of 0, the rising trial, a read of 1, the falling
 * trial. bisect.ctl lengthens every phase by extension when a read is still pending at tlimit.
 .param extension=0

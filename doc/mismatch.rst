@@ -76,6 +76,14 @@ their mean as ``offset_mv`` and half their difference as ``hysteresis_mv``. Each
 10 steps over -60 to +60 mV, so the resolution is 0.12 mV (12 steps and 0.03 mV before the
 model bench was added to CI, whose minutes the two steps pay for in part).
 
+The tied run comes second and starts from the body-biased run's flips, times 1.15, since the
+tied wells give about 15% more offset on the same draw. Each of its searches tries the point
+0.1 mV either side of that guess which lies nearer the middle of its window, but never further
+from the middle than bisection's bound allows, so it still ends within ten steps and with a
+window of 0.12 mV or less, and it stops once both windows are that narrow. A guess that is far
+off costs nothing but the steps it fails to save. The bench prints the transients of each run as
+``transient_runs`` and ``transient_runs_tied``, and the simulation cost notes give the saving.
+
 The bitline sources settle for 4.4 ns before SAE. PRE_N is now released by the control's own
 gate about 1 ns after the start pulse at ss, 0.9 V, -40 C, and with SAE at 3.6 ns the data lines
 of that die still lacked 1.7 mV of a 30 mV split when the gates closed.

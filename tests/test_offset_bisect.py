@@ -21,12 +21,14 @@ import offset  # noqa: E402
 
 # half the last window of the 120 mV search after ten steps, 120 / 2**11
 TOLERANCE_MV = 0.06
-FIGURE = re.compile(r"^(offset_mv|hysteresis_mv|threshold_rise_mv|threshold_fall_mv|slowest_read_ns) = (\S+)\s*$", re.M)
+FIGURE = re.compile(r"^(offset_mv|hysteresis_mv|threshold_rise_mv|threshold_fall_mv|slowest_read_ns|transient_runs) = (\S+)\s*$",
+                    re.M)
 STEP = re.compile(r"^step (\d+) rising trial (\S+) mV read (\S+), falling trial (\S+) mV read (\S+)$", re.M)
 
 
-def run_search(tmp_path, thr, hys=0.0, garble=0, lag=0.0, delay="3n", never=0, drop=()):
-    line = f".param thr={thr} hys={hys} garble={garble} lag={lag} delay={delay} never={never}"
+def run_search(tmp_path, thr, hys=0.0, garble=0, lag=0.0, delay="3n", never=0, drop=(), guess=(1000, 1000)):
+    line = (f".param thr={thr} hys={hys} garble={garble} lag={lag} delay={delay} never={never} "
+            f"guess_rise={guess[0]} guess_fall={guess[1]}")
     result = run_standin(tmp_path, STANDIN, line, SEARCH, drop)
     figures = {name: float(value) for name, value in FIGURE.findall(result.stdout)}
     return result, figures
@@ -51,6 +53,25 @@ def test_each_search_keeps_its_own_history(tmp_path):
     falls = [float(fall) for _, _, _, fall, _ in steps]
     assert rises[-1] == pytest.approx(8.0, abs=0.12)
     assert falls[-1] == pytest.approx(-2.0, abs=0.12)
+
+
+@pytest.mark.parametrize("thr, hys, miss", [(17.3, 0.0, 0.03), (-4.1, 2.5, 0.08), (3.0, 5.0, -0.15), (-23.9, 0.0, 0.05)])
+def test_guess_near_the_flip_saves_steps(tmp_path, thr, hys, miss):
+    result, figures = run_search(tmp_path, thr, hys, guess=(thr + hys + miss, thr - hys + miss))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures["offset_mv"] == pytest.approx(thr, abs=TOLERANCE_MV)
+    assert figures["hysteresis_mv"] == pytest.approx(hys, abs=TOLERANCE_MV)
+    assert figures["transient_runs"] < 10
+
+
+@pytest.mark.parametrize("thr, guess", [(17.3, -40.0), (-23.9, 59.9), (0.05, 0.0), (-0.3, 30.0), (9.7, 9.83), (-23.9, -23.6)])
+def test_wrong_or_exact_guess_takes_at_most_ten_steps(tmp_path, thr, guess):
+    result, figures = run_search(tmp_path, thr, guess=(guess, guess))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures["offset_mv"] == pytest.approx(thr, abs=TOLERANCE_MV)
+    assert figures["threshold_rise_mv"] == pytest.approx(thr, abs=TOLERANCE_MV)
+    assert figures["transient_runs"] <= 10
+    assert len(STEP.findall(result.stdout)) == figures["transient_runs"]
 
 
 def test_slow_reads_wait_for_completion(tmp_path):
@@ -117,7 +138,7 @@ def test_standin_shares_bench_timing():
                                                             ".param ts1", ".csparam"))]
 
     bench = timing(BENCH)
-    assert len(bench) == 19
+    assert len(bench) == 21
     assert timing(STANDIN) == bench
     assert re.search(r"^\.include bisect\.ctl$", BENCH.read_text(), re.M)
 
@@ -201,23 +222,33 @@ def test_series_source_reads_back_one_to_one(tmp_path):
 
 def fake_runs(monkeypatch, tmp_path, body_probes, tied_probes):
     figures = {"offset_mv": 1.5, "hysteresis_mv": -0.2, "threshold_rise_mv": 1.3, "threshold_fall_mv": 1.7,
-               "slowest_read_ns": 0.4}
-    tied = dict(figures, offset_mv=2.5)
+               "slowest_read_ns": 0.4, "transient_runs": 10}
+    tied = dict(figures, offset_mv=2.5, transient_runs=8)
     results = iter([(figures, body_probes), (tied, tied_probes)])
-    monkeypatch.setattr(offset, "run", lambda *args, **kwargs: next(results))
+    guesses = []
+
+    def fake_run(*args, guess=None, **kwargs):
+        guesses.append(guess)
+        return next(results)
+
+    monkeypatch.setattr(offset, "run", fake_run)
     header = tmp_path / "header.spice"
     header.write_text("* header\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    return guesses
 
 
 def test_same_draw_prints_both_ties(monkeypatch, tmp_path, capsys):
-    fake_runs(monkeypatch, tmp_path, {"xp1": 1e-3, "xp3": -2e-3}, {"xp1": 1e-3, "xp3": -2e-3})
+    guesses = fake_runs(monkeypatch, tmp_path, {"xp1": 1e-3, "xp3": -2e-3}, {"xp1": 1e-3, "xp3": -2e-3})
     offset.main()
     printed = capsys.readouterr().out
     assert re.search(r"^offset_mv = 1\.5000$", printed, re.M)
     assert re.search(r"^offset_tied_mv = 2\.5000$", printed, re.M)
+    assert re.search(r"^transient_runs_tied = 8$", printed, re.M)
+    assert guesses[0] is None
+    assert guesses[1] == pytest.approx((1.3 * offset.TIED_SCALE, 1.7 * offset.TIED_SCALE))
 
 
 @pytest.mark.parametrize("device", ["xp1", "xp3"])

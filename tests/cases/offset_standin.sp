@@ -2,10 +2,13 @@
 
 * The comparator flips at thr + hys after a read of 0 and at thr - hys after a read of 1.
 * garble=1 leaves Q at mid-rail. Within lag mV of the flip the outputs resolve only delay
-* after SAE_N falls, and never=1 keeps them from resolving at all.
-.param thr=17.3 hys=0 garble=0 lag=0 delay=3n never=0
+* after SAE_N falls, and never=1 keeps them from resolving at all. guess_rise and guess_fall
+* are the searches' expected flips, as the offset bench gives them to its tied run.
+.param thr=17.3 hys=0 garble=0 lag=0 delay=3n never=0 guess_rise=1000 guess_fall=1000
 .param vdd=0.9
 .param split_low=-100 split_high=100 trial_rise=0 trial_fall=0
+.csparam guess_rise={guess_rise}
+.csparam guess_fall={guess_fall}
 
 * same phase timing as the offset bench
 .param extension=0
