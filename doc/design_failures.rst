@@ -517,3 +517,12 @@ The first whole-macro run of the input window at slow failed one read with 8 wro
 read was at code 7, which reads wrong at slow by design (see the split table record), so the
 miss came from the bench, not from the inputs' window. The bench now keeps TRIM at code 5 or
 below, and the same window then read every word right.
+
+Offset bench with longer time steps
+-----------------------------------
+
+With the offset bench's steps allowed up to 1 ns, to save the points in the quiet part of each
+phase, the tied run of one sample in 27 at tt, 0.9 V stopped with 'timestep too small' at node
+SET_N at the end of the rising trial's access, where the access latch resets after a long
+step. With reltol 1e-3 as well, 24 samples in 40 failed there. The bench keeps its limit of
+50 ps and the header's reltol of 1e-4 (see Simulation cost, section "The offset bench").

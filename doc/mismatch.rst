@@ -82,7 +82,7 @@ tied wells give about 15% more offset on the same draw. Each of its searches tri
 from the middle than bisection's bound allows, so it still ends within ten steps and with a
 window of 0.12 mV or less, and it stops once both windows are that narrow. A guess that is far
 off costs nothing but the steps it fails to save. The bench prints the transients of each run as
-``transient_runs`` and ``transient_runs_tied``, and the simulation cost notes give the saving.
+``transient_runs`` and ``transient_runs_tied``. The saving is given in Simulation cost, section "The offset bench".
 
 The bitline sources settle for 4.4 ns before SAE. PRE_N is now released by the control's own
 gate about 1 ns after the start pulse at ss, 0.9 V, -40 C, and with SAE at 3.6 ns the data lines

@@ -425,3 +425,185 @@ agrees). The model bench alone is three times its budget of 10, since its macro 
 every code at the corner's own point and its generator runs four block decks. On a 2-core
 machine this CI would take about 115 to 120 minutes, at CI's limit.
 
+
+The offset bench
+----------------
+
+The offset bench searches each well tie's flip in its own ngspice run, and each step of the
+search is one transient of four accesses (a read of 0, the rising trial, a read of 1 and the
+falling trial, 53.5 ns). Ten steps a tie make 20 transients a sample and 800 for CI's 40
+samples. Every run below holds the drawn slice, extracted, at tt, 0.9 V and 27 C, on the seeds
+of CI's 40 samples, and was run on 2026-12-25 with two ngspice runs at a time on a machine that
+other runs shared. The reference is the present bench (``signoff sim signoff/bowlatch.toml
+offset --corner typ --out build/sim/offset_base -j 2``), whose minutes are the spans of its run
+folders.
+
+==========================  ==============================================================
+Figure                      Present bench (build/sim/offset_base)
+==========================  ==============================================================
+offset_sigma                4.3213 mV
+offset_sigma_tied           4.9491 mV
+Ratio                       0.8731
+Mean                        -3.419 mV
+Transients                  807 (ten steps a tie and seven reruns with longer phases)
+Core-minutes                53.2 (80 s a sample), against about 49 in CI's fifth cut
+==========================  ==============================================================
+
+Cost of one transient
+~~~~~~~~~~~~~~~~~~~~~
+
+One step's transient of sample 1's body-biased run, with both trials 0.03 mV above their
+flips, was run on its own with the settings below (``rusage all``):
+
+============================  ========  ========  ==========  ==============
+Setting                       Accepted  Rejected  Iterations  Analysis time
+============================  ========  ========  ==========  ==============
+reltol 1e-4, steps to 50 ps   1,433     173       5,311       3.30 s
+reltol 1e-4, steps to 400 ps  911       274       4,535       2.92 s
+reltol 1e-4, steps to 1 ns    888       281       4,496       2.82 s
+reltol 3e-4, steps to 1 ns    624       151       3,138       2.55 s
+reltol 1e-3, steps to 1 ns    472       63        2,520       1.58 s
+============================  ========  ========  ==========  ==============
+
+The transient card gives no step limit, so ngspice takes its print step of 50 ps as the
+limit. That limit alone makes 1,070 points over the 53.5 ns, and most of the 1,433 sit on it
+in the quiet part of each phase. Those points take one or two iterations each, so a limit of
+1 ns saves 15% of the iterations and not the third that the count of points suggests. The work
+is in the edges of the access and the latch's decision.
+
+Longer steps and a looser tolerance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With steps of up to 1 ns and reltol 1e-3 set after each reset (``build/sim/offset_loose``),
+24 of the 40 samples failed with 'timestep too small' at node SET_N, each at the end of a
+trial's access, where the access latch resets and the previous step was long. The 16 samples
+that finished moved by up to 0.47 mV from the present bench. On six of the failed samples,
+reltol 3e-4 with the same steps still hit 'timestep too small' in two body-biased runs. Neither
+was taken.
+
+With steps of up to 1 ns at the header's reltol of 1e-4 and the guess below
+(``build/sim/offset_guided``), a sample took 58.9 s against 81.0 s on the present bench for
+the 24 samples that finished, and every offset stayed within 0.14 mV. The tied run of sample
+13 failed with 'timestep too small' at SET_N at 22.3 ns, at the end of the rising trial's
+access, so we stopped the run after 27 samples and kept the limit of 50 ps, with which no
+run has failed there (CI's fifth cut, the 132 seeds of ``make mc`` and the present bench
+above).
+
+An early decision to interpolate on
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Plain bisection ignores how clearly a trial read. We looked for an analog measure of the
+decision that a search could interpolate on, on sample 1's body-biased run with each trial set
+a known distance from the flips that the present bench found (1.82 mV rising, 1.46 mV falling).
+OUT - OUTB 0.8 ns after SAE_N fires is close to linear over several mV, about 13 mV of output
+for 1 mV of split, but it changes sign away from the read:
+
+================  ===================  ===========  ===================  ===========
+Trial from flip   OUT - OUTB, rising   Read         OUT - OUTB, falling  Read
+================  ===================  ===========  ===================  ===========
+-1 mV             -6.7 mV              0            -15.0 mV             0
+-0.3 mV           2.3 mV               0            -6.0 mV              0
+-0.1 mV           4.9 mV               0            -3.4 mV              0
+-0.03 mV          5.8 mV               1            -2.5 mV              1
++0.03 mV          6.5 mV               1            -1.7 mV              1
++0.3 mV           10.0 mV              1            1.7 mV               1
++1 mV             18.9 mV              1            10.7 mV              1
+================  ===================  ===========  ===================  ===========
+
+At the moment RESOLVED rises the rising trial 0.1 mV below its flip still has OUT 28 mV above
+OUTB, and still reads 0. Near balance OUT and OUTB rise together to about 0.44 V, the
+completion tree fires, and Q is set by the race between the output latch and the rising SAE_N
+(the open item sense_completion_bound). So the amplifier's own outputs cross 0.2 to 0.5 mV
+from the flip of Q, on opposite sides for the two searches, and a search that interpolates on
+them lands that far from its flip.
+
+A search that may never take more steps than bisection must keep each trial within reach -
+width / 2 of the window's middle, where reach is 0.06 mV times two to the power of the steps
+left (the projection of the ITP method with no extra steps). Ten steps of bisection over 120 mV
+leave 0.117 mV against the 0.12 mV allowed, so the first trials may move only 1.44 mV from the
+middle, and a search can leave bisection's path only once its window is a few mV wide. We
+played that search in a few lines of Python on 4,000 flips drawn like CI's (mean -3.4 mV, sigma
+4.3 mV), each search trying the point a set distance either side of its guess. A guess 0.3 to
+0.5 mV off the flip saved at best 0.3 to 0.7 of a step out of ten, and a guess within 0.08 mV
+rms about two. We did not build the interpolation.
+
+The tied run's guess
+~~~~~~~~~~~~~~~~~~~~
+
+The tied run follows the body-biased run on the same draw, and its flips are close to 1.15
+times the body-biased ones. Over the present bench's 40 samples the rising flips fit at 1.146
+times with 0.084 mV rms left over (0.21 mV at most), and the falling flips alike. The tied run
+therefore gets both flips times 1.15 as its guess, and each of its searches tries the point
+0.1 mV either side of the guess that lies nearer its window's middle, within the bound above.
+Once both windows are down to 0.12 mV the run stops. The body-biased run has no guess and
+bisects as before. The tied run cannot take more than ten steps, and its window ends at 0.12 mV
+or less, as before.
+
+The run with the tied run's guess (``signoff sim signoff/bowlatch.toml offset --corner typ
+--out build/sim/offset_tied_guess -j 2``, extracted slice) against the present bench, on the
+same 40 draws:
+
+========================  ==================  ==================
+Figure                    Present bench       Tied run's guess
+========================  ==================  ==================
+offset_sigma              4.3213 mV           4.3213 mV
+offset_sigma_tied         4.9491 mV           4.9500 mV
+Ratio                     0.8731              0.8730
+Transients, body-biased   402                 402
+Transients, tied          405                 322 (7 to 11 a run)
+Core-minutes (spans)      53.2                47.4
+User time of the run      53.2 min            47.4 min
+========================  ==================  ==================
+
+The body-biased runs are the same simulations as before and gave the same offset on every
+sample. The tied offsets moved by 0.029 mV rms and 0.068 mV at most, inside the half window of
+0.06 mV on either side that both searches allow, and the tied sigma by 0.001 mV. The transients
+include the reruns with longer phases, two in the body-biased runs and five in the tied runs of
+each. The tied run saves 10% of the bench, about 5 core-minutes of CI's 49.
+
+Start-up of the whole-macro decks
+---------------------------------
+
+Every whole-macro deck runs the supply ramp and the idle time up to 50 ns at reltol 1e-5
+(benches/macro_probe.sp). We ran the trim bench at typ (``signoff sim signoff/bowlatch.toml
+trim --corner typ --out build/sim/trim_typ``, extracted slice) and then its two decks again
+from scratch folders, with the tight tolerance ending at 25 ns instead of 50 ns and the rusage
+printed at that point. The run itself gave CI's figures (code 2, split_mv 84.77, ctd_ns 2.5013,
+ctd_code0_ns 2.5528).
+
+==============================  ==================  ==================
+Deck                            Start-up to 50 ns   Start-up to 25 ns
+==============================  ==================  ==================
+Search, tt, 0.9 V, 27 C         7,251 points,       7,252 points,
+                                447.5 s             456.4 s
+Measurement, typ                2,479 points,       2,479 points,
+                                149.4 s             155.0 s
+==============================  ==================  ==================
+
+Both decks read the same bits at both settings. The measurement deck gave the same split,
+clock-to-data and clock-to-data at code 0 to the last digit. The search deck's splits at codes
+0 to 5 moved by 1.8% at most, except one read at code 5 (26.1 mV against 27.3 mV, 4.6%), and
+those at codes 6 and 7, which are 7 mV and below, by 0.2 mV at most. The time did not move,
+since the idle stretch costs as little at the access tolerance as at 1e-5. The start-up up to 25 ns took 524 points and 25 s of the search deck and 530 points and
+26 s of the measurement deck, so it is about a sixth of a short deck, and it lies in the ramp
+and the settling of the latches up to 20 ns, which is where the looser tolerances failed
+before. We kept 50 ns.
+
+Decks run twice
+---------------
+
+The trim bench already runs each distinct deck once. The model bench's macro reads once at
+each code, and the comparison uses every read. The taps bench runs the model generator's
+front-end and sense-timer decks, which the model bench's generator runs again at the same
+three corners, about 1 core-minute a corner. Each bench runs in its own folder, so that time
+can go only if one bench stops running those decks, and we left both as they are.
+
+Where CI stands
+---------------
+
+Of the levers measured here, only the tied run's guess was taken, and it saves about
+5 core-minutes of the fifth cut's 226. The offset bench's time lies in the edges of each
+access and in the latch's decision, not in the quiet stretches, and a looser tolerance or
+longer steps there fail at the access latch's reset. The start-up of the whole-macro decks is
+about a sixth of a short deck and does not shrink with the idle time. CI therefore stays at
+about 220 core-minutes against the plan's 200.
