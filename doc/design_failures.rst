@@ -544,3 +544,12 @@ The first pulse check took the far end's highest level over the whole read at co
 through the output stage's gate-drain capacitance just before the pull-down takes it, so the
 peak hid whether the rise had finished. The check now takes the highest level before WLEN
 falls.
+
+Offset bench with longer time steps
+-----------------------------------
+
+With the offset bench's steps allowed up to 1 ns, to save the points in the quiet part of each
+phase, the tied run of one sample in 27 at tt, 0.9 V stopped with 'timestep too small' at node
+SET_N at the end of the rising trial's access, where the access latch resets after a long
+step. With reltol 1e-3 as well, 24 samples in 40 failed there. The bench keeps its limit of
+50 ps and the header's reltol of 1e-4 (see Simulation cost, section "The offset bench").
