@@ -80,7 +80,7 @@ xmns STACK3 SELECT VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1 m=1
 * SAE and PULSE_DONE ends a read's wordline through this one gate
 .subckt ctl_wordline_gate WLEN_N SAE PULSE_DONE READ WLEN VDD VSS
 * 3 um long, the only device off in standby, a little wider than the old inverter's 2.5 um to
-* make up for the series PMOS below it
+* make up for the series PMOS below it; wider slows WLEN_N and so the replica
 xmpw WLEN WLEN_N UPPER VDD sg13_lv_pmos w=3u l=0.25u ng=1 m=1
 * WLEN rises through PULSE_DONE's PMOS, which is low at every start. SAE's stays small to keep
 * the sense enable's load down, and READ's only holds WLEN up in a write once PULSE_DONE is high.
@@ -221,7 +221,9 @@ xwlen_early WLEN_N WLEN_EARLY VDD VSS ctl_inv wn=0.3u wp=0.4u lp=0.13u
 
 * Sense state, set by SAE in a read and held until the access ends. SAE itself is not held:
 * ending WLEN drops the replica wordline, and the timer resets stage by stage.
-xsense_set SAE ACTIVE WE_N SENSE_SET_N VDD VSS ctl_nand3 wn=1u wp=0.3u lp=0.13u
+* 0.8 um pull-ups, because SAE is often still high when ACTIVE falls (the replica drops only
+* once the end state holds the wordline), so SENSE_SET_N rises through ACTIVE's PMOS alone
+xsense_set SAE ACTIVE WE_N SENSE_SET_N VDD VSS ctl_nand3 wn=1u wp=0.8u lp=0.13u
 xsense SENSE_SET_N SENSE_HOLD_N SENSE VDD VSS ctl_nand2 wn=1.2u wp=1u lp=0.13u
 xsense_hold SENSE ACTIVE SENSE_HOLD_N VDD VSS ctl_nand2 wn=0.3u wp=1u lp=0.13u
 * SAE_N carries eight amplifiers and the wire, about 50 fF.
