@@ -544,3 +544,15 @@ The first pulse check took the far end's highest level over the whole read at co
 through the output stage's gate-drain capacitance just before the pull-down takes it, so the
 peak hid whether the rise had finished. The check now takes the highest level before WLEN
 falls.
+
+Model bench at slow lost its last read
+--------------------------------------
+
+With the wordline's end state in, the model bench at slow stopped on its code-7 read, whose
+edge came while the code-6 read was still busy, so that read never started. The end state
+holds SAE high for about 1 ns longer, since the replica now falls only once the state is set.
+When ACTIVE fell, SENSE_SET_N then rose through ACTIVE's 0.3 um PMOS alone, so SENSE fell 0.19 ns
+later (0.92 ns against 0.73 ns after ACTIVE), the precharge came back later, and the data lines
+started each read lower than the one before (0.65 V at the code-6 read against 0.90 V), which
+slowed the amplifier until one read ran past the next edge. The sense state's set gate now has
+0.8 um pull-ups, and ACTIVE to SENSE is 0.67 ns at slow.

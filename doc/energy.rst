@@ -267,8 +267,8 @@ PULSE_DONE comes from two more tracking stages after CHAIN8 and two inverters. T
 a chain node at least the replica's lead plus one wordline rise after the replica, so that codes
 6 and 7 still give the row a whole pulse. The taps bench prints how far CHAIN10 comes after that
 point in the read at code 7 (``pulse_end_margin_ns``), and the far end's level and width in that
-read. PULSE_DONE comes 0.29 ns after the wordline's half-VDD crossing at typ, 1.10 ns at slow
-and 0.20 ns at fast, later than SAE at codes 3 to 7 at typ and fast and at codes 4 to 7 at slow,
+read. PULSE_DONE comes 0.29 ns after the wordline's half-VDD crossing at typ, 1.11 ns at slow
+and 0.21 ns at fast, later than SAE at codes 3 to 7 at typ and fast and at codes 4 to 7 at slow,
 so code 2 and the slower codes still end on SAE. The first choice, code 6's node, came at the wordline's own rise (see the
 design failures).
 
@@ -284,31 +284,32 @@ this deck, which lacks the other 15 rows and so reads lower than the pattern ben
 Figure, read at code 0                   Before,     After,      After,      After,
                                          typ         typ         slow        fast
 =======================================  ==========  ==========  ==========  ==========
-Wordline above half VDD                  0.965 ns    0.815 ns    2.729 ns    0.586 ns
-Wordline's rise to the gates' close      0.508 ns    0.519 ns    1.913 ns    0.358 ns
-Gates' close to the wordline's fall      0.456 ns    0.296 ns    0.817 ns    0.228 ns
-Held split (DL - DLB at SAE_N's fall)    -109.6 mV   -114.9 mV   -99.8 mV    -118.7 mV
-Selected bitline, lowest by the close    0.697 V     0.748 V     0.523 V     0.937 V
-Unselected bitline, lowest by the close  0.205 V     0.201 V     0.070 V     0.331 V
-Read energy, short deck                  2.335 pJ    2.366 pJ    0.731 pJ    2.974 pJ
+Wordline above half VDD                  0.965 ns    0.822 ns    2.743 ns    0.590 ns
+Wordline's rise to the gates' close      0.508 ns    0.526 ns    1.923 ns    0.361 ns
+Gates' close to the wordline's fall      0.456 ns    0.296 ns    0.820 ns    0.229 ns
+Held split (DL - DLB at SAE_N's fall)    -109.6 mV   -116.8 mV   -100.3 mV   -119.8 mV
+Selected bitline, lowest by the close    0.697 V     0.747 V     0.523 V     0.936 V
+Unselected bitline, lowest by the close  0.205 V     0.181 V     0.065 V     0.325 V
+Read energy, short deck                  2.335 pJ    2.378 pJ    0.758 pJ    2.986 pJ
 =======================================  ==========  ==========  ==========  ==========
 
 The wordline now falls 0.16 ns sooner after the close at typ, but the four gates of the row
 decoder alone take 0.30 ns from WLEN's fall, and the WLEN gate another 0.12 ns after SAE's
 slow edge. The selected bitline stops at 0.17 V instead of 0.02 V, and the unselected one still
-reaches 0 V, so the short deck's read energy does not fall. It rose by 31 fJ, which is the size
-of the new gates' switching (PULSE_DONE and its drive, the two stages, the end state and the
-larger WLEN node). The WLEN gate's pull-up is two devices in series, so the wordline rises
-27 ps later after the replica at typ (0.189 ns against 0.161 ns) and 35 ps later after CLK
-(1.338 ns against 1.303 ns in this deck), and the larger load on SAE makes SAE about 20 ps
-later. Codes 1 to 7 lose 8 to 12 ps of wordline-to-sense at typ (0.0921 ns at code 7 against
-0.1026 ns), and code 0 gains 6 ps because stage 9 loads CHAIN8. The smallest tap step is now
-21.60, 71.47 and 16.90 ps at typ, slow and fast (7.94, 31.64 and 6.50 ps before). The control,
+reaches 0 V, so the short deck's read energy does not fall. It rose by 43 fJ, which is about
+the new gates' switching (PULSE_DONE and its drive, the two stages, the end state, the wider set
+gate of the sense state and the larger WLEN node) and the longer read that the later SAE gives. The WLEN gate's pull-up is two devices in series, so the wordline rises
+27 ps later after the replica at typ (0.188 ns against 0.161 ns) and 40 ps later after CLK
+(1.343 ns against 1.303 ns in this deck), and the larger load on SAE makes SAE about 25 ps
+later. Codes 1 to 7 lose 3 to 7 ps of wordline-to-sense at typ (0.0968 ns at code 7 against
+0.1026 ns), and code 0 gains 10 ps because stage 9 loads CHAIN8. The smallest tap step is now
+21.65, 71.20 and 17.02 ps at typ, slow and fast (7.94, 31.64 and 6.50 ps before). The control,
 the timers and the row decoder draw 0.35 nA more in standby at fast (300.86 nA against
 300.51 nA, the start-up deck with a meter on its supply averaged over its last 0.5 us).
 
 We also tried opening the read gates with the wordline, by taking PRE_N out of the read gate's
-stack, in a scratch copy of the same deck. At typ the gates then opened with the wordline
+stack, in a scratch copy of the same deck (on the design before the sense state's set gate was
+widened, whose short deck gave 2.366 pJ and -114.9 mV). At typ the gates then opened with the wordline
 (1.40 ns against 1.57 ns from the edge), the held split grew by 6 mV (-120.8 mV), the selected
 bitline no longer dipped to 0.75 V before its gate opened (0.90 V), the unselected one reached
 0.18 V, the wordline stayed up as long (0.816 ns), and the short deck's read energy moved by
@@ -320,13 +321,21 @@ falls (the driver's turn-off kicks the wordline above VDD for a moment just befo
 ===================================  ==========  ==========  ==========
 Figure, read at code 7               typ         slow        fast
 ===================================  ==========  ==========  ==========
-Highest level, fraction of VDD       0.9975      0.9996      0.9953
-Width at half VDD                    0.700 ns    2.253 ns    0.507 ns
-CHAIN10 past lead plus rise          0.089 ns    0.675 ns    0.032 ns
+Highest level, fraction of VDD       0.9976      0.9996      0.9955
+Width at half VDD                    0.702 ns    2.257 ns    0.509 ns
+CHAIN10 past lead plus rise          0.089 ns    0.679 ns    0.034 ns
 ===================================  ==========  ==========  ==========
 
 The row ``wordline_pulse`` holds the highest level at 0.95 of VDD or more at slow and fast. The
 far row's wordline is a single node in today's array, so its far end is the driver's output.
+
+The trim bench at typ on the final netlist (``signoff sim``, 2026-12-25, extracted slice, about
+22 minutes on one core) reads codes 0 to 6 right on the tt die at 0.9 V, 27 C and fails code 7,
+where CI's run of the fifth cut failed code 6, so it now picks code 3 rather than 2. Code 6 sat
+within 2 mV of the nominal offset before (the model's parameter record at that point gives 1.4
+and 7.3 mV for its two reads), so a few ps move it. At code 3 the split is 77.61 mV at 1.2 V
+(84.77 mV at code 2 in CI) and 70.84 mV at 0.9 V, clock-to-data is 5.123 ns at 0.9 V and
+2.513 ns at 1.2 V (2.501 ns in CI, against the 2.5 ns stretch), and 5.283 ns at code 0 at 0.9 V.
 
 Attempts at read_energy
 -----------------------
@@ -350,7 +359,7 @@ The limit is 2 pJ. Every figure here is the short deck at tt, 1.2 V, 27 C, code 
    0.45/0.13 um pull-up (107 mV, dropped because the start-up bench stopped on it at slow) and
    one with a 0.4/0.13 um pull-up (111 mV, kept), against 100 mV before.
 5. Wordline end at the later of SAE and PULSE_DONE through one gate (kept, see above). 2.335 pJ
-   to 2.366 pJ in the front-end deck, which holds only the far row.
+   to 2.378 pJ in the front-end deck, which holds only the far row.
 
 The best figure is 2.459 pJ in the short deck with the drawn slice, which at the short deck's
 1.5% offset would be about 2.50 pJ in the pattern. The pattern bench itself was not run. What

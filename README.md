@@ -55,7 +55,7 @@ Each figure comes from CI's `make test` on this machine (run of the fifth cut on
 | slice_sense_delay (own row) | at most 0.8 ns | 0.485 ns (typ), 1.606 ns (slow), 0.341 ns (fast) | slice_read, extracted slice | not met at slow, in signoff/pending |
 | model_agreement | at most 15 % | 1.833 % (typ), 6.026 % (slow), 1.710 % (fast) | model bench, worst code, model against transistors with the extracted slice | met |
 | tap_step_min (own row) | at least 2 ps | 7.94 ps (typ), 31.64 ps (slow), 6.50 ps (fast) | taps (the model generator's front-end and sense-timer decks), schematic | met |
-| wordline_pulse (own row) | at least 0.95 of VDD | 0.9996 (slow), 0.9953 (fast) | taps, code 7, the far row's wordline before WLEN falls, extracted slice (`signoff sim` runs of 2026-12-25, not CI) | met |
+| wordline_pulse (own row) | at least 0.95 of VDD | 0.9996 (slow), 0.9955 (fast) | taps, code 7, the far row's wordline before WLEN falls, extracted slice (`signoff sim` runs of 2026-12-25, not CI) | met |
 | trim_bench (failures) | 0 | 0 | trim_logic, engine against the model in Icarus, model | met |
 | trim_reset (unknown outputs) | 0 | 0 | trim_logic, model | met |
 | trim_flow_violations | 0 | 0 | trim_flow, stock OpenROAD flow, routed engine | met |
