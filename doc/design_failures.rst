@@ -553,3 +553,15 @@ phase, the tied run of one sample in 27 at tt, 0.9 V stopped with 'timestep too 
 SET_N at the end of the rising trial's access, where the access latch resets after a long
 step. With reltol 1e-3 as well, 24 samples in 40 failed there. The bench keeps its limit of
 50 ps and the header's reltol of 1e-4 (see Simulation cost, section "The offset bench").
+
+Model bench at slow lost its last read
+--------------------------------------
+
+With the wordline's end state in, the model bench at slow stopped on its code-7 read, whose
+edge came while the code-6 read was still busy, so that read never started. The end state
+holds SAE high for about 1 ns longer, since the replica now falls only once the state is set.
+When ACTIVE fell, SENSE_SET_N then rose through ACTIVE's 0.3 um PMOS alone, so SENSE fell 0.19 ns
+later (0.92 ns against 0.73 ns after ACTIVE), the precharge came back later, and the data lines
+started each read lower than the one before (0.65 V at the code-6 read against 0.90 V), which
+slowed the amplifier until one read ran past the next edge. The sense state's set gate now has
+0.8 um pull-ups, and ACTIVE to SENSE is 0.67 ns at slow.
