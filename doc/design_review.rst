@@ -774,3 +774,58 @@ arithmetic. Its cases, each checked against what was built:
        bench, and the planted merged well joins the P1 well on DLB with the P2 well on DL,
        which LVS fails.
      - benches/bisect.ctl; the merged-well fault in signoff/slice.toml.
+
+Repairs after the review of the drawn cut
+-----------------------------------------
+
+The review of the drawn cut's netlists and waveforms (W1 to W8) and the review of the plan as
+changed after it (V1 to V5) are in the plan's review record. This round builds the wordline for
+each column of the mux and the wordline's end at the read gates' close, and works on CI's cost.
+The circuit follows the changed plan: the decoder's column select and its WLEN gate for each
+column of each group are the plan's "32 drivers of half the load" built out, and PULSE_DONE is
+the plan's chain node, so no part departs from it and no new review round was held. The rows
+below name the test or run that covers each finding this round touches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - What was done
+     - Covered by
+   * - W1
+     - Read energy 2.48 pJ against 2 pJ, with the wordline up 0.97 ns where the held split
+       needs 0.51 ns and the unselected column's bitlines near ground.
+     - serious
+     - A wordline for each column of the mux, so the unselected column stays precharged, and
+       the wordline's end at the later of SAE and PULSE_DONE. The short deck went from 2.459
+       to 2.172 pJ (doc/energy.rst). Opening the read gates with the wordline was measured and
+       moved the energy by 2 fJ, so the gates still wait for PRE_N. Still over 2 pJ.
+     - read_energy (pattern, typ) and ``make energy``; pending: bowlatch:spec:read_energy.
+   * - V1
+     - The plan's energy targets did not reach 1.9 pJ by the means named.
+     - serious
+     - The block table measured again by ``make energy``, now a committed bench: bitline
+       restore 0.211 pJ against the 0.12 pJ target, because the row decoder's four gates
+       keep the wordline up about 0.3 ns after WLEN falls; the wordline's end itself costs
+       0.053 pJ net. The slice redraw's 0.16 pJ is not built.
+     - ``make energy`` (benches/energy_blocks.py); pending: bowlatch:spec:read_energy.
+   * - V5
+     - Ending the wordline at the gates' close gives codes 6 and 7 no wordline, and SAE also
+       rises in a write.
+     - moderate
+     - PULSE_DONE comes from two tracking stages past the last tap, placed after the replica's
+       lead plus a wordline rise at typ, slow and fast, and the end is qualified by READ, so a
+       write lasts until WRITE_END. The taps bench prints the far end's highest level and width
+       at code 7 and how far CHAIN10 comes after the lead plus the rise.
+     - own row wordline_pulse (taps bench, slow and fast); pattern writes at typ, slow and fast.
+   * - W8
+     - CI took about 240 core-minutes.
+     - serious
+     - The offset bench's tied run starts from the body-biased run's flips (5.8 core-minutes
+       less at typ, same figures within 0.07 mV). Longer steps and looser tolerances in the
+       offset bench and a shorter start-up in the trim decks were measured and not taken
+       (doc/simulation_cost.rst).
+     - CI's core-minutes in doc/simulation_cost.rst; pending: ci_budget.

@@ -317,6 +317,95 @@ inverter save 18.0 nA, and the slices draw 5.1 nA less because DQ holds other da
 schematic slice and the design before this round, the same deck gave 754 nA against the 752 nA
 of the pattern bench in CI.
 
+A wordline for each column
+--------------------------
+
+Each row now has one wordline for each column of the mux, so a read turns on only the eight
+cells of the addressed word and the unselected column's bitlines stay precharged. The row
+decoder drives 32 wordlines of eight cells each. Its drivers are half the former size, and a
+WLEN gate for each column of each group of four rows (a NAND3 of WLEN, PB and the column
+select, and an inverter) feeds four drivers, so the column select drives eight small gates
+rather than the drivers themselves. The replica carries the load of one wordline, and its copy
+of WLEN is half the former inverter, so the replica keeps its lead.
+
+Every column below is ``make energy`` (bench energy_blocks at tt, 1.2 V, 27 C, code 0, drawn
+slice extracted, every other block schematic), run on 2026-12-25. The first column is the run
+on the fourth cut's design recorded above. The second is the first decoder form, with four
+group gates and the column select on every driver's second input. The third has the decoder
+as built, with the wordline still ending nine gates after SAE. The last adds the wordline's end
+at the later of SAE and PULSE_DONE (next section), the group gate's stack at 1.2 um and the
+sense state's set gate with 0.8 um pull-ups, and is the design that CI runs.
+
+.. list-table:: Read energy (pJ) in the plan's rows, short deck, drawn slice
+   :header-rows: 1
+
+   * - Row
+     - Fourth cut
+     - Wordline a column, first decoder
+     - Wordline a column
+     - With the wordline's end
+   * - Clock, clock gates and 18 registers
+     - 0.163
+     - 0.171
+     - 0.166
+     - 0.166
+   * - Start pulse, access state, write gates and the end of access
+     - 0.194
+     - 0.194
+     - 0.194
+     - 0.204
+   * - WLEN, row decoder and wordline drivers
+     - 0.232
+     - 0.258
+     - 0.191
+     - 0.214
+   * - PRE_N, read gates, sense state and SAE_N drivers
+     - 0.631
+     - 0.623
+     - 0.623
+     - 0.624
+   * - Replica, chain, taps and completion
+     - 0.212
+     - 0.188
+     - 0.188
+     - 0.224
+   * - Bitline restore
+     - 0.450
+     - 0.233
+     - 0.237
+     - 0.211
+   * - Column slices and output latches
+     - 0.576
+     - 0.528
+     - 0.521
+     - 0.530
+   * - Total
+     - 2.459
+     - 2.193
+     - 2.119
+     - 2.172
+   * - Split at SAE, smallest bit
+     - 111.5 mV
+     - 148.9 mV
+     - 142.1 mV
+     - 150.9 mV
+   * - Clock to data
+     - 2.541 ns
+     - 2.510 ns
+     - 2.512 ns
+     - 2.583 ns
+
+The wordline for each column halves the bitline restore, which is the one large saving. The
+unselected column's bitlines no longer fall, and with them the slices' share drops by 0.05 pJ,
+since the selected column's reference bitline is no longer dragged down through their coupling
+(the split at SAE grows by 30 to 40 mV at code 0). The first decoder form spent 0.07 pJ more in
+the select lines, which switched sixteen drivers' inputs whenever A0 changed. The wordline's end
+at the read gates' close saves 0.026 pJ of restore, but its two extra tracking stages, the WLEN
+gate, the end state and the wider gates cost 0.079 pJ, so it adds 0.053 pJ as built. What keeps
+the restore at 0.21 pJ rather than the plan's 0.12 pJ is the row decoder's four gates from
+WLEN's fall to the wordline's, about 0.3 ns at typ, during which the selected column's eight
+bitlines keep falling.
+
 Wordline end at the read gates' close
 -------------------------------------
 
@@ -341,7 +430,8 @@ design failures).
 
 The figures below come from the model generator's front-end deck (the far row only, extracted
 slice, every other block schematic) through the taps bench, ``signoff sim`` runs of 2026-12-25
-at each corner (about a minute each). The read is the
+at each corner (about a minute each), on the design with one wordline for each row, before the
+wordline for each column went in. The read is the
 zeros of address 31 at code 0, so BL1 is the selected bitline that falls and BLB0 the
 unselected one. "Before" is the same deck on the design without this change, in a scratch copy
 with the bitline probes added. The read energy is the supply's over the read's 10 ns period in
@@ -393,8 +483,10 @@ Width at half VDD                    0.702 ns    2.257 ns    0.509 ns
 CHAIN10 past lead plus rise          0.089 ns    0.679 ns    0.034 ns
 ===================================  ==========  ==========  ==========
 
-The row ``wordline_pulse`` holds the highest level at 0.95 of VDD or more at slow and fast. The
-far row's wordline is a single node in today's array, so its far end is the driver's output.
+These figures are on the array with one wordline for each row. The row ``wordline_pulse`` holds
+the highest level at 0.95 of VDD or more at slow and fast, measured at the far end of the
+addressed word's wordline (the array puts the wire's resistance ahead of the far half of the
+word). CI's taps bench gives the figures on the design as built (README).
 
 The trim bench at typ on the final netlist (``signoff sim``, 2026-12-25, extracted slice, about
 22 minutes on one core) reads codes 0 to 6 right on the tt die at 0.9 V, 27 C and fails code 7,
@@ -425,15 +517,18 @@ The limit is 2 pJ. Every figure here is the short deck at tt, 1.2 V, 27 C, code 
    inverter from WLEN_N (96 mV), one with a 0.45/0.25 um pull-up (136 mV), one with a
    0.45/0.13 um pull-up (107 mV, dropped because the start-up bench stopped on it at slow) and
    one with a 0.4/0.13 um pull-up (111 mV, kept), against 100 mV before.
-5. Wordline end at the later of SAE and PULSE_DONE through one gate (kept, see above). 2.335 pJ
-   to 2.378 pJ in the front-end deck, which holds only the far row.
+5. Wordline end at the later of SAE and PULSE_DONE through one gate (kept, because the access
+   sequence ends the wordline there, though it costs energy as built, see above). 2.335 pJ
+   to 2.378 pJ in the front-end deck on the array with one wordline a row, which holds only the
+   far row, and 2.119 pJ to 2.172 pJ in the short deck with a wordline for each column.
+6. A wordline for each column of the mux (kept). 2.459 pJ to 2.119 pJ in the short deck, the
+   bitline restore from 0.450 pJ to 0.237 pJ.
 
-The best figure is 2.459 pJ in the short deck with the drawn slice, which at the short deck's
-1.5% offset would be about 2.50 pJ in the pattern. The pattern bench itself was not run. What
-remains is mostly fixed capacitance that no control change reaches: the bitline restore
-(0.45 pJ, 8 bitlines of the unselected columns and 8 of the selected ones at nearly full swing),
-the column slices (0.43 pJ), SAE_N with the sense state (0.29 pJ), PRE_N (0.25 pJ) and the
-output latches (0.15 pJ). Reaching 2 pJ needs the bitlines of the unselected column not to
-discharge, or less bitline and data-line capacitance in the slice. The start pulse's 13 slow
-stages (0.15 pJ), which fewer and longer stages could make, were not tried. Ending the wordline
-from SAE through one gate was tried later (attempt 5) and saved nothing.
+The design that CI runs gives 2.172 pJ in the short deck with the drawn slice, which at the
+short deck's 1.5% offset would be about 2.20 pJ in the pattern (CI's figure is in the README).
+What remains is mostly fixed capacitance that no control change reaches: the column slices
+(0.39 pJ), SAE_N with the sense state (0.29 pJ), PRE_N (0.24 pJ), the bitline restore of the
+selected column (0.21 pJ) and the output latches (0.14 pJ). The plan takes the rest from the
+slice redrawn with its control lines crossing it horizontally, about 0.16 pJ of the slice's own
+wiring on SAE_N, PRE_N and RSEL_N. The start pulse's 13 slow stages (0.16 pJ), which fewer and
+longer stages could make, were not tried.

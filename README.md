@@ -27,7 +27,7 @@ bowlatch is a 256-bit synchronous SRAM hard macro (32 words of 8 bits) for a low
           +-------------------------+     output_latch x 8 --> Q[7:0]
 ```
 
-A read works as follows. The clock edge starts the access, PRE_N releases the precharge, the selected column's read gate opens and WLEN raises the selected wordline through the gate of its group of four rows, so only that group's drivers switch. Each row has one wordline for each column of the mux, so the read turns on only the eight cells of the addressed word. An early copy of WLEN raises a replica wordline that carries the load of one wordline, and the replica starts a chain of eight tracking stages, each pulling down through a copy of the cell's read path, with one stage a code. The tap that TRIM selects raises SAE. SAE closes the read gates, so the data lines hold the split that the cell made, then fires SAE_N and ends WLEN. The access ends when every amplifier has resolved (RESOLVED from sense_done), and only then are the latches pre-discharged and the precharge turned on again. Code 0 is the slowest tap and code 7 the replica itself. The trim's guard is 3 codes (rtl/trim_pkg.sv), taken from the table of split against code measured on the drawn slice in doc/split_table.rst.
+A read works as follows. The clock edge starts the access, PRE_N releases the precharge, the selected column's read gate opens and WLEN raises the selected wordline through the gate of its column and group of four rows, so only that gate's four drivers switch. Each row has one wordline for each column of the mux, so the read turns on only the eight cells of the addressed word. An early copy of WLEN raises a replica wordline that carries the load of one wordline, and the replica starts a chain of eight tracking stages, each pulling down through a copy of the cell's read path, with one stage a code. The tap that TRIM selects raises SAE. SAE closes the read gates, so the data lines hold the split that the cell made, and fires SAE_N. The wordline ends at the later of SAE and PULSE_DONE, which the sense timer raises two stages past its last tap, so that the fastest codes still give the row a whole pulse, and an end state holds it down until the access ends. A write ignores both and keeps its wordline until WRITE_END. The access ends when every amplifier has resolved (RESOLVED from sense_done), and only then are the latches pre-discharged and the precharge turned on again. Code 0 is the slowest tap and code 7 the replica itself. The trim's guard is 3 codes (rtl/trim_pkg.sv), taken from the table of split against code measured on the drawn slice in doc/split_table.rst.
 
 Only the CS register takes every clock edge. The WE, address and TRIM registers are clocked in cycles with CS high and the data registers only in a write, each through a gated clock whose enable is latched while CLK is low, so CS and WE also need setup to the rising edge at those latches.
 
