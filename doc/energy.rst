@@ -304,7 +304,7 @@ gate of the sense state and the larger WLEN node) and the longer read that the l
 later. Codes 1 to 7 lose 3 to 7 ps of wordline-to-sense at typ (0.0968 ns at code 7 against
 0.1026 ns), and code 0 gains 10 ps because stage 9 loads CHAIN8. The smallest tap step is now
 21.65, 71.20 and 17.02 ps at typ, slow and fast (7.94, 31.64 and 6.50 ps before). The control,
-the timers and the row decoder draw 0.35 nA more in standby at fast (300.86 nA against
+the timers and the row decoder draw 0.45 nA more in standby at fast (300.96 nA against
 300.51 nA, the start-up deck with a meter on its supply averaged over its last 0.5 us).
 
 We also tried opening the read gates with the wordline, by taking PRE_N out of the read gate's
@@ -330,12 +330,22 @@ The row ``wordline_pulse`` holds the highest level at 0.95 of VDD or more at slo
 far row's wordline is a single node in today's array, so its far end is the driver's output.
 
 The trim bench at typ on the final netlist (``signoff sim``, 2026-12-25, extracted slice, about
-22 minutes on one core) reads codes 0 to 6 right on the tt die at 0.9 V, 27 C and fails code 7,
+20 minutes on one core) reads codes 0 to 6 right on the tt die at 0.9 V, 27 C and fails code 7,
 where CI's run of the fifth cut failed code 6, so it now picks code 3 rather than 2. Code 6 sat
 within 2 mV of the nominal offset before (the model's parameter record at that point gives 1.4
-and 7.3 mV for its two reads), so a few ps move it. At code 3 the split is 77.61 mV at 1.2 V
-(84.77 mV at code 2 in CI) and 70.84 mV at 0.9 V, clock-to-data is 5.123 ns at 0.9 V and
-2.513 ns at 1.2 V (2.501 ns in CI, against the 2.5 ns stretch), and 5.283 ns at code 0 at 0.9 V.
+and 7.3 mV for its two reads), so a few ps move it. At code 3 the split is 79.88 mV at 1.2 V
+(84.77 mV at code 2 in CI) and 72.27 mV at 0.9 V, clock-to-data is 5.164 ns at 0.9 V and
+2.534 ns at 1.2 V (2.501 ns in CI, against the 2.5 ns stretch), and 5.327 ns at code 0 at 0.9 V.
+The wordline's later rise and SAE's larger load add about 40 ps to every read at typ.
+
+The pattern bench at typ on the final netlist (``signoff sim``, 2026-12-25, extracted slice,
+2,150 s of analysis on one core) reads with 0 bit errors, a largest split of 190.49 mV
+(177.6 mV in CI), a read energy of 2.5139 pJ (2.4843 pJ in CI) and 46.59 nA of standby. The
+model bench gives a model_agreement of 1.546% at typ and 4.593% at slow on the final netlist,
+and 1.431% at fast on the netlist before the sense state's set gate was widened. At slow its
+code-7 read, which came while the code-6 read was still busy in CI, now runs and had not
+resolved by the end of its cycle (10.5 mV of split, Q unmoved), so the bench counts one
+disagreement with the model there, a figure that no row judges.
 
 Attempts at read_energy
 -----------------------
