@@ -339,7 +339,7 @@ and 7.3 mV for its two reads), so a few ps move it. At code 3 the split is 79.88
 The wordline's later rise and SAE's larger load add about 40 ps to every read at typ.
 
 The pattern bench at typ on the final netlist (``signoff sim``, 2026-12-25, extracted slice,
-2,150 s of analysis on one core) reads with 0 bit errors, a largest split of 190.49 mV
+2,189 s of analysis on one core) reads with 0 bit errors, a largest split of 190.49 mV
 (177.6 mV in CI), a read energy of 2.5139 pJ (2.4843 pJ in CI) and 46.59 nA of standby. The
 model bench gives a model_agreement of 1.546% at typ and 4.593% at slow on the final netlist,
 and 1.431% at fast on the netlist before the sense state's set gate was widened. At slow its
