@@ -8,13 +8,13 @@ The control has no reset pin, so it must come up idle from the supply alone. The
 bench (``benches/startup.sp``) ramps the supply from 0 V to the corner's level in 10 us with
 CLK and every input held low through 1 kOhm, and then holds it for 2 us. It contains the
 control with its completion gates, the sense timer, the write timer and the row decoder as the
-top level wires them. Each wordline carries its row (32 access gates and a cap_cmim for the
-Metal1), and each control line to the slices carries the gates of the eight slices and the
+top level wires them. Each of the 32 wordlines carries its word (16 access gates and a cap_cmim
+for the Metal1), and each control line to the slices carries the gates of the eight slices and the
 8 fF wire of the top level. The amplifiers' OUT and OUTB are held low through 10 kOhm, as
 their pre-discharge devices hold them while SAE_N is high.
 
 After the ramp every idle signal is judged over the whole hold. PRE_N, WLEN, WEN, WSEL0,
-WSEL1 and the 16 wordlines must stay below 10% of the supply and SAE_N above 90%. The bench
+WSEL1 and the 32 wordlines must stay below 10% of the supply and SAE_N above 90%. The bench
 prints the number of signals that leave their idle level as ``wrong_idle``, which the
 project's own row ``startup_idle`` limits to 0 at the slow and fast corners. The check itself
 lives in ``benches/idle_check.ctl`` and is tested on sources with known faults in

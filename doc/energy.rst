@@ -488,7 +488,7 @@ the highest level at 0.95 of VDD or more at slow and fast, measured at the far e
 addressed word's wordline (the array puts the wire's resistance ahead of the far half of the
 word). CI's taps bench gives the figures on the design as built (README).
 
-The trim bench at typ on the final netlist (``signoff sim``, 2026-12-25, extracted slice, about
+The trim bench at typ on that design (``signoff sim``, 2026-12-25, extracted slice, about
 20 minutes on one core) reads codes 0 to 6 right on the tt die at 0.9 V, 27 C and fails code 7,
 where CI's run of the fifth cut failed code 6, so it now picks code 3 rather than 2. Code 6 sat
 within 2 mV of the nominal offset before (the model's parameter record at that point gives 1.4
@@ -497,10 +497,10 @@ and 7.3 mV for its two reads), so a few ps move it. At code 3 the split is 79.88
 2.534 ns at 1.2 V (2.501 ns in CI, against the 2.5 ns stretch), and 5.327 ns at code 0 at 0.9 V.
 The wordline's later rise and SAE's larger load add about 40 ps to every read at typ.
 
-The pattern bench at typ on the final netlist (``signoff sim``, 2026-12-25, extracted slice,
+The pattern bench at typ on the same design (``signoff sim``, 2026-12-25, extracted slice,
 2,189 s of analysis on one core) reads with 0 bit errors, a largest split of 190.49 mV
 (177.6 mV in CI), a read energy of 2.5139 pJ (2.4843 pJ in CI) and 46.59 nA of standby. The
-model bench gives a model_agreement of 1.546% at typ and 4.593% at slow on the final netlist,
+model bench gives a model_agreement of 1.546% at typ and 4.593% at slow on it,
 and 1.431% at fast on the netlist before the sense state's set gate was widened. At slow its
 code-7 read, which came while the code-6 read was still busy in CI, now runs and had not
 resolved by the end of its cycle (10.5 mV of split, Q unmoved), so the bench counts one
