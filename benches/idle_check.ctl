@@ -6,7 +6,9 @@ save v(vdd) v(pre_n) v(wlen) v(sae_n) v(wen) v(wsel0) v(wsel1)
 + v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
 + v(wl16) v(wl17) v(wl18) v(wl19) v(wl20) v(wl21) v(wl22) v(wl23)
 + v(wl24) v(wl25) v(wl26) v(wl27) v(wl28) v(wl29) v(wl30) v(wl31)
-tran 10n $&t_stop
+* Steps of at most 5 ns. With the default limit the slow corner's ramp stopped with 'timestep
+* too small' at CS at 0.54 V, a failure that any one-device change in the control moved away.
+tran 10n $&t_stop 0 5n
 
 * the supply must have reached its level, or no signal below means anything
 let reached = -1

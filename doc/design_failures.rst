@@ -565,3 +565,15 @@ later (0.92 ns against 0.73 ns after ACTIVE), the precharge came back later, and
 started each read lower than the one before (0.65 V at the code-6 read against 0.90 V), which
 slowed the amplifier until one read ran past the next edge. The sense state's set gate now has
 0.8 um pull-ups, and ACTIVE to SENSE is 0.67 ns at slow.
+
+Start-up at slow stopped on CS
+------------------------------
+
+The first CI run with a wordline for each column and the wordline's end stopped the start-up
+bench at slow with 'timestep too small' at node CS, 5.98 us into the 10 us ramp (0.54 V of
+supply). Each of the two runs that changed one device in the control (the WLEN_EARLY inverter
+back to its former size, or the sense state's set gate back to its former pull-ups) ran
+through with every signal idle, and so did the same deck with a 1 ns print step. We found no
+latch or node that moves fast at that point, so we took it for the integrator's step control
+on the slow ramp rather than a circuit fault. The bench now limits the step to 5 ns
+(benches/idle_check.ctl), and the start-up at slow and fast gives 0 wrong idle signals with it.

@@ -24,6 +24,39 @@ given code grew. In the CI run of that netlist the trim bench picked code 2 on t
 code 3 on ss, with 84.77 mV at typ, 80.39 mV at slow and 83.33 mV at fast, and 74.92 mV for the
 tt die at 0.9 V, 27 C. The table has not been measured again on it.
 
+The table on a wordline for each column
+---------------------------------------
+
+With one wordline for each column of the mux and the wordline's end at the later of SAE and
+PULSE_DONE, the unselected column's bitlines stay precharged, so the selected column's
+reference bitline is no longer dragged down, and every code holds more split. The columns at
+0.9 V and 27 C are the search runs of CI's trim bench on the commit that added both changes
+(``make test`` in a clean clone, 2026-12-25), taken from each search's trace with the bench's
+own functions as below. The typ, slow and fast columns are the split_column bench of
+benches/outside_ci.toml at each corner's own point (``signoff sim benches/outside_ci.toml
+split_column --corner typ,fast,slow``, same day and netlist). All figures are from the
+extracted slice, and an asterisk marks a code at which the nominal die read wrong bits.
+
+=====  ==========  ==============  ==============  ==============  ======  ======  ======
+Code   Chain node  tt, 0.9 V,      ss, 0.9 V,      ff, 0.9 V,      typ     slow    fast
+                   27 C            27 C            27 C
+=====  ==========  ==============  ==============  ==============  ======  ======  ======
+0      8           123.69          128.87          118.15          148.03  131.80  155.36
+1      7           118.62          121.94          112.46          138.00  125.10  144.82
+2      6           102.35          108.47          92.95           114.58  111.28  118.00
+3      5           96.23           101.53          85.17           105.56  106.08  103.05
+4      4           74.18           85.64           52.12           68.43   90.57   67.79
+5      3           62.20           77.89           39.63           51.52   84.24   45.96
+6      2           25.86           53.02           10.12           13.29   62.78   15.22
+7      replica     1.13*           14.03           -2.26*          -3.15*  25.07   -2.22*
+=====  ==========  ==============  ==============  ==============  ======  ======  ======
+
+Code 7 on the tt die now sits at 1.1 mV and code 0 at 123.7 mV, inside the plan's few mV and
+140 mV. The tt and ff dies fail only code 7 and the ss die fails none, so the trim picks code 3
+on tt and ff and code 4 on ss. The steps are still uneven (5 to 36 mV a code on the tt die
+against a mean of 17.5 mV), because every second stage tracks, and the taps have not been
+moved. The tables below are the fourth cut's and are kept for the record.
+
 How the table is made
 ---------------------
 
