@@ -53,23 +53,26 @@ takes either no samples or at least two, and the read noise margin likewise. The
 pattern at sf (0.9 V, -40 C) and fs (0.9 V, 85 C) and the forced-code split-window bench at
 the crossings are part of the target as well.
 
-The block benches ran on 2026-12-25 on the fourth cut, on the nominal die, as the target's
-second line runs them but in two commands, ``signoff sim benches/corners.toml startup snm
---corner slow_cold_high,fast_hot_low,fast_rc_slow,slow_rc_fast --samples 0`` and the same for
-``offset``. The offset bench holds the extracted slice and ends each read on the amplifier's
-completion. The start-up and read-margin benches hold no slice and ran on the schematic.
+The block benches ran again on 2026-12-25 on the design with a wordline for each column and
+the wordline's end (the second line of ``make corners``), on the nominal die. The offset bench
+holds the extracted slice and ends each read on the amplifier's completion. The start-up and
+read-margin benches hold no slice and ran on the schematic. The start-up bench ran here with
+the step limit that it had before its 5 ns limit went in (see the design failures).
 
 ================  ==================  =================  ============  ============  ==========
 Corner            Offset, data lines  Offset, VDD wells  Slowest read  Read margin   wrong_idle
 ================  ==================  =================  ============  ============  ==========
-slow_cold_high    -5.95 mV            -6.74 mV           0.75 ns       273.8 mV      0
-fast_hot_low      -4.56 mV            -5.27 mV           0.74 ns       132.7 mV      0
-fast_rc_slow      -8.67 mV            -10.06 mV          0.29 ns       152.3 mV      0
-slow_rc_fast      -2.01 mV            -2.27 mV           129.7 ns      211.8 mV      0
+slow_cold_high    -5.92 mV            -6.72 mV           0.75 ns       273.8 mV      0
+fast_hot_low      -4.57 mV            -5.27 mV           0.74 ns       132.7 mV      0
+fast_rc_slow      -8.67 mV            -10.09 mV          0.29 ns       152.3 mV      0
+slow_rc_fast      -1.99 mV            -2.28 mV           80.5 ns       211.8 mV      0
 ================  ==================  =================  ============  ============  ==========
 
-Every crossing now gives an offset. At slow_rc_fast, where the bench with a fixed SAE_N release
-had failed, the reads near balance take up to 130 ns to resolve, and the bench waits for them
+The offsets moved by 0.04 mV at most from the fourth cut, since the slice and the amplifier did
+not change. The read margin belongs to the bitcell alone and is the same.
+
+Every crossing gives an offset. At slow_rc_fast, where the bench with a fixed SAE_N release
+had failed, the reads near balance take up to 80 to 130 ns to resolve, and the bench waits for them
 as the macro does. The macro itself has no bound on that time.
 
 The offsets are the nominal die's, so they are the extracted slice's systematic offset rather
@@ -110,20 +113,24 @@ The split-window bench forces a code and runs the trim bench's measurement acces
 row's two words written, three reads at the code, two at code 0) at the crossing's own point.
 It ran at code 0, the pattern's code, with ``signoff sim benches/corners.toml split_window
 --corner slow_cold_high,fast_hot_low,fast_rc_slow,slow_rc_fast --at code=0`` (the last line of
-``make corners``) on the fourth cut, with the extracted slice and every other block from its
-schematic, on 2026-12-25, beside the CI run.
+``make corners``), with the extracted slice and every other block from its schematic, on
+2026-12-25 on the design with a wordline for each column and the wordline's end.
 
 ==============  ==========  ================  ================  =============
 Corner          Bit errors  Smallest split    Largest split     Clock to data
 ==============  ==========  ================  ================  =============
-slow_cold_high  0           122.08 mV         122.81 mV         2.349 ns
-fast_hot_low    0           82.00 mV          82.57 mV          3.812 ns
-fast_rc_slow    0           102.06 mV         103.62 mV         1.911 ns
-slow_rc_fast    0           107.12 mV         108.62 mV         7.706 ns
+slow_cold_high  0           155.35 mV         168.37 mV         2.380 ns
+fast_hot_low    0           114.33 mV         118.95 mV         3.858 ns
+fast_rc_slow    0           142.33 mV         146.90 mV         1.956 ns
+slow_rc_fast    0           143.40 mV         147.97 mV         7.566 ns
 ==============  ==========  ================  ================  =============
 
+On the fourth cut the same runs gave 122.1, 82.0, 102.1 and 107.1 mV of smallest split and
+2.349, 3.812, 1.911 and 7.706 ns. With the unselected column's bitlines held up, every crossing
+gains 32 to 40 mV at code 0.
+
 Every read is right and code 0 stays well under the 300 mV of split_max at every crossing. The
-drawn slice's data-line load takes about 40% of the split that the schematic slice gave at
+drawn slice's data-line load takes about 20% of the split that the schematic slice gave at
 code 0 (212 mV on the slow devices at 1.32 V, -40 C, third cut). Clock to data at code 0 is
-7.71 ns on the slow devices with fast passives at 0.9 V, within 0.3 ns of the 8 ns limit,
+7.57 ns on the slow devices with fast passives at 0.9 V, within 0.5 ns of the 8 ns limit,
 although that row is judged at the trim's code and not at code 0.

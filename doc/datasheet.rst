@@ -180,14 +180,14 @@ followed by a read of the opposite word in the same column still reads right, wi
      - as above
    * - Clock-to-data at 0.9 V, the trim's code
      - tCQ
-     - 7.323 ns
+     - 7.083 ns
      - slow
-     - extracted, trim bench, CI run of the fourth cut
+     - extracted, trim bench, CI run of the sixth cut
    * - Clock-to-data at 0.9 V, code 0
      - tCQ
-     - 7.622 ns
-     - ss die, 0.9 V, 27 C
-     - extracted, trim bench, CI run of the fourth cut
+     - 7.550 ns
+     - slow
+     - extracted, trim bench, CI run of the sixth cut
    * - Minimum cycle, write then opposite read, code 0
      - tCYC
      - 7.625 ns
@@ -199,7 +199,10 @@ followed by a read of the opposite word in the same column still reads right, wi
      - 0.9 V, 27 C
      - engine flow and kit-cell chain, see below
 
-The setup and hold at every corner (typ, slow, fast, sf and fs) are in the timing record,
+The setup and hold, the minimum cycle and the tester period were measured on the fifth cut,
+before the wordline for each column and the wordline's end went in, and ``make timing`` has not
+been run again on this cut. The clock-to-data rows are this cut's. The setup and hold at every
+corner (typ, slow, fast, sf and fs) are in the timing record,
 which also gives the minimum cycle at the corners where it was run. On the whole macro at slow
 (extracted slices) every input held its level only from 520 ps before each rising CLK to 759 ps
 after it, the worst figures there plus 100 ps, and every read was right
@@ -212,10 +215,9 @@ Every row of the specification, and the project's own rows, with the figure of i
 "Extracted" means that the eight column slices are the drawn slice, extracted with its n-well
 junctions, and every other block is the schematic. "Schematic" means leaf cells from xschem and
 the levels above in SPICE with estimated wire loads. CI's run is ``make test`` on 2026-12-25 for
-the fourth cut, from a clean clone with an empty HOME, which ended SIGNOFF OPEN with every
-failing row in the pending list.
-The rows of the model, the taps, the engine and its flow come from CI's run of the fifth cut on
-the same day, whose other figures equal the fourth cut's, since no circuit changed between them.
+the sixth cut, from a clean clone with an empty HOME, which ended SIGNOFF OPEN with every
+failing row in the pending list. The slice's own rows come from the slice configuration in
+the same run, and the slice has not changed since the fourth cut.
 
 .. list-table::
    :header-rows: 1
@@ -228,130 +230,136 @@ the same day, whose other figures equal the fourth cut's, since no circuit chang
      - Run
    * - offset_sigma
      - at most 10 mV
-     - 4.32 mV
+     - 4.21 mV
      - typ process, 0.9 V, 27 C, 40 samples
      - extracted
-     - offset bench, CI run of the fourth cut
+     - offset bench, CI run of the sixth cut
    * - offset_sigma_tied (stretch)
      - offset_sigma at least 10% lower than tied
-     - 4.95 mV tied, ratio 0.873
+     - 4.82 mV tied, ratio 0.874
      - the same 40 draws
      - extracted
-     - offset bench, CI run of the fourth cut
+     - offset bench, CI run of the sixth cut
    * - function_typ
      - 0 bit errors
      - 0
      - typ
      - extracted
-     - pattern bench, CI run of the fourth cut
+     - pattern bench, CI run of the sixth cut
    * - function
      - 0 bit errors
      - 0, 0 and 0
      - typ, slow, fast
      - extracted
-     - pattern bench, CI run of the fourth cut
+     - pattern bench, CI run of the sixth cut
    * - split_max
      - at most 300 mV
-     - 177.6, 156.8 and 181.0 mV
+     - 160.6, 137.9 and 167.1 mV
      - typ, slow, fast, code 0
      - extracted
-     - pattern bench, CI run of the fourth cut
+     - pattern bench, CI run of the sixth cut
    * - read_energy
      - at most 2 pJ
-     - 2.48 pJ, not met
+     - 2.184 pJ, not met
      - typ
      - extracted
-     - pattern bench, CI run of the fourth cut
+     - pattern bench, CI run of the sixth cut
    * - standby_leakage
      - at most 800 nA
-     - 766.9 nA
+     - 770.0 nA
      - fast
      - extracted
-     - pattern bench, CI run of the fourth cut
+     - pattern bench, CI run of the sixth cut
    * - split_sae
      - at least 60 mV
-     - 84.77 mV (code 2), 80.39 mV (code 3), 83.33 mV (code 2)
+     - 105.79 mV (code 3), 90.71 mV (code 4), 103.75 mV (code 3)
      - typ, slow, fast, the trim's code
      - extracted
-     - trim bench, CI run of the fourth cut
+     - trim bench, CI run of the sixth cut
    * - clock_to_data
      - at most 8 ns at 0.9 V
-     - 5.083, 7.323 and 3.750 ns
+     - 5.048, 7.083 and 3.744 ns
      - typ, slow and fast, each at 0.9 V, the trim's code
      - extracted
-     - trim bench, CI run of the fourth cut
+     - trim bench, CI run of the sixth cut
    * - clock_to_data_typ (stretch)
      - at most 2.5 ns
-     - 2.501 ns, missed by 1 ps
-     - typ, code 2
+     - 2.505 ns, missed by 5 ps
+     - typ, code 3
      - extracted
-     - trim bench, CI run of the fourth cut
+     - trim bench, CI run of the sixth cut
    * - read_noise_margin
      - at least 60 mV, mean less 3 sigma
      - 92.0 mV worst
      - ff, 0.9 V, 85 C (worst of ten conditions), 30 samples
      - schematic
-     - snm bench, CI run of the fourth cut
+     - snm bench, CI run of the sixth cut
    * - model_agreement
      - at most 15%
-     - 1.833, 6.026 and 1.710 %, worst code
+     - 3.820, 3.323 and 1.772 %, worst code
      - typ, slow, fast
      - model against the extracted slice
-     - model bench, CI run of the fifth cut
+     - model bench, CI run of the sixth cut
    * - trim_bench
      - 0 failures
      - 0
      - typ (logic)
      - model
-     - trim_logic bench, CI run of the fifth cut
+     - trim_logic bench, CI run of the sixth cut
    * - trim_reset
      - 0 unknown outputs
      - 0
      - typ (logic)
      - model
-     - trim_logic bench, CI run of the fifth cut
+     - trim_logic bench, CI run of the sixth cut
    * - trim_flow_violations
      - 0
      - 0
      - the flow's slow and fast Liberty corners
      - extracted (routed engine)
-     - trim_flow bench, CI run of the fifth cut
+     - trim_flow bench, CI run of the sixth cut
    * - trim_flow_setup
      - at least 0 ns
      - 0.8779 ns
      - the flow's slow and fast Liberty corners, 5% derate
      - extracted (routed engine)
-     - trim_flow bench, CI run of the fifth cut
+     - trim_flow bench, CI run of the sixth cut
    * - trim_flow_hold
      - at least 0 ns
      - 0.1157 ns
      - the flow's slow and fast Liberty corners, 5% derate
      - extracted (routed engine)
-     - trim_flow bench, CI run of the fifth cut
+     - trim_flow bench, CI run of the sixth cut
    * - tap_step_min (own)
      - at least 2 ps
-     - 7.94, 31.64 and 6.50 ps
+     - 21.74, 71.33 and 17.15 ps
      - typ, slow, fast
-     - schematic (sense timer and front end)
-     - taps bench, CI run of the fifth cut
+     - extracted (sense timer and front end)
+     - taps bench, CI run of the sixth cut
+   * - wordline_pulse (own)
+     - at least 0.95 of VDD
+     - 1.0005 and 0.9955
+     - slow, fast, code 7, far end of the read word's wordline
+     - extracted
+     - taps bench, CI run of the sixth cut
    * - startup_idle (own)
      - 0 wrong idle signals
      - 0 and 0
      - slow, fast, 10 us ramp
      - schematic
-     - startup bench, CI run of the fourth cut
+     - startup bench, CI run of the sixth cut
    * - slice_read_errors (own)
      - 0
      - 0, 0 and 0
      - typ, slow, fast
      - extracted slice alone
-     - slice_read bench, CI run of the fourth cut (slice configuration)
+     - slice_read bench, CI run of the sixth cut (slice configuration)
    * - slice_sense_delay (own)
      - at most 0.8 ns
      - 0.485, 1.606 and 0.341 ns, not met at slow
      - typ, slow, fast
      - extracted slice alone
-     - slice_read bench, CI run of the fourth cut (slice configuration)
+     - slice_read bench, CI run of the sixth cut (slice configuration)
 
 Production trim
 ---------------
@@ -379,7 +387,7 @@ The tester period is 10.5 ns. It is the larger of the two figures that bound it,
 0.5 ns. The engine's critical path between registers at the slow Liberty corner (1.08 V, 125 C,
 5% derate) is 2.161 ns, which scales to 3.842 ns at 0.9 V and 27 C by the delay ratio 1.778 of a
 kit standard-cell chain on the ss die (0.9 V, 27 C against 1.08 V, 125 C). The macro's
-clock-to-data at code 0 on the ss die at 0.9 V, 27 C is 7.622 ns, and the engine's path from
+clock-to-data at code 0 at the slow corner (ss, 0.9 V, -40 C) was 7.622 ns, and the engine's path from
 mem_q through its compare into a register, with setup, is 1.500 ns at the slow Liberty corner,
 2.667 ns scaled, which gives 10.289 ns. The engine's flow run, the chain's runs and the
 arithmetic are in the timing record (engine flow of 2026-12-25, cell_chain bench of the same

@@ -37,19 +37,81 @@ benches/outside_ci.toml at each corner's own point (``signoff sim benches/outsid
 split_column --corner typ,fast,slow``, same day and netlist). All figures are from the
 extracted slice, and an asterisk marks a code at which the nominal die read wrong bits.
 
-=====  ==========  ==============  ==============  ==============  ======  ======  ======
-Code   Chain node  tt, 0.9 V,      ss, 0.9 V,      ff, 0.9 V,      typ     slow    fast
-                   27 C            27 C            27 C
-=====  ==========  ==============  ==============  ==============  ======  ======  ======
-0      8           123.69          128.87          118.15          148.03  131.80  155.36
-1      7           118.62          121.94          112.46          138.00  125.10  144.82
-2      6           102.35          108.47          92.95           114.58  111.28  118.00
-3      5           96.23           101.53          85.17           105.56  106.08  103.05
-4      4           74.18           85.64           52.12           68.43   90.57   67.79
-5      3           62.20           77.89           39.63           51.52   84.24   45.96
-6      2           25.86           53.02           10.12           13.29   62.78   15.22
-7      replica     1.13*           14.03           -2.26*          -3.15*  25.07   -2.22*
-=====  ==========  ==============  ==============  ==============  ======  ======  ======
+.. list-table:: Split at sense enable (mV), extracted slice
+   :header-rows: 1
+
+   * - Code
+     - Chain node
+     - tt, 0.9 V, 27 C
+     - ss, 0.9 V, 27 C
+     - ff, 0.9 V, 27 C
+     - typ (tt, 1.2 V, 27 C)
+     - slow (ss, 0.9 V, -40 C)
+     - fast (ff, 1.32 V, 85 C)
+   * - 0
+     - 8
+     - 123.69
+     - 128.87
+     - 118.15
+     - 148.03
+     - 131.80
+     - 155.36
+   * - 1
+     - 7
+     - 118.62
+     - 121.94
+     - 112.46
+     - 138.00
+     - 125.10
+     - 144.82
+   * - 2
+     - 6
+     - 102.35
+     - 108.47
+     - 92.95
+     - 114.58
+     - 111.28
+     - 118.00
+   * - 3
+     - 5
+     - 96.23
+     - 101.53
+     - 85.17
+     - 105.56
+     - 106.08
+     - 103.05
+   * - 4
+     - 4
+     - 74.18
+     - 85.64
+     - 52.12
+     - 68.43
+     - 90.57
+     - 67.79
+   * - 5
+     - 3
+     - 62.20
+     - 77.89
+     - 39.63
+     - 51.52
+     - 84.24
+     - 45.96
+   * - 6
+     - 2
+     - 25.86
+     - 53.02
+     - 10.12
+     - 13.29
+     - 62.78
+     - 15.22
+   * - 7
+     - replica
+     - 1.13*
+     - 14.03
+     - -2.26*
+     - -3.15*
+     - 25.07
+     - -2.22*
 
 Code 7 on the tt die now sits at 1.1 mV and code 0 at 123.7 mV, inside the plan's few mV and
 140 mV. The tt and ff dies fail only code 7 and the ss die fails none, so the trim picks code 3
@@ -85,7 +147,7 @@ The same bench at the slow corner stopped in its start-up (see the note on the s
 below). The slow column comes from its deck run by hand with the start-up (the first 50 ns) at reltol
 1e-4 in place of 1e-5. The accesses keep the bench's own tolerance.
 
-.. list-table:: Split at sense enable (mV), extracted slice
+.. list-table:: Split at sense enable (mV), extracted slice, fourth cut
    :header-rows: 1
 
    * - Code

@@ -229,8 +229,8 @@ The SDC times the engine's clk, which is also the macro's CLK during a trim, at 
 The macro takes its clock straight from the tester, so the macro pins count from the clk port.
 mem_cs, mem_we, mem_addr, mem_d and mem_trim carry the macro's worst setup as their output
 delay and its worst hold as a negative minimum output delay. mem_q arrives 7.622 ns after the
-edge, the clock-to-data at code 0 on the ss die at 0.9 V, 27 C (trim bench, CI run of the fourth
-cut, ctd_code0_ns), and no earlier than the edge itself. The system pins pass through the engine
+edge, the clock-to-data at code 0 at the slow corner (ss, 0.9 V, -40 C; trim bench, CI run of the
+fourth cut, ctd_code0_ns), and no earlier than the edge itself. The system pins pass through the engine
 only in system mode, when the macro runs on the system's clock, so they are false paths here.
 The tester changes rst_n and test on the falling edge of clk, and holds sys_cs low while test
 moves, so test's own paths to the macro pins are false paths as well.
