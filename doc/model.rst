@@ -194,7 +194,13 @@ plan's 10.
 
 CI's run of the fifth cut gave ctd_error_pct of 1.833, 6.026 and 1.710 % at typ, slow and fast,
 with no pass or fail disagreement, and took 9.4, 12.1 and 8.7 core-minutes there on a loaded
-machine (doc/simulation_cost.rst).
+machine (doc/simulation_cost.rst). The tables below are that cut's ``make model`` runs.
+
+CI's run of the sixth cut, with a wordline for each column and the wordline's end at the later
+of SAE and PULSE_DONE, gave ctd_error_pct of 3.820, 3.323 and 1.772 % at typ, slow and fast.
+Every read of the transistor macro was right at every corner, and at slow the slowest read
+(code 7) took 7.62 ns from the clock, so no read came while the one before it was still busy.
+``make model`` was not run on this cut.
 
 At typ and fast the model and the transistors agree on every read. The nominal die reads 0x00
 wrong at code 6 there, where the split is within 2 mV of zero and the nominal offset (-6.18 mV
@@ -437,9 +443,9 @@ It was written by ``make model_params``, which runs the offset bench on 12 fixed
 build/sim/offset12``) and then the generator through ``benches/outside_ci.toml`` with
 ``--sigma-run build/sim/offset12``. Its first lines name both runs.
 
-At this point the slice deck read 88.2 mV at code 0, 25.9 mV at code 5, 4.4 mV at code 6 and
-0.2 mV at code 7 (the part that follows the data), with a common part of 2.9 mV at code 6 and
-the nominal offset of -3.24 mV. The nominal die therefore reads 0x00 wrong at codes 6 and 7, as
-the trim bench's search did on transistors (see the split table). The eight offsets are drawn
-with seed 1 from the sigma of 3.567 mV that the 12 seeds gave, and come to -2.00, -0.31,
--2.06, -7.89, -0.01, -1.65, -5.15 and -1.16 mV for bits 0 to 7.
+It was written again on the sixth cut (make model_params of 2026-12-25). At this point the
+slice deck read 122.5 mV at code 0, 65.4 mV at code 5, 29.8 mV at code 6 and 4.5 mV at code 7
+(the read of a 0), with the nominal offset of -3.22 mV, so the nominal model reads every code,
+where the trim bench's search on transistors fails code 7 on the tt die (see the split table).
+The eight offsets are drawn with seed 1 from the sigma of 4.030 mV that the 12 seeds gave, and
+come to -1.83, 0.09, -1.89, -8.47, 0.43, -1.42, -5.39 and -0.88 mV for bits 0 to 7.
