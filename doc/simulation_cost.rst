@@ -607,3 +607,38 @@ access and in the latch's decision, not in the quiet stretches, and a looser tol
 longer steps there fail at the access latch's reset. The start-up of the whole-macro decks is
 about a sixth of a short deck and does not shrink with the idle time. CI therefore stays at
 about 220 core-minutes against the plan's 200.
+
+The CI run of the sixth cut
+---------------------------
+
+``make test`` from a clean clone with an empty HOME (``bash .ci/run``) on 2026-12-25, on the
+design with a wordline for each column and the wordline's end, ended SIGNOFF OPEN with exit 0
+after 58 minutes of wall time on 8 cores. Its whole process tree took 266 minutes of CPU,
+read by summing the user and system times of every process under ``.ci/run`` every two seconds
+(reaped children included). The benches ran more ngspice runs than the machine has cores for
+most of the run, so every analysis time below is longer than on an idle machine. The pattern,
+trim and model figures are ngspice's own analysis times, and the offset, snm and start-up
+figures are the spans of their run folders.
+
+========================  ====  ========================================  ==============
+Bench                     Runs  Figures                                   Core-minutes
+========================  ====  ========================================  ==============
+pattern, typ (5e-4)       1     18,909 points, 139 a cycle, 2,399 s       40
+pattern, slow (2e-4)      1     22,539 points, 166 a cycle, 2,797 s       47
+pattern, fast (5e-4)      1     18,907 points, 139 a cycle, 2,421 s       40
+trim                      8     three searches of 539 to 554 s, five      46
+                                measurement decks of 178 to 276 s
+model                     3     macro, front end and slice decks 1,768 s  about 31
+                                and the timer and offset decks
+offset                    40    two runs a sample, the tied run guided    about 50
+taps                      3     front end 212 s and the timer decks       about 4
+snm, startup, slice                                                       about 6
+========================  ====  ========================================  ==============
+
+The pattern now takes about 5% fewer time points than in the fourth cut at typ and fast
+(18,909 against 19,993 and 18,907 against 19,899, at 5e-4), probably because the unselected
+column's bitlines now stay still, but its analysis times are longer here because the machine
+was oversubscribed. CI is still over
+the plan's 200 core-minutes, and on a 2-core machine it would take about 133 minutes, over
+CI's 120. The fifth cut's 226 minutes were user time alone, so the two totals are not
+measured the same way.

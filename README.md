@@ -35,7 +35,7 @@ Only the CS register takes every clock edge. The WE, address and TRIM registers 
 
 "Schematic" means leaf cells from xschem and the levels above in SPICE, with estimated wire loads. "Extracted slice" means that the eight column slices are the drawn slice, extracted with its well junctions and without its estimated wire loads, while every other block is schematic. Every bench that holds the slice runs it extracted. "Model" means the real-number SystemVerilog model in model/, whose parameters the model bench extracts from block runs at the same corner (doc/model.rst).
 
-Each figure comes from CI's `make test` on this machine (run of the sixth cut on 2026-12-25, from a clean clone with an empty HOME, on 8 cores shared with runs outside CI), through `signoff run signoff/bowlatch.toml` with the extracted slice, and for the slice's own rows through `signoff run signoff/slice.toml` on the extracted slice. The macro's configuration ended SIGNOFF OPEN and the slice's SIGNOFF OPEN, with every failing item in signoff/pending.
+Each figure comes from CI's `make test` on this machine (run of the sixth cut on 2026-12-25, from a clean clone with an empty HOME, 58 minutes on 8 cores), through `signoff run signoff/bowlatch.toml` with the extracted slice, and for the slice's own rows through `signoff run signoff/slice.toml` on the extracted slice. The macro's configuration ended SIGNOFF OPEN and the slice's SIGNOFF OPEN, with every failing item in signoff/pending.
 
 | Row | Limit | Figure | Bench and corner | Status |
 |---|---|---|---|---|
