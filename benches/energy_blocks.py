@@ -24,7 +24,6 @@ ARRAY_METER = "array"
 MEASURED_READS = (3, 4)
 # The meters and the main supply see the same node, so only rounding in the trace separates them.
 MATCH_TOLERANCE_J = 0.5e-15
-FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted")
 
 
 class EnergyError(Exception):
@@ -105,7 +104,7 @@ RULES = {
         Rule("write_gates", instance=r"xwe_n|xa0_n|xread|xwrite"),
         Rule("write_gates", instance=r"xwsel\d+(_n)?|xwen(_n)?|xwstart"),
         Rule("write_gates", instance=r"xread_done|xdone|xreset"),
-        Rule("wlen", instance=r"xsensing|xstop_read|xstop_write|xwlen_n|xwlen|xwlen_early|xend_set|xend|xend_hold"),
+        Rule("wlen", instance=r"xstop_write|xwlen_n|xwlen|xwlen_early|xend_set|xend|xend_hold"),
         Rule("sense_state", instance=r"xsense_set|xsense|xsense_hold|xsae_n|xopen"),
     ],
     "sense_timer": [
@@ -524,7 +523,7 @@ def run_deck(folder):
     with open(folder / "ngspice.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / "ngspice.log").read_text(errors="replace")
-    if done.returncode or FAILURE.search(text):
+    if done.returncode or measure.NGSPICE_FAILURE.search(text):
         raise EnergyError(f"ngspice failed in {folder}; see ngspice.log")
     if "Using SPARSE" not in text:
         raise EnergyError(f"ngspice in {folder} did not run the default sparse solver")

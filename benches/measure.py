@@ -9,6 +9,9 @@ import numpy
 
 from sequence import BITS, PERIOD, edge_time
 
+# an ngspice log line that makes a run's results worthless
+NGSPICE_FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted")
+
 
 class MeasureError(Exception):
     """The trace can't give the figure: a missing file or signal, a garbled line, or an event that never came."""

@@ -20,7 +20,6 @@ from sequence import Access
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model" / "bowlatch_model.sv"
 CODES = 8
-FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted")
 MODEL_LINE = re.compile(r"^read (\d+) word ([0-9a-fxz]{2}) update (-?\d+\.\d+)$")
 
 
@@ -65,7 +64,7 @@ def finish_macro(folder, process, log):
     returncode = process.wait()
     log.close()
     text = (folder / "ngspice.log").read_text(errors="replace")
-    if returncode or FAILURE.search(text):
+    if returncode or measure.NGSPICE_FAILURE.search(text):
         raise ModelBenchError(f"ngspice failed on the transistor macro in {folder}; see ngspice.log")
     analysis = ANALYSIS.findall(text)
     if len(analysis) != 1:

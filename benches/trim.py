@@ -168,7 +168,7 @@ def simulate(name, accesses, header_text):
             with open(folder / "ngspice.log", "w") as log:
                 done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
             text = (folder / "ngspice.log").read_text(errors="replace")
-            if done.returncode or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", text):
+            if done.returncode or measure.NGSPICE_FAILURE.search(text):
                 raise TrimError(f"ngspice failed in {folder}; see ngspice.log")
             shutil.copy(folder / "trace.txt", store / "trace.txt")
             shutil.copy(folder / "ngspice.log", store / "ngspice.log")

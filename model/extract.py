@@ -29,7 +29,6 @@ FAR_ROW = trim.FAR_ROW
 FRONT_WORDLINE = f"xmem.wl{trim.ZERO}"
 # the slice deck's wordlines of the far row, by column
 SLICE_WORDLINES = [f"wl{2 * FAR_ROW + column}" for column in (0, 1)]
-FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted")
 
 # slice deck timing
 SLICE_START = 5e-9
@@ -167,7 +166,7 @@ def run_deck(folder, name, text):
     with open(folder / f"{name}.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     log = (folder / f"{name}.log").read_text(errors="replace")
-    if done.returncode or FAILURE.search(log):
+    if done.returncode or measure.NGSPICE_FAILURE.search(log):
         raise ExtractError(f"ngspice failed on {folder / name}.sp; see {name}.log")
     return time.monotonic() - started
 
