@@ -80,10 +80,17 @@ mc: all
 # Skewed-corner pattern and the crossings outside CI, recorded in doc/corners.rst
 .PHONY: corners
 CROSSINGS := slow_cold_high,fast_hot_low,fast_rc_slow,slow_rc_fast
+# each die at the four crossings of 0.9 V and 1.32 V with -40 C and 85 C
+TRIM_SLOW := slow,slow_hot_low,slow_cold_high,slow_hot_high
+TRIM_TYPICAL := typical_cold_low,typical_hot_low,typical_cold_high,typical_hot_high
+TRIM_FAST := fast_cold_low,fast_hot_low,fast_cold_high,fast
+TRIM_CROSSINGS := $(TRIM_SLOW),$(TRIM_TYPICAL),$(TRIM_FAST)
+CORNER_JOBS ?= 3
 corners: all
 	signoff sim benches/corners.toml pattern --corner sf,fs --out build/corners/pattern
 	signoff sim benches/corners.toml offset snm startup --corner $(CROSSINGS) --samples 0 --out build/corners/blocks
 	signoff sim benches/corners.toml split_window --corner $(CROSSINGS) --at code=0 --out build/corners/split_window
+	signoff sim benches/corners.toml trim --corner $(TRIM_CROSSINGS) -j $(CORNER_JOBS) --out build/corners/trim
 
 # Real-number model against the transistor macro at the three corners of model_agreement,
 # outside CI, recorded in doc/model.rst

@@ -15,11 +15,11 @@ def window():
     accesses = trim.measure_accesses(code)
     table = trim.simulate("window", accesses, trim.header())
     errors = sum(measure.read_errors(table, accesses, vdd).values())
-    splits = measure.split_at_sense(table, accesses, vdd, [2, 3, 4])
+    splits = measure.split_at_sense(table, accesses, vdd, trim.SPLIT_READS)
     print(f"bit_errors = {errors}")
     print(f"split_min_mv = {min(splits) * 1e3:.2f}")
     print(f"split_max_mv = {max(splits) * 1e3:.2f}")
-    print(f"ctd_ns = {max(measure.clock_to_data(table, accesses, vdd, [3, 4])) * 1e9:.4f}")
+    print(f"ctd_ns = {max(measure.clock_to_data(table, accesses, vdd, trim.CODE_READS)) * 1e9:.4f}")
 
 
 def column():

@@ -19,6 +19,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 SEARCH_VDD = 0.9
 SEARCH_TEMP = 27
 FAR_ROW = 15
+# a word of the first row group, whose read after the far row's waits on a new group line PB
+NEAR_WORD = 0
 # Above 1 V the split at the chosen code stays within 3% of reltol 1e-4 at 3e-4. At 0.9 V the
 # slow tracking chain moved the code-0 split by 6% at 3e-4, so that supply keeps 1e-4.
 ACCESS_RELTOL = "{vdd > 1 ? 3e-4 : 1e-4}"
@@ -44,6 +46,11 @@ def words():
     return one, zero
 
 
+def row_group(address):
+    """The group of four rows that A[4:3] selects, one group line PB each."""
+    return address >> 3
+
+
 def search_accesses():
     one, zero = words()
     accesses = [Access(True, ONE, one), Access(True, ZERO, zero)]
@@ -53,10 +60,22 @@ def search_accesses():
 
 
 def measure_accesses(code):
+    """Three words written, then read at the code: word 0 right after a write in the far row's group,
+    word 30 after that read, so both change the row group, and word 31 in word 30's row. Two reads at
+    code 0 follow. Each read is unlike the one before, and the first is of zeros, so every bit of Q moves."""
     one, zero = words()
-    return [Access(True, ONE, one, code), Access(True, ZERO, zero, code),
-            Access(False, ZERO, zero, code), Access(False, ONE, one, code), Access(False, ZERO, zero, code),
+    near = sequence.checkerboard_word(NEAR_WORD)
+    if near != zero or row_group(NEAR_WORD) == row_group(ONE):
+        raise TrimError("word 0 must hold zeros in another row group than the far row")
+    return [Access(True, ZERO, zero), Access(True, NEAR_WORD, near), Access(True, ONE, one),
+            Access(False, NEAR_WORD, near, code), Access(False, ONE, one, code), Access(False, ZERO, zero, code),
             Access(False, ONE, one, 0), Access(False, ZERO, zero, 0)]
+
+
+# reads of measure_accesses: those at the code, those that toggle Q from a known word, and those at code 0
+SPLIT_READS = [3, 4, 5]
+CODE_READS = [4, 5]
+CODE0_READS = [6, 7]
 
 
 def last_passing(errors_by_code):
@@ -189,11 +208,11 @@ def main():
     table = simulate("measure", accesses, header())
     if sum(measure.read_errors(table, accesses, vdd).values()):
         raise TrimError(f"the read at code {code} fails at {vdd} V")
-    split = min(measure.split_at_sense(table, accesses, vdd, [2, 3, 4]))
+    split = min(measure.split_at_sense(table, accesses, vdd, SPLIT_READS))
     print(f"code = {code}")
     print(f"split_mv = {split * 1e3:.2f}")
-    print(f"ctd_ns = {max(measure.clock_to_data(table, accesses, vdd, [3, 4])) * 1e9:.4f}")
-    print(f"ctd_code0_ns = {max(measure.clock_to_data(table, accesses, vdd, [5, 6])) * 1e9:.4f}")
+    print(f"ctd_ns = {max(measure.clock_to_data(table, accesses, vdd, CODE_READS)) * 1e9:.4f}")
+    print(f"ctd_code0_ns = {max(measure.clock_to_data(table, accesses, vdd, CODE0_READS)) * 1e9:.4f}")
 
 
 if __name__ == "__main__":

@@ -42,7 +42,20 @@ def test_the_far_row_holds_both_values():
 
 def test_the_measured_reads_toggle_q():
     accesses = trim.measure_accesses(3)
-    words = [access.word for access in accesses[2:]]
+    words = [access.word for access in accesses[3:]]
     assert all(a != b for a, b in zip(words, words[1:]))
-    assert [access.trim for access in accesses] == [3, 3, 3, 3, 3, 0, 0]
-    assert [access.write for access in accesses] == [True, True] + [False] * 5
+    assert [access.trim for access in accesses[3:]] == [3, 3, 3, 0, 0]
+    assert [access.write for access in accesses] == [True] * 3 + [False] * 5
+    assert [accesses[index].trim for index in trim.SPLIT_READS] == [3, 3, 3]
+    assert [accesses[index].trim for index in trim.CODE0_READS] == [0, 0]
+    assert set(trim.CODE_READS) < set(trim.SPLIT_READS)
+
+
+def test_the_measured_reads_change_the_row_group():
+    accesses = trim.measure_accesses(3)
+    groups = [trim.row_group(access.address) for access in accesses]
+    first, second, third = trim.SPLIT_READS
+    assert accesses[first - 1].write and groups[first] != groups[first - 1]
+    assert not accesses[second - 1].write and groups[second] != groups[second - 1]
+    assert groups[third] == groups[third - 1]
+    assert trim.row_group(0) == 0 and trim.row_group(7) == 0 and trim.row_group(8) == 1 and trim.row_group(31) == 3
