@@ -13,127 +13,175 @@ C {opin.sym} -300 -210 0 0 {name=p6 lab=Y3}
 C {iopin.sym} -400 -240 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -400 -210 0 0 {name=p8 lab=VSS}
 T {address complements} -400 -130 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 0 0 0 {name=M1 l=0.25u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -380 -30 0 1 {name=p9 lab=VDD}
-C {lab_pin.sym} -420 0 0 0 {name=p10 lab=A0}
-C {lab_pin.sym} -380 30 0 1 {name=p11 lab=A0_N}
-C {lab_pin.sym} -380 0 0 1 {name=p12 lab=VDD}
-T {drives two NOR inputs, long for leakage} -340 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 0 0 0 {name=M1 l=0.25u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -380 -30 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} -420 0 0 0 {name=l2 lab=A0}
+C {lab_pin.sym} -380 30 0 1 {name=l3 lab=A0_N}
+C {lab_pin.sym} -380 0 0 1 {name=l4 lab=VDD}
+T {two NAND inputs, long for leakage} -340 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 120 0 0 {name=M2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -380 90 0 1 {name=p13 lab=A0_N}
-C {lab_pin.sym} -420 120 0 0 {name=p14 lab=A0}
-C {lab_pin.sym} -380 150 0 1 {name=p15 lab=VSS}
-C {lab_pin.sym} -380 120 0 1 {name=p16 lab=VSS}
-T {drives two NOR inputs, minimum length} -340 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 300 0 0 {name=M3 l=0.25u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -380 270 0 1 {name=p17 lab=VDD}
-C {lab_pin.sym} -420 300 0 0 {name=p18 lab=A1}
-C {lab_pin.sym} -380 330 0 1 {name=p19 lab=A1_N}
-C {lab_pin.sym} -380 300 0 1 {name=p20 lab=VDD}
-T {drives two NOR inputs, long for leakage} -340 280 0 0 0.2 0.2 {}
+C {lab_pin.sym} -380 90 0 1 {name=l5 lab=A0_N}
+C {lab_pin.sym} -420 120 0 0 {name=l6 lab=A0}
+C {lab_pin.sym} -380 150 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} -380 120 0 1 {name=l8 lab=VSS}
+T {two NAND inputs} -340 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 300 0 0 {name=M3 l=0.25u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -380 270 0 1 {name=l9 lab=VDD}
+C {lab_pin.sym} -420 300 0 0 {name=l10 lab=A1}
+C {lab_pin.sym} -380 330 0 1 {name=l11 lab=A1_N}
+C {lab_pin.sym} -380 300 0 1 {name=l12 lab=VDD}
+T {two NAND inputs, long for leakage} -340 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 420 0 0 {name=M4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -380 390 0 1 {name=p21 lab=A1_N}
-C {lab_pin.sym} -420 420 0 0 {name=p22 lab=A1}
-C {lab_pin.sym} -380 450 0 1 {name=p23 lab=VSS}
-C {lab_pin.sym} -380 420 0 1 {name=p24 lab=VSS}
-T {drives two NOR inputs, minimum length} -340 400 0 0 0.2 0.2 {}
-T {Y0 = NOR(A0, A1)} 0 -130 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M5 l=0.25u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=p25 lab=VDD}
-C {lab_pin.sym} -20 0 0 0 {name=p26 lab=A0}
-C {lab_pin.sym} 20 30 0 1 {name=p27 lab=Y0_STACK}
-C {lab_pin.sym} 20 0 0 1 {name=p28 lab=VDD}
-T {series pull-up, 4x NMOS for the stack, long for leakage} 60 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=M6 l=0.25u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 70 0 1 {name=p29 lab=Y0_STACK}
-C {lab_pin.sym} -20 100 0 0 {name=p30 lab=A1}
-C {lab_pin.sym} 20 130 0 1 {name=p31 lab=Y0}
-C {lab_pin.sym} 20 100 0 1 {name=p32 lab=VDD}
-T {series pull-up, 4x NMOS for the stack, long for leakage} 60 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=M7 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 190 0 1 {name=p33 lab=Y0}
-C {lab_pin.sym} -20 220 0 0 {name=p34 lab=A0}
-C {lab_pin.sym} 20 250 0 1 {name=p35 lab=VSS}
-C {lab_pin.sym} 20 220 0 1 {name=p36 lab=VSS}
-T {pull-down of four NAND3 gates and the line, minimum length} 60 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 320 0 0 {name=M8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 290 0 1 {name=p37 lab=Y0}
-C {lab_pin.sym} -20 320 0 0 {name=p38 lab=A1}
-C {lab_pin.sym} 20 350 0 1 {name=p39 lab=VSS}
-C {lab_pin.sym} 20 320 0 1 {name=p40 lab=VSS}
-T {pull-down of four NAND3 gates and the line, minimum length} 60 300 0 0 0.2 0.2 {}
-T {Y1 = NOR(A0_N, A1)} 500 -130 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=M9 l=0.25u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 -30 0 1 {name=p41 lab=VDD}
-C {lab_pin.sym} 480 0 0 0 {name=p42 lab=A0_N}
-C {lab_pin.sym} 520 30 0 1 {name=p43 lab=Y1_STACK}
-C {lab_pin.sym} 520 0 0 1 {name=p44 lab=VDD}
-T {series pull-up, 4x NMOS for the stack, long for leakage} 560 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 100 0 0 {name=M10 l=0.25u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 70 0 1 {name=p45 lab=Y1_STACK}
-C {lab_pin.sym} 480 100 0 0 {name=p46 lab=A1}
-C {lab_pin.sym} 520 130 0 1 {name=p47 lab=Y1}
-C {lab_pin.sym} 520 100 0 1 {name=p48 lab=VDD}
-T {series pull-up, 4x NMOS for the stack, long for leakage} 560 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 220 0 0 {name=M11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 190 0 1 {name=p49 lab=Y1}
-C {lab_pin.sym} 480 220 0 0 {name=p50 lab=A0_N}
-C {lab_pin.sym} 520 250 0 1 {name=p51 lab=VSS}
-C {lab_pin.sym} 520 220 0 1 {name=p52 lab=VSS}
-T {pull-down of four NAND3 gates and the line, minimum length} 560 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 320 0 0 {name=M12 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 290 0 1 {name=p53 lab=Y1}
-C {lab_pin.sym} 480 320 0 0 {name=p54 lab=A1}
-C {lab_pin.sym} 520 350 0 1 {name=p55 lab=VSS}
-C {lab_pin.sym} 520 320 0 1 {name=p56 lab=VSS}
-T {pull-down of four NAND3 gates and the line, minimum length} 560 300 0 0 0.2 0.2 {}
-T {Y2 = NOR(A0, A1_N)} 1000 -130 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=M13 l=0.25u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 -30 0 1 {name=p57 lab=VDD}
-C {lab_pin.sym} 980 0 0 0 {name=p58 lab=A0}
-C {lab_pin.sym} 1020 30 0 1 {name=p59 lab=Y2_STACK}
-C {lab_pin.sym} 1020 0 0 1 {name=p60 lab=VDD}
-T {series pull-up, 4x NMOS for the stack, long for leakage} 1060 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 100 0 0 {name=M14 l=0.25u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 70 0 1 {name=p61 lab=Y2_STACK}
-C {lab_pin.sym} 980 100 0 0 {name=p62 lab=A1_N}
-C {lab_pin.sym} 1020 130 0 1 {name=p63 lab=Y2}
-C {lab_pin.sym} 1020 100 0 1 {name=p64 lab=VDD}
-T {series pull-up, 4x NMOS for the stack, long for leakage} 1060 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 220 0 0 {name=M15 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 190 0 1 {name=p65 lab=Y2}
-C {lab_pin.sym} 980 220 0 0 {name=p66 lab=A0}
-C {lab_pin.sym} 1020 250 0 1 {name=p67 lab=VSS}
-C {lab_pin.sym} 1020 220 0 1 {name=p68 lab=VSS}
-T {pull-down of four NAND3 gates and the line, minimum length} 1060 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 320 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 290 0 1 {name=p69 lab=Y2}
-C {lab_pin.sym} 980 320 0 0 {name=p70 lab=A1_N}
-C {lab_pin.sym} 1020 350 0 1 {name=p71 lab=VSS}
-C {lab_pin.sym} 1020 320 0 1 {name=p72 lab=VSS}
-T {pull-down of four NAND3 gates and the line, minimum length} 1060 300 0 0 0.2 0.2 {}
-T {Y3 = NOR(A0_N, A1_N)} 1500 -130 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=M17 l=0.25u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 -30 0 1 {name=p73 lab=VDD}
-C {lab_pin.sym} 1480 0 0 0 {name=p74 lab=A0_N}
-C {lab_pin.sym} 1520 30 0 1 {name=p75 lab=Y3_STACK}
-C {lab_pin.sym} 1520 0 0 1 {name=p76 lab=VDD}
-T {series pull-up, 4x NMOS for the stack, long for leakage} 1560 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 100 0 0 {name=M18 l=0.25u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 70 0 1 {name=p77 lab=Y3_STACK}
-C {lab_pin.sym} 1480 100 0 0 {name=p78 lab=A1_N}
-C {lab_pin.sym} 1520 130 0 1 {name=p79 lab=Y3}
-C {lab_pin.sym} 1520 100 0 1 {name=p80 lab=VDD}
-T {series pull-up, 4x NMOS for the stack, long for leakage} 1560 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 220 0 0 {name=M19 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 190 0 1 {name=p81 lab=Y3}
-C {lab_pin.sym} 1480 220 0 0 {name=p82 lab=A0_N}
-C {lab_pin.sym} 1520 250 0 1 {name=p83 lab=VSS}
-C {lab_pin.sym} 1520 220 0 1 {name=p84 lab=VSS}
-T {pull-down of four NAND3 gates and the line, minimum length} 1560 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 320 0 0 {name=M20 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 290 0 1 {name=p85 lab=Y3}
-C {lab_pin.sym} 1480 320 0 0 {name=p86 lab=A1_N}
-C {lab_pin.sym} 1520 350 0 1 {name=p87 lab=VSS}
-C {lab_pin.sym} 1520 320 0 1 {name=p88 lab=VSS}
-T {pull-down of four NAND3 gates and the line, minimum length} 1560 300 0 0 0.2 0.2 {}
+C {lab_pin.sym} -380 390 0 1 {name=l13 lab=A1_N}
+C {lab_pin.sym} -420 420 0 0 {name=l14 lab=A1}
+C {lab_pin.sym} -380 450 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} -380 420 0 1 {name=l16 lab=VSS}
+T {two NAND inputs} -340 400 0 0 0.2 0.2 {}
+T {Y0 = AND(A0_N, A1_N), a NAND2 into the line driver} 100 -130 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 0 0 0 {name=M5 l=0.25u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 -30 0 1 {name=l17 lab=VDD}
+C {lab_pin.sym} 80 0 0 0 {name=l18 lab=A0_N}
+C {lab_pin.sym} 120 30 0 1 {name=l19 lab=Y0_N}
+C {lab_pin.sym} 120 0 0 1 {name=l20 lab=VDD}
+T {releases the old line, long for leakage} 160 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 100 0 0 {name=M6 l=0.25u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 70 0 1 {name=l21 lab=VDD}
+C {lab_pin.sym} 80 100 0 0 {name=l22 lab=A1_N}
+C {lab_pin.sym} 120 130 0 1 {name=l23 lab=Y0_N}
+C {lab_pin.sym} 120 100 0 1 {name=l24 lab=VDD}
+T {releases the old line, long for leakage} 160 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 220 0 0 {name=M7 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 190 0 1 {name=l25 lab=Y0_N}
+C {lab_pin.sym} 80 220 0 0 {name=l26 lab=A0_N}
+C {lab_pin.sym} 120 250 0 1 {name=l27 lab=Y0_STACK}
+C {lab_pin.sym} 120 220 0 1 {name=l28 lab=VSS}
+T {stack of two, turns the driver on} 160 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 320 0 0 {name=M8 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 290 0 1 {name=l29 lab=Y0_STACK}
+C {lab_pin.sym} 80 320 0 0 {name=l30 lab=A1_N}
+C {lab_pin.sym} 120 350 0 1 {name=l31 lab=VSS}
+C {lab_pin.sym} 120 320 0 1 {name=l32 lab=VSS}
+T {stack of two, turns the driver on} 160 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=M9 l=0.25u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 1 {name=l33 lab=VDD}
+C {lab_pin.sym} 380 0 0 0 {name=l34 lab=Y0_N}
+C {lab_pin.sym} 420 30 0 1 {name=l35 lab=Y0}
+C {lab_pin.sym} 420 0 0 1 {name=l36 lab=VDD}
+T {raises the line ahead of WLEN: eight drivers, two group gates and 20 um, about 30 fF; off in three lines in standby, so long} 460 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 120 0 0 {name=M10 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 90 0 1 {name=l37 lab=Y0}
+C {lab_pin.sym} 380 120 0 0 {name=l38 lab=Y0_N}
+C {lab_pin.sym} 420 150 0 1 {name=l39 lab=VSS}
+C {lab_pin.sym} 420 120 0 1 {name=l40 lab=VSS}
+T {drops the old line ahead of WLEN} 460 100 0 0 0.2 0.2 {}
+T {Y1 = AND(A0, A1_N), a NAND2 into the line driver} 700 -130 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=M11 l=0.25u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 -30 0 1 {name=l41 lab=VDD}
+C {lab_pin.sym} 680 0 0 0 {name=l42 lab=A0}
+C {lab_pin.sym} 720 30 0 1 {name=l43 lab=Y1_N}
+C {lab_pin.sym} 720 0 0 1 {name=l44 lab=VDD}
+T {releases the old line, long for leakage} 760 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 100 0 0 {name=M12 l=0.25u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 70 0 1 {name=l45 lab=VDD}
+C {lab_pin.sym} 680 100 0 0 {name=l46 lab=A1_N}
+C {lab_pin.sym} 720 130 0 1 {name=l47 lab=Y1_N}
+C {lab_pin.sym} 720 100 0 1 {name=l48 lab=VDD}
+T {releases the old line, long for leakage} 760 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 220 0 0 {name=M13 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 190 0 1 {name=l49 lab=Y1_N}
+C {lab_pin.sym} 680 220 0 0 {name=l50 lab=A0}
+C {lab_pin.sym} 720 250 0 1 {name=l51 lab=Y1_STACK}
+C {lab_pin.sym} 720 220 0 1 {name=l52 lab=VSS}
+T {stack of two, turns the driver on} 760 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 320 0 0 {name=M14 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 290 0 1 {name=l53 lab=Y1_STACK}
+C {lab_pin.sym} 680 320 0 0 {name=l54 lab=A1_N}
+C {lab_pin.sym} 720 350 0 1 {name=l55 lab=VSS}
+C {lab_pin.sym} 720 320 0 1 {name=l56 lab=VSS}
+T {stack of two, turns the driver on} 760 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=M15 l=0.25u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -30 0 1 {name=l57 lab=VDD}
+C {lab_pin.sym} 980 0 0 0 {name=l58 lab=Y1_N}
+C {lab_pin.sym} 1020 30 0 1 {name=l59 lab=Y1}
+C {lab_pin.sym} 1020 0 0 1 {name=l60 lab=VDD}
+T {raises the line ahead of WLEN: eight drivers, two group gates and 20 um, about 30 fF; off in three lines in standby, so long} 1060 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 120 0 0 {name=M16 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 90 0 1 {name=l61 lab=Y1}
+C {lab_pin.sym} 980 120 0 0 {name=l62 lab=Y1_N}
+C {lab_pin.sym} 1020 150 0 1 {name=l63 lab=VSS}
+C {lab_pin.sym} 1020 120 0 1 {name=l64 lab=VSS}
+T {drops the old line ahead of WLEN} 1060 100 0 0 0.2 0.2 {}
+T {Y2 = AND(A0_N, A1), a NAND2 into the line driver} 1300 -130 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=M17 l=0.25u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 -30 0 1 {name=l65 lab=VDD}
+C {lab_pin.sym} 1280 0 0 0 {name=l66 lab=A0_N}
+C {lab_pin.sym} 1320 30 0 1 {name=l67 lab=Y2_N}
+C {lab_pin.sym} 1320 0 0 1 {name=l68 lab=VDD}
+T {releases the old line, long for leakage} 1360 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 100 0 0 {name=M18 l=0.25u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 70 0 1 {name=l69 lab=VDD}
+C {lab_pin.sym} 1280 100 0 0 {name=l70 lab=A1}
+C {lab_pin.sym} 1320 130 0 1 {name=l71 lab=Y2_N}
+C {lab_pin.sym} 1320 100 0 1 {name=l72 lab=VDD}
+T {releases the old line, long for leakage} 1360 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 220 0 0 {name=M19 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 190 0 1 {name=l73 lab=Y2_N}
+C {lab_pin.sym} 1280 220 0 0 {name=l74 lab=A0_N}
+C {lab_pin.sym} 1320 250 0 1 {name=l75 lab=Y2_STACK}
+C {lab_pin.sym} 1320 220 0 1 {name=l76 lab=VSS}
+T {stack of two, turns the driver on} 1360 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 320 0 0 {name=M20 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 290 0 1 {name=l77 lab=Y2_STACK}
+C {lab_pin.sym} 1280 320 0 0 {name=l78 lab=A1}
+C {lab_pin.sym} 1320 350 0 1 {name=l79 lab=VSS}
+C {lab_pin.sym} 1320 320 0 1 {name=l80 lab=VSS}
+T {stack of two, turns the driver on} 1360 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=M21 l=0.25u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -30 0 1 {name=l81 lab=VDD}
+C {lab_pin.sym} 1580 0 0 0 {name=l82 lab=Y2_N}
+C {lab_pin.sym} 1620 30 0 1 {name=l83 lab=Y2}
+C {lab_pin.sym} 1620 0 0 1 {name=l84 lab=VDD}
+T {raises the line ahead of WLEN: eight drivers, two group gates and 20 um, about 30 fF; off in three lines in standby, so long} 1660 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 120 0 0 {name=M22 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 90 0 1 {name=l85 lab=Y2}
+C {lab_pin.sym} 1580 120 0 0 {name=l86 lab=Y2_N}
+C {lab_pin.sym} 1620 150 0 1 {name=l87 lab=VSS}
+C {lab_pin.sym} 1620 120 0 1 {name=l88 lab=VSS}
+T {drops the old line ahead of WLEN} 1660 100 0 0 0.2 0.2 {}
+T {Y3 = AND(A0, A1), a NAND2 into the line driver} 1900 -130 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 0 0 0 {name=M23 l=0.25u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 -30 0 1 {name=l89 lab=VDD}
+C {lab_pin.sym} 1880 0 0 0 {name=l90 lab=A0}
+C {lab_pin.sym} 1920 30 0 1 {name=l91 lab=Y3_N}
+C {lab_pin.sym} 1920 0 0 1 {name=l92 lab=VDD}
+T {releases the old line, long for leakage} 1960 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 100 0 0 {name=M24 l=0.25u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 70 0 1 {name=l93 lab=VDD}
+C {lab_pin.sym} 1880 100 0 0 {name=l94 lab=A1}
+C {lab_pin.sym} 1920 130 0 1 {name=l95 lab=Y3_N}
+C {lab_pin.sym} 1920 100 0 1 {name=l96 lab=VDD}
+T {releases the old line, long for leakage} 1960 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 220 0 0 {name=M25 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 190 0 1 {name=l97 lab=Y3_N}
+C {lab_pin.sym} 1880 220 0 0 {name=l98 lab=A0}
+C {lab_pin.sym} 1920 250 0 1 {name=l99 lab=Y3_STACK}
+C {lab_pin.sym} 1920 220 0 1 {name=l100 lab=VSS}
+T {stack of two, turns the driver on} 1960 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 320 0 0 {name=M26 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 290 0 1 {name=l101 lab=Y3_STACK}
+C {lab_pin.sym} 1880 320 0 0 {name=l102 lab=A1}
+C {lab_pin.sym} 1920 350 0 1 {name=l103 lab=VSS}
+C {lab_pin.sym} 1920 320 0 1 {name=l104 lab=VSS}
+T {stack of two, turns the driver on} 1960 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 0 0 0 {name=M27 l=0.25u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 -30 0 1 {name=l105 lab=VDD}
+C {lab_pin.sym} 2180 0 0 0 {name=l106 lab=Y3_N}
+C {lab_pin.sym} 2220 30 0 1 {name=l107 lab=Y3}
+C {lab_pin.sym} 2220 0 0 1 {name=l108 lab=VDD}
+T {raises the line ahead of WLEN: eight drivers, two group gates and 20 um, about 30 fF; off in three lines in standby, so long} 2260 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 120 0 0 {name=M28 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 90 0 1 {name=l109 lab=Y3}
+C {lab_pin.sym} 2180 120 0 0 {name=l110 lab=Y3_N}
+C {lab_pin.sym} 2220 150 0 1 {name=l111 lab=VSS}
+C {lab_pin.sym} 2220 120 0 1 {name=l112 lab=VSS}
+T {drops the old line ahead of WLEN} 2260 100 0 0 0.2 0.2 {}

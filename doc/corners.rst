@@ -75,6 +75,12 @@ Every crossing gives an offset. At slow_rc_fast, where the bench with a fixed SA
 had failed, the reads near balance take up to 80 to 130 ns to resolve, and the bench waits for them
 as the macro does. The macro itself has no bound on that time.
 
+The trim bench runs at the twelve crossings of 0.9 V and 1.32 V with -40 C and 85 C for the ss,
+tt and ff dies (the last line of ``make corners``), each die at the code that its own search
+picks at 0.9 V and 27 C, under the row split_sae_crossings (at least 60 mV). Its points and
+figures are in the split table record (section "The worst read at each die's code"): the
+lowest is 81.15 mV, on the ff die at 0.9 V, 85 C (runs of 2026-12-26, extracted slice).
+
 The offsets are the nominal die's, so they are the extracted slice's systematic offset rather
 than mismatch. The schematic slice gave -0.04 mV at tt, 0.9 V, and the extracted one gives
 -3.24 mV there and up to -8.67 mV (-10.06 mV with the wells on VDD) with fast devices and slow

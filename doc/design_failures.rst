@@ -577,3 +577,27 @@ through with every signal idle, and so did the same deck with a 1 ns print step.
 latch or node that moves fast at that point, so we took it for the integrator's step control
 on the slow ramp rather than a circuit fault. The bench now limits the step to 5 ns
 (benches/idle_check.ctl), and the start-up at slow and fast gives 0 wrong idle signals with it.
+
+First read of a row group lost its split
+----------------------------------------
+
+The trim bench read only the far row's words 30 and 31, which share a row group, so its split at
+sense enable never held a read whose row group (A[4:3]) changes. In such a read the new group
+line PB crossed half the supply only after WLEN: the NOR predecoder raised it through two
+1.2/0.25 um PMOS in series into about 30 fF (eight wordline drivers, two group gates and 20 um
+of track), so the group gate waited for PB. At typ PB0 crossed at 1.09 ns against WLEN's
+1.08 ns, and the wordline of word 0 read after a write of word 30 rose 88 ps later than in a
+read of the same row (development probe of the whole macro, extracted slice). The sense timer
+starts from WLEN_EARLY at the same time in every read, so that read lost about a quarter of its
+split. With word 0 read after a write of word 30, the ss die at its code 4 held 58.27 mV at
+ss, 1.32 V, 85 C and 62.55 mV at -40 C against 60 mV (``signoff sim benches/corners.toml trim
+--corner slow_hot_high,slow_cold_high``, extracted slice, NOR predecoder); a checkerboard read
+of eight words with typical passives gave 47.8 mV at 85 C.
+
+Each predecoder line is now a NAND2 into a line driver with a 2.4/0.25 um PMOS and a 0.8 um
+NMOS. In development probes of the whole macro PB0 crosses half the supply 61 ps ahead of WLEN
+at typ and 48 ps ahead at ss, 1.32 V, 85 C, and the first read's wordline rises within 1 ps and
+5 ps of a same-row read there. The trim bench now reads word 0 after a write of word 30 and word
+30 after word 0 at the code, and gives at least 81.15 mV at the twelve crossings (split table
+record). The line drivers cost 15.1 nA of standby at fast (decoder_standby, 121.2 nA against
+106.1 nA).

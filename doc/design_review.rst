@@ -829,3 +829,8 @@ below name the test or run that covers each finding this round touches.
        offset bench and a shorter start-up in the trim decks were measured and not taken
        (doc/simulation_cost.rst).
      - CI's core-minutes in doc/simulation_cost.rst; pending: ci_budget.
+   * - G1
+     - First read of a row group: split 58.27 mV at ss, 1.32 V, 85 C, code 4.
+     - serious
+     - Predecoder lines now NAND2 into a line driver; the group line settles before WLEN.
+     - trim bench split_sae; split_sae_crossings, twelve crossings.

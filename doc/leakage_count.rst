@@ -51,21 +51,23 @@ devices that are on, which the count leaves out.
 Predecoder
 ----------
 
-The two input inverters each have one device off. In the NOR gates, the one output that is
-high has both NMOS off, and each of the three low outputs has one or both series PMOS off. We
-count a two-high stack as one device, which overstates it. For the address 00:
+Each predecoder has two input inverters, and each of its four lines a NAND2 into a line driver,
+so that the new group line settles before WLEN rises (see the design failure notes). At the
+address 00 the devices off with the supply across them are:
 
-===================================  =====  ===========  ============
-Devices                              Count  W/L (um)     Off (nA)
-===================================  =====  ===========  ============
-Inverter NMOS (both inputs low)      2      0.3/0.13     1.06
-NMOS of the high output              2      0.3/0.13     1.06
-Series PMOS of the low outputs       3      1.2/0.25     2.37
-One predecoder                                           4.49
-===================================  =====  ===========  ============
+===================================  =====  ===========
+Devices                              Count  W/L (um)
+===================================  =====  ===========
+Inverter NMOS (both inputs low)      2      0.3/0.13
+NAND2 PMOS of the selected line      2      0.3/0.25
+NAND2 NMOS stacks of the other lines 3      0.6/0.13
+Line driver NMOS of the high line    1      0.8/0.13
+Line driver PMOS of the low lines    3      2.4/0.25
+===================================  =====  ===========
 
-The other addresses count the same within 0.05 nA. A transient of one predecoder draws 4.95 nA
-at address 00 and 4.72 nA at address 01.
+These were not counted device by device: none of their geometries but the inverters' is in the
+table above. The three 2.4/0.25 um PMOS are the widest, and by the table they leak somewhat
+more than the 1.2/0.25 um device each. The decoder transient below gives the total.
 
 Wordline driver
 ---------------
@@ -94,25 +96,27 @@ one device off, and each group inverter's PMOS is off.
 Summary
 -------
 
-The sixteen-driver decoder counted 78.7 nA for the drivers and 9.0 nA for the two predecoders,
+The sixteen-driver decoder counted 78.7 nA for the drivers and 9.0 nA for its two NOR predecoders,
 87.7 nA in all, and its transient at the fast corner drew 93.0 nA, plus 12.2 nA once the WLEN
 gate for each group of four rows (a NAND2 and an inverter with a 3/0.25 um PMOS) was added.
 
-The decoder with 32 drivers, the column select and eight group gates, run alone at the fast
-corner with WLEN low and row address 4 and each wordline loaded with its 16 access gates and
-wire (``signoff sim benches/outside_ci.toml decoder_standby --corner fast``, schematic, averaged
-from 15 ns to 20 ns), draws 106.1 nA, 0.9 nA more than before. The eight group inverters have
-half the PMOS width of the four before, so the group gates leak as they did, and the column
-select's three small off devices make up most of the rest. A first form with four group gates
-and the column select on every driver's second input drew 112.6 nA, and it spent 0.07 pJ more a
-read in the select lines (doc/energy.rst). The line is 6% over its 100 nA budget, and the macro's
-standby figure is the pattern bench's at the fast corner (README).
+The decoder with 32 drivers, the column select, eight group gates and the two predecoders with
+their line drivers, run alone at the fast corner with WLEN low and row address 4 and each
+wordline loaded with its 16 access gates and wire (``signoff sim benches/outside_ci.toml
+decoder_standby --corner fast``, schematic, averaged from 15 ns to 20 ns, run of 2026-12-26),
+draws 121.2 nA. With the former NOR predecoders the same run drew 106.1 nA, so the line drivers
+cost 15.1 nA. The eight group inverters have half the PMOS width of the four group gates of the
+sixteen-driver decoder, so the group gates leak as those did. A first form with four group gates
+and the column select on every driver's second input drew 112.6 nA with the NOR predecoders,
+and it spent 0.07 pJ more a read in the select lines (doc/energy.rst). The line is 21% over its
+100 nA budget, and the macro's standby figure is the pattern bench's at the fast corner
+(README).
 
 ==================================  ===========  ==============  ==========
 Line                                Count (nA)   Transient (nA)  Budget (nA)
 ==================================  ===========  ==============  ==========
 256 bitcells                        349          366             450
-Row decoder and wordline drivers    about 90     106.1           100
+Row decoder and wordline drivers    not counted  121.2           100
 ==================================  ===========  ==============  ==========
 
 Runs
@@ -126,7 +130,7 @@ Run                Circuit and state                                            
 =================  ==============================================================  ==========
 Device             One device of each geometry above, gate at source               4 to 5 ns
 Driver states      Three wordline drivers (PA, PB both high, one high, both low)   8 to 10 ns
-                   and two predecoders (address 00 and 01), WLEN low
+                   and two NOR predecoders (address 00 and 01), WLEN low
 Array and decoder  spice/array.sp with a checkerboard and spice/row_decoder.sp at   15 to 20 ns
                    row address 4, each on its own supply, bitlines at VDD
                    (sixteen-driver decoder)

@@ -106,9 +106,10 @@ Front end (``benches/model_front.ctl`` on the supply ramp and loads of
    code 0, as the model bench does, so the read's row is already selected, and once more at
    code 7. It gives clock to wordline, the replica wordline's lead over the row's wordline,
    ACTIVE to wordline, the shapes of the WLEN_EARLY, ACTIVE, wordline and SAE edges, and from
-   the read at code 7 the shortest wordline pulse. A read whose row changes came
-   about 0.1 ns later at typ (1.407 ns against 1.303 ns in two development runs of this deck),
-   because its wordline waits on the row decoder, and the model does not carry that difference.
+   the read at code 7 the shortest wordline pulse. The read's row group does not change,
+   so no read waits on the predecoder. In development probes of the whole macro a read whose
+   row group changes raised its wordline within 1 ps of a same-row read at typ and within 5 ps
+   at ss, 1.32 V, 85 C, and the model takes one delay for both.
 Sense timer (``benches/model_timer.sp``)
    Eight sense timers side by side, TRIM tied to one code each, all driven by the front end's
    WLEN_EARLY edge replayed as a PWL, each SAE loaded by copies of the control gates that it
@@ -443,9 +444,9 @@ It was written by ``make model_params``, which runs the offset bench on 12 fixed
 build/sim/offset12``) and then the generator through ``benches/outside_ci.toml`` with
 ``--sigma-run build/sim/offset12``. Its first lines name both runs.
 
-It was written again on the sixth cut (make model_params of 2026-12-25). At this point the
-slice deck read 122.5 mV at code 0, 65.4 mV at code 5, 29.8 mV at code 6 and 4.5 mV at code 7
+It was written again with the predecoder's line drivers (make model_params of 2026-12-26). At this point the
+slice deck read 122.1 mV at code 0, 65.2 mV at code 5, 29.9 mV at code 6 and 4.6 mV at code 7
 (the read of a 0), with the nominal offset of -3.22 mV, so the nominal model reads every code,
 where the trim bench's search on transistors fails code 7 on the tt die (see the split table).
-The eight offsets are drawn with seed 1 from the sigma of 4.030 mV that the 12 seeds gave, and
+The eight offsets are drawn with seed 1 from the sigma of 4.034 mV that the 12 seeds gave, and
 come to -1.83, 0.09, -1.89, -8.47, 0.43, -1.42, -5.39 and -0.88 mV for bits 0 to 7.

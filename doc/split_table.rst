@@ -35,7 +35,11 @@ reference bitline is no longer dragged down, and every code holds more split. Th
 own functions as below. The typ, slow and fast columns are the split_column bench of
 benches/outside_ci.toml at each corner's own point (``signoff sim benches/outside_ci.toml
 split_column --corner typ,fast,slow``, same day and netlist). All figures are from the
-extracted slice, and an asterisk marks a code at which the nominal die read wrong bits.
+extracted slice, and an asterisk marks a code at which the nominal die read wrong bits. The
+predecoder's line drivers came after these runs. The search runs of the trim bench on the
+netlist that holds them (runs of 2026-12-26, below) give every entry of the three 0.9 V
+columns within 0.7 mV, since the search reads only the far row; the typ, slow and fast columns
+were not run again.
 
 .. list-table:: Split at sense enable (mV), extracted slice
    :header-rows: 1
@@ -119,11 +123,144 @@ on tt and ff and code 4 on ss. The steps are still uneven (5 to 36 mV a code on 
 against a mean of 17.5 mV), because every second stage tracks, and the taps have not been
 moved. The tables below are the fourth cut's and are kept for the record.
 
+The worst read at each die's code
+--------------------------------
+
+The split_sae row is judged on the trim bench's reads at the code that the die's own search
+picks at 0.9 V and 27 C. After the three words are written (word 30, word 0, then word 31), the
+bench reads word 0, whose row group (A[4:3]) differs from that of the write before it, then word
+30, back in the far row's group, and then word 31 in word 30's row, all at the code. The figure
+is the smallest split of the three reads over all eight bits, taken between DL and DLB at
+SAE_N's fall and signed toward the data. Each line below is one point of the trim bench on the
+extracted slice; the ss points hold code 4 and the tt and ff points code 3, as each die's search
+returns. The typ line is ``signoff sim signoff/bowlatch.toml trim --corner typ``, and the other
+twelve are the crossings of 0.9 V and 1.32 V with -40 C and 85 C for each die (runs of
+2026-12-26)::
+
+    signoff sim benches/corners.toml trim --corner slow,slow_hot_low,slow_cold_high,slow_hot_high,\
+        typical_cold_low,typical_hot_low,typical_cold_high,typical_hot_high,\
+        fast_cold_low,fast_hot_low,fast_cold_high,fast
+
+The split of each read was taken from the measurement deck's trace with the bench's own
+functions (measure.split_at_sense), and split_sae is the smallest of the three.
+
+.. list-table:: Split at sense enable (mV) at the die's trim code, extracted slice
+   :header-rows: 1
+
+   * - Point
+     - Die, code
+     - Word 0 after a write of word 30 (new group)
+     - Word 30 after word 0 (new group)
+     - Word 31 after word 30 (same row)
+     - split_sae
+     - Clock-to-data at the point (ns)
+   * - typ (tt, 1.2 V, 27 C)
+     - tt, 3
+     - 109.84
+     - 108.88
+     - 109.57
+     - 108.88
+     - 2.504
+   * - slow (ss, 0.9 V, -40 C)
+     - ss, 4
+     - 92.86
+     - 91.81
+     - 93.20
+     - 91.81
+     - 7.090
+   * - ss, 0.9 V, 85 C
+     - ss, 4
+     - 83.74
+     - 83.67
+     - 84.22
+     - 83.67
+     - 6.426
+   * - ss, 1.32 V, -40 C
+     - ss, 4
+     - 92.55
+     - 94.18
+     - 91.59
+     - 91.59
+     - 2.248
+   * - ss, 1.32 V, 85 C
+     - ss, 4
+     - 86.03
+     - 85.95
+     - 85.06
+     - 85.06
+     - 2.525
+   * - tt, 0.9 V, -40 C
+     - tt, 3
+     - 102.73
+     - 102.11
+     - 102.74
+     - 102.11
+     - 5.273
+   * - tt, 0.9 V, 85 C
+     - tt, 3
+     - 93.48
+     - 93.28
+     - 93.84
+     - 93.28
+     - 4.889
+   * - tt, 1.32 V, -40 C
+     - tt, 3
+     - 117.66
+     - 119.21
+     - 121.34
+     - 117.66
+     - 1.973
+   * - tt, 1.32 V, 85 C
+     - tt, 3
+     - 111.44
+     - 110.42
+     - 110.50
+     - 110.42
+     - 2.193
+   * - ff, 0.9 V, -40 C
+     - ff, 3
+     - 93.65
+     - 92.68
+     - 92.48
+     - 92.48
+     - 3.908
+   * - ff, 0.9 V, 85 C
+     - ff, 3
+     - 83.11
+     - 82.71
+     - 81.15
+     - 81.15
+     - 3.743
+   * - ff, 1.32 V, -40 C
+     - ff, 3
+     - 116.66
+     - 115.66
+     - 116.37
+     - 115.66
+     - 1.685
+   * - fast (ff, 1.32 V, 85 C)
+     - ff, 3
+     - 108.42
+     - 105.64
+     - 107.25
+     - 105.64
+     - 1.887
+
+Every point holds at least 60 mV; the lowest is 81.15 mV on the ff die at 0.9 V, 85 C. A read
+whose row group changes holds within 3% of the same-row read at every point, since the
+predecoder's line drivers settle the new group line before WLEN rises. ``benches/corners.toml``
+holds these twelve points under its row split_sae_crossings, run by ``make corners``. signoff
+sim also prints the trim bench's other locked rows at each point, so clock_to_data_typ, whose
+corner is typ, shows as missed at the six 0.9 V points and at ss, 1.32 V, 85 C; it is judged
+only at typ.
+
 How the table is made
 ---------------------
 
 Each column is one run of the trim search's accesses: the far row's two words (0xFF and 0x00)
-are written and then both are read at codes 0 to 7. Each entry is the smaller of the two
+are written and then both are read at codes 0 to 7. Both words lie in one row group, so no read
+of the table changes the row group; the split_sae figures are those of the table above, whose
+reads change it. Each entry is the smaller of the two
 splits, taken between DL and DLB at SAE_N's fall and signed toward the data. Entries marked
 with an asterisk are codes at which the nominal die read 8 or 16 wrong bits. All figures are from the
 extracted slice.

@@ -199,8 +199,9 @@ xwstart WEN_N WSTART VDD VSS ctl_inv wn=0.3u wp=0.9u lp=0.25u
 
 * Wordline enable, until WRITE_END in a write. In a read it ends at SAE or at PULSE_DONE from the
 * sense timer, whichever comes later, straight through the WLEN gate, and the end state holds it
-* from then on. The start pulse already waits for the registers, so the row address has crossed
-* the predecoder before WLEN rises.
+* from then on. The start pulse does not wait for the address registers: the predecoder's line
+* drivers settle a new row group's line before WLEN rises, with about 50 ps to spare at ss,
+* 1.32 V, 85 C, the narrowest of the corners probed.
 xstop_write WRITE_END RUN_WRITE VDD VSS ctl_inv wn=0.3u wp=0.6u lp=0.13u
 * 1 um, since WLEN_N drives only the WLEN gate and the replica's copy
 xwlen_n ACTIVE RUN_WRITE END_HOLD_N WLEN_N VDD VSS ctl_nand3 wn=1u wp=1u lp=0.13u

@@ -65,7 +65,7 @@ The trim bench's short search at 0.9 V and 27 C fails only code 7 on the tt and 
 
 The offset bench runs the body-biased and the tied amplifier in two ngspice runs on the same seed and device order, ends each read when the amplifier's branch of the completion tree resolves, and prints the threshold shift of P1 and P3 from both, so the stretch ratio is taken on identical draws. `make mc` ran 132 of its 200 seeds on the present bench with the extracted slice (sigma 4.42 mV and 5.07 mV, ratio 0.873), and the read noise margin over 100 seeds at fs, 0.9 V, 85 C is 86.4 mV as mean minus 3 sigma on the schematic bitcell (doc/mismatch.rst).
 
-Outside CI, `make corners` ran the pattern at sf (0.9 V, -40 C) and fs (0.9 V, 85 C) with the extracted slice with 0 bit errors and at most 152 mV of split, and the start-up, read-margin, offset and split-window benches at the four crossings, all reading right (doc/corners.rst).
+Outside CI, `make corners` ran the pattern at sf (0.9 V, -40 C) and fs (0.9 V, 85 C) with the extracted slice with 0 bit errors and at most 152 mV of split, and the start-up, read-margin, offset and split-window benches at the four crossings, all reading right (doc/corners.rst). It also ran the trim bench for the ss, tt and ff dies at the twelve crossings of 0.9 V and 1.32 V with -40 C and 85 C, each at its die's code, with at least 81.15 mV of split at sense enable in the worst read (ff, 0.9 V, 85 C; runs of 2026-12-26, doc/split_table.rst).
 
 Outside CI, `make timing` (runs of 2026-12-25) searched the input setup and hold on the control's input stage (schematic) at typ, slow, fast, sf and fs (worst 420 ps of setup on CS and 659 ps of hold on D, both at slow), confirmed the slow window plus 100 ps on the whole macro (extracted slice) with every read right, and bisected on the whole macro (extracted slice) the minimum cycle of a write followed by an opposite read in one column to 7.625 ns at slow, 2.75 ns at typ and 2.125 ns at fast, each set by the clock-to-data at code 0 (doc/timing.rst). The datasheet (doc/datasheet.rst) gives the tester period at 0.9 V and 27 C as 10.5 ns.
 
@@ -79,7 +79,7 @@ Open items are in signoff/pending. The largest are the read energy (2.48 pJ, whe
 | `make test` | Builds everything from source, runs the project's own tests, runs `signoff run` on each configuration in signoff/ and prints signoff/pending. CI runs this. |
 | `make cells` | Netlists the xschem leaf cells into build/cells/. |
 | `make slice` | Draws the column slice in Magic, reports the n-well capacitance on each bitline and data line, runs the project's own LU.b and wide-metal scripts and `signoff run signoff/slice.toml` (DRC, LVS, extraction and the slice's rows). |
-| `make corners` | Runs the pattern at sf and fs and each block's shortest bench at the crossings of the specification's ranges (benches/corners.toml), outside CI. Results are in doc/corners.rst. |
+| `make corners` | Runs the pattern at sf and fs, each block's shortest bench at the crossings of the specification's ranges, and the trim bench for the ss, tt and ff dies at the twelve crossings of 0.9 V and 1.32 V with -40 C and 85 C (benches/corners.toml), outside CI. Results are in doc/corners.rst and doc/split_table.rst. |
 | `make mc` | Runs the offset over 200 seeds and the read noise margin over 100 seeds at fs, outside CI, and draws the offset histogram. Results are in doc/mismatch.rst. |
 | `make trim` | Synthesises the trim engine in Yosys, runs its Icarus testbench against the real-number model (trim_logic, also in CI), then plays the engine's full search on the transistor macro at tt, 0.9 V, 27 C with the extracted slice and replays the words read into the RTL. Results are in doc/trim.rst. |
 | `make model` | Compiles the model and runs the model bench at typ, slow and fast: the generator's block runs, the transistor macro's read at every code and the model on the same accesses, printing ctd_error_pct. Results are in doc/model.rst. |
