@@ -89,8 +89,8 @@ corner can outlast a cycle. The completion bound is an open item of the design.
 Timing diagram
 ~~~~~~~~~~~~~~
 
-A write followed by a read. "inputs" stands for CS, WE, A, D and TRIM, each valid from its
-setup time before the edge to its hold time after it::
+A write followed by a read. "inputs" stands for CS, WE, A, D and TRIM, all valid together over
+the whole-macro input window of the Timing table (tSU before the edge to tH after it)::
 
                        edge 1                        edge 2
                           +--------------+              +--------------+
@@ -116,7 +116,8 @@ with 100 ps edges. A capture counts only when the register shows its new value b
 wordline enable rises and keeps it for the rest of the cycle, and when an access starts exactly
 in the cycles with CS high. Negative setup means that the input may change after the edge. The
 figures are the worst of a rising and a falling input, searched to 40 ps, and at each corner the
-worst of every input of the group. The minimum cycle is the shortest period at which a write
+worst of every input of the group. Each input was searched with every other input set up early,
+so each of these rows holds for one input at a time only. The minimum cycle is the shortest period at which a write
 followed by a read of the opposite word in the same column still reads right, with Q strobed
 0.1 ns before the next edge, at TRIM = 0.
 
@@ -178,6 +179,11 @@ followed by a read of the opposite word in the same column still reads right, wi
      - 619 ps
      - slow
      - as above
+   * - Input window, every input at once
+     - tSU, tH
+     - 520 ps before to 759 ps after CLK
+     - slow
+     - extracted, input_window bench, run of 2026-12-25
    * - Clock-to-data at 0.9 V, the trim's code
      - tCQ
      - 7.083 ns
@@ -203,10 +209,20 @@ The setup and hold, the minimum cycle and the tester period were measured on the
 before the wordline for each column and the wordline's end went in, and ``make timing`` has not
 been run again on this cut. The clock-to-data rows are this cut's. The setup and hold at every
 corner (typ, slow, fast, sf and fs) are in the timing record,
-which also gives the minimum cycle at the corners where it was run. On the whole macro at slow
-(extracted slices) every input held its level only from 520 ps before each rising CLK to 759 ps
-after it, the worst figures there plus 100 ps, and every read was right
-(input_window bench, run of 2026-12-25).
+which also gives the minimum cycle at the corners where it was run.
+
+The per-input setup and hold rows do not hold with every input at its figure at once. On the
+whole macro at slow (extracted slices, each input from a kit sg13g2_buf_1), with every input
+valid only from 420 ps before to 659 ps after each rising CLK (input_window bench at those two
+figures), the first write was lost and the second stored the D that followed its window, so all
+three reads after them were wrong. With 462 or 490 ps of setup and 759 ps of hold, or 520 ps of
+setup and 700 or 725 ps of hold, the first write stored two bits wrong. The write enable latch
+closes on CLOCK about 170 ps after the data clock's gate opens on CLOCK_N, so a CS or WE that
+arrives late delays the data clock (500 ps after CLK with CS and WE set up 1.5 ns ahead, 570 to
+590 ps with 520 ps of setup, 625 to 690 ps with 462 ps), and D needs that much more hold. The
+window shown to read right on the whole macro at slow is the input window row: every input
+valid from 520 ps before to 759 ps after each rising CLK, with every read right (input_window
+bench, run of 2026-12-25).
 
 Limits and results
 ------------------

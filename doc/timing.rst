@@ -210,6 +210,16 @@ Its first run read code 7 in one cycle, which reads wrong at slow by design (see
 table record), and failed that read with 8 wrong bits. The bench now keeps TRIM at code 5 or
 below.
 
+The search's figures hold for one input at a time, with the others set up early, and not all at
+once. With the window at the search's own worst figures (420 ps and 659 ps) the same bench lost
+the first write and stored a later D in the second, and all three reads after them were wrong;
+462 or 490 ps of setup with 759 ps of hold, and 520 ps with 700 or 725 ps, each left the first
+write with two wrong bits. A CS or WE that reaches the write enable latch late leaves
+WRITE_EN_N still falling when the data clock's gate opens on CLOCK_N (the latch closes on
+CLOCK about 170 ps later at slow), so the data clock rises later and D needs more hold. The
+window of 520 ps and 759 ps is the one shown to read right, and it is the datasheet's figure
+for all inputs together.
+
 
 Trim engine flow
 ----------------
