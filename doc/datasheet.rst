@@ -186,14 +186,14 @@ followed by a read of the opposite word in the same column still reads right, wi
      - extracted, input_window bench, run of 2026-12-25
    * - Clock-to-data at 0.9 V, the trim's code
      - tCQ
-     - 7.083 ns
+     - 7.090 ns
      - slow
-     - extracted, trim bench, CI run of the sixth cut
+     - extracted, trim bench, CI run of 2026-12-26
    * - Clock-to-data at 0.9 V, code 0
      - tCQ
-     - 7.550 ns
+     - 7.545 ns
      - slow
-     - extracted, trim bench, CI run of the sixth cut
+     - extracted, trim bench, CI run of 2026-12-26
    * - Minimum cycle, write then opposite read, code 0
      - tCYC
      - 7.625 ns
@@ -230,8 +230,8 @@ Limits and results
 Every row of the specification, and the project's own rows, with the figure of its last run.
 "Extracted" means that the eight column slices are the drawn slice, extracted with its n-well
 junctions, and every other block is the schematic. "Schematic" means leaf cells from xschem and
-the levels above in SPICE with estimated wire loads. CI's run is ``make test`` on 2026-12-25 for
-the sixth cut, from a clean clone with an empty HOME, which ended SIGNOFF OPEN with every
+the levels above in SPICE with estimated wire loads. CI's run is ``make test`` on 2026-12-26 on
+the design with the predecoder's line drivers, from a clean clone with an empty HOME, which ended SIGNOFF OPEN with every
 failing row in the pending list. The slice's own rows come from the slice configuration in
 the same run, and the slice has not changed since the fourth cut.
 
@@ -249,133 +249,133 @@ the same run, and the slice has not changed since the fourth cut.
      - 4.21 mV
      - typ process, 0.9 V, 27 C, 40 samples
      - extracted
-     - offset bench, CI run of the sixth cut
+     - offset bench, CI run of 2026-12-26
    * - offset_sigma_tied (stretch)
      - offset_sigma at least 10% lower than tied
      - 4.82 mV tied, ratio 0.874
      - the same 40 draws
      - extracted
-     - offset bench, CI run of the sixth cut
+     - offset bench, CI run of 2026-12-26
    * - function_typ
      - 0 bit errors
      - 0
      - typ
      - extracted
-     - pattern bench, CI run of the sixth cut
+     - pattern bench, CI run of 2026-12-26
    * - function
      - 0 bit errors
      - 0, 0 and 0
      - typ, slow, fast
      - extracted
-     - pattern bench, CI run of the sixth cut
+     - pattern bench, CI run of 2026-12-26
    * - split_max
      - at most 300 mV
-     - 160.6, 137.9 and 167.1 mV
+     - 160.5, 138.2 and 168.3 mV
      - typ, slow, fast, code 0
      - extracted
-     - pattern bench, CI run of the sixth cut
+     - pattern bench, CI run of 2026-12-26
    * - read_energy
      - at most 2 pJ
-     - 2.184 pJ, not met
+     - 2.199 pJ, not met
      - typ
      - extracted
-     - pattern bench, CI run of the sixth cut
+     - pattern bench, CI run of 2026-12-26
    * - standby_leakage
      - at most 800 nA
-     - 770.0 nA
+     - 784.1 nA
      - fast
      - extracted
-     - pattern bench, CI run of the sixth cut
+     - pattern bench, CI run of 2026-12-26
    * - split_sae
      - at least 60 mV
-     - 105.79 mV (code 3), 90.71 mV (code 4), 103.75 mV (code 3)
-     - typ, slow, fast, the trim's code
+     - 108.88 mV (code 3), 91.81 mV (code 4), 105.64 mV (code 3)
+     - typ, slow, fast, the trim's code, worst of three reads of which two change the row group
      - extracted
-     - trim bench, CI run of the sixth cut
+     - trim bench, CI run of 2026-12-26
    * - clock_to_data
      - at most 8 ns at 0.9 V
-     - 5.048, 7.083 and 3.744 ns
+     - 5.047, 7.090 and 3.743 ns
      - typ, slow and fast, each at 0.9 V, the trim's code
      - extracted
-     - trim bench, CI run of the sixth cut
+     - trim bench, CI run of 2026-12-26
    * - clock_to_data_typ (stretch)
      - at most 2.5 ns
-     - 2.505 ns, missed by 5 ps
+     - 2.504 ns, missed by 4 ps
      - typ, code 3
      - extracted
-     - trim bench, CI run of the sixth cut
+     - trim bench, CI run of 2026-12-26
    * - read_noise_margin
      - at least 60 mV, mean less 3 sigma
      - 92.0 mV worst
      - ff, 0.9 V, 85 C (worst of ten conditions), 30 samples
      - schematic
-     - snm bench, CI run of the sixth cut
+     - snm bench, CI run of 2026-12-26
    * - model_agreement
      - at most 15%
-     - 3.820, 3.323 and 1.772 %, worst code
+     - 3.664, 3.775 and 1.761 %, worst code
      - typ, slow, fast
      - model against the extracted slice
-     - model bench, CI run of the sixth cut
+     - model bench, CI run of 2026-12-26
    * - trim_bench
      - 0 failures
      - 0
      - typ (logic)
      - model
-     - trim_logic bench, CI run of the sixth cut
+     - trim_logic bench, CI run of 2026-12-26
    * - trim_reset
      - 0 unknown outputs
      - 0
      - typ (logic)
      - model
-     - trim_logic bench, CI run of the sixth cut
+     - trim_logic bench, CI run of 2026-12-26
    * - trim_flow_violations
      - 0
      - 0
      - the flow's slow and fast Liberty corners
      - extracted (routed engine)
-     - trim_flow bench, CI run of the sixth cut
+     - trim_flow bench, CI run of 2026-12-26
    * - trim_flow_setup
      - at least 0 ns
      - 0.8779 ns
      - the flow's slow and fast Liberty corners, 5% derate
      - extracted (routed engine)
-     - trim_flow bench, CI run of the sixth cut
+     - trim_flow bench, CI run of 2026-12-26
    * - trim_flow_hold
      - at least 0 ns
      - 0.1157 ns
      - the flow's slow and fast Liberty corners, 5% derate
      - extracted (routed engine)
-     - trim_flow bench, CI run of the sixth cut
+     - trim_flow bench, CI run of 2026-12-26
    * - tap_step_min (own)
      - at least 2 ps
-     - 21.74, 71.33 and 17.15 ps
+     - 21.73, 71.33 and 17.19 ps
      - typ, slow, fast
      - extracted (sense timer and front end)
-     - taps bench, CI run of the sixth cut
+     - taps bench, CI run of 2026-12-26
    * - wordline_pulse (own)
      - at least 0.95 of VDD
      - 1.0005 and 0.9955
      - slow, fast, code 7, far end of the read word's wordline
      - extracted
-     - taps bench, CI run of the sixth cut
+     - taps bench, CI run of 2026-12-26
    * - startup_idle (own)
      - 0 wrong idle signals
      - 0 and 0
      - slow, fast, 10 us ramp
      - schematic
-     - startup bench, CI run of the sixth cut
+     - startup bench, CI run of 2026-12-26
    * - slice_read_errors (own)
      - 0
      - 0, 0 and 0
      - typ, slow, fast
      - extracted slice alone
-     - slice_read bench, CI run of the sixth cut (slice configuration)
+     - slice_read bench, CI run of 2026-12-26 (slice configuration)
    * - slice_sense_delay (own)
      - at most 0.8 ns
      - 0.485, 1.606 and 0.341 ns, not met at slow
      - typ, slow, fast
      - extracted slice alone
-     - slice_read bench, CI run of the sixth cut (slice configuration)
+     - slice_read bench, CI run of 2026-12-26 (slice configuration)
 
 Production trim
 ---------------

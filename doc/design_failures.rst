@@ -600,4 +600,5 @@ at typ and 48 ps ahead at ss, 1.32 V, 85 C, and the first read's wordline rises 
 5 ps of a same-row read there. The trim bench now reads word 0 after a write of word 30 and word
 30 after word 0 at the code, and gives at least 81.15 mV at the twelve crossings (split table
 record). The line drivers cost 15.1 nA of standby at fast (decoder_standby, 121.2 nA against
-106.1 nA).
+106.1 nA), and in CI's run of 2026-12-26 the macro drew 784.1 nA in standby at fast (770.0 nA
+before) and 2.199 pJ a read at typ (2.184 pJ before).

@@ -203,6 +203,10 @@ Every read of the transistor macro was right at every corner, and at slow the sl
 (code 7) took 7.62 ns from the clock, so no read came while the one before it was still busy.
 ``make model`` was not run on this cut.
 
+CI's run of 2026-12-26, with the predecoder's line drivers, gave ctd_error_pct of 3.664, 3.775
+and 1.761 % at typ, slow and fast, with no pass or fail disagreement and no busy edge. At slow the slowest read (code 7) took 7.64 ns from the
+clock on transistors against 7.36 ns in the model.
+
 At typ and fast the model and the transistors agree on every read. The nominal die reads 0x00
 wrong at code 6 there, where the split is within 2 mV of zero and the nominal offset (-6.18 mV
 at typ) decides it, and every other read is right on both. At slow the read at code 6 sees

@@ -642,3 +642,37 @@ was oversubscribed. CI is still over
 the plan's 200 core-minutes, and on a 2-core machine it would take about 133 minutes, over
 CI's 120. The fifth cut's 226 minutes were user time alone, so the two totals are not
 measured the same way.
+
+The CI run of 2026-12-26
+------------------------
+
+``make test`` from a clean clone with an empty HOME (``bash .ci/run``) on 2026-12-26, on the
+design with the predecoder's line drivers and the trim bench's eight-access measurement decks,
+ended SIGNOFF OPEN with exit 0 after 84 minutes of wall time on 8 cores. Its whole process tree
+took 382 minutes of CPU, read as for the sixth cut's run by summing the user and system times of
+every process under ``.ci/run`` every two seconds (reaped children included). Samples taken 31
+and 41 minutes in saw eight ngspice runs at once, and the one at 51 minutes saw three. The
+pattern and trim figures are ngspice's own analysis times, the model figures the bench's own
+bench_minutes, and the offset figure the sum of the spans of its 40 run folders.
+
+========================  ====  ========================================  ==============
+Bench                     Runs  Figures                                   Core-minutes
+========================  ====  ========================================  ==============
+pattern, typ (5e-4)       1     19,090 points, 140 a cycle, 3,493 s       58
+pattern, slow (2e-4)      1     22,779 points, 167 a cycle, 4,147 s       69
+pattern, fast (5e-4)      1     18,999 points, 140 a cycle, 3,273 s       55
+trim                      8     three searches of 667 to 674 s, five      65
+                                measurement decks of 285 to 466 s
+model                     3     bench_minutes 8.74, 12.99 and 8.13        about 30
+offset                    40    two runs a sample, the tied run guided    about 71
+taps, snm, startup,                                                       about 34
+slice, build and tests
+========================  ====  ========================================  ==============
+
+The pattern took 0.5 to 1.1% more time points than in the sixth cut's run (19,090 against
+18,909 at typ), and each measurement deck of the trim bench holds eight accesses where it held
+seven, so the netlist and the benches account for a few core-minutes. The rest of the rise from
+266 minutes is time per point: the typ pattern took 0.183 s a point against 0.127 s. Both runs
+had eight or more ngspice runs at once for much of their time, so that figure moves with the
+machine's load as much as with the design. On a 2-core machine this run would take about
+191 minutes, over CI's 120.

@@ -142,7 +142,8 @@ twelve are the crossings of 0.9 V and 1.32 V with -40 C and 85 C for each die (r
         fast_cold_low,fast_hot_low,fast_cold_high,fast
 
 The split of each read was taken from the measurement deck's trace with the bench's own
-functions (measure.split_at_sense), and split_sae is the smallest of the three.
+functions (measure.split_at_sense), and split_sae is the smallest of the three. CI's run of
+2026-12-26 gave the same split_sae and clock-to-data at typ, slow and fast.
 
 .. list-table:: Split at sense enable (mV) at the die's trim code, extracted slice
    :header-rows: 1

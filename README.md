@@ -35,33 +35,33 @@ Only the CS register takes every clock edge. The WE, address and TRIM registers 
 
 "Schematic" means leaf cells from xschem and the levels above in SPICE, with estimated wire loads. "Extracted slice" means that the eight column slices are the drawn slice, extracted with its well junctions and without its estimated wire loads, while every other block is schematic. Every bench that holds the slice runs it extracted. "Model" means the real-number SystemVerilog model in model/, whose parameters the model bench extracts from block runs at the same corner (doc/model.rst).
 
-Each figure comes from CI's `make test` on this machine (run of the sixth cut on 2026-12-25, from a clean clone with an empty HOME, 58 minutes on 8 cores), through `signoff run signoff/bowlatch.toml` with the extracted slice, and for the slice's own rows through `signoff run signoff/slice.toml` on the extracted slice. The macro's configuration ended SIGNOFF OPEN and the slice's SIGNOFF OPEN, with every failing item in signoff/pending.
+Each figure comes from CI's `make test` on this machine (run of 2026-12-26 on the design with the predecoder's line drivers, from a clean clone with an empty HOME, 84 minutes on 8 cores), through `signoff run signoff/bowlatch.toml` with the extracted slice, and for the slice's own rows through `signoff run signoff/slice.toml` on the extracted slice. The macro's configuration ended SIGNOFF OPEN and the slice's SIGNOFF OPEN, with every failing item in signoff/pending.
 
 | Row | Limit | Figure | Bench and corner | Status |
 |---|---|---|---|---|
 | function_typ (bit errors) | 0 | 0 | pattern, typ, extracted slice | met |
 | function (bit errors) | 0 at typ, slow, fast | 0, 0 and 0 | pattern, extracted slice | met |
-| split_max | at most 300 mV | 160.6 mV (typ), 137.9 mV (slow), 167.1 mV (fast) | pattern, code 0, extracted slice | met |
-| read_energy | at most 2 pJ | 2.184 pJ | pattern, typ, extracted slice | not met, in signoff/pending |
-| standby_leakage | at most 800 nA | 770.0 nA | pattern, fast, extracted slice | met |
-| split_sae | at least 60 mV | 105.79 mV (typ, code 3), 90.71 mV (slow, code 4), 103.75 mV (fast, code 3) | trim, extracted slice | met |
-| clock_to_data | at most 8 ns at 0.9 V | 5.048 ns (typ), 7.083 ns (slow), 3.744 ns (fast) | trim, the trim's code, 0.9 V, extracted slice | met |
-| clock_to_data_typ (stretch) | at most 2.5 ns | 2.505 ns | trim, typ, 1.2 V, code 3, extracted slice | missed by 5 ps, in signoff/pending |
+| split_max | at most 300 mV | 160.5 mV (typ), 138.2 mV (slow), 168.3 mV (fast) | pattern, code 0, extracted slice | met |
+| read_energy | at most 2 pJ | 2.199 pJ | pattern, typ, extracted slice | not met, in signoff/pending |
+| standby_leakage | at most 800 nA | 784.1 nA | pattern, fast, extracted slice | met |
+| split_sae | at least 60 mV | 108.88 mV (typ, code 3), 91.81 mV (slow, code 4), 105.64 mV (fast, code 3), each the worst of three reads of which two change the row group | trim, extracted slice | met |
+| clock_to_data | at most 8 ns at 0.9 V | 5.047 ns (typ), 7.090 ns (slow), 3.743 ns (fast) | trim, the trim's code, 0.9 V, extracted slice | met |
+| clock_to_data_typ (stretch) | at most 2.5 ns | 2.504 ns | trim, typ, 1.2 V, code 3, extracted slice | missed by 4 ps, in signoff/pending |
 | offset_sigma | at most 10 mV | 4.21 mV | offset, 40 samples, typ, 0.9 V, extracted slice | met |
 | offset_sigma_tied (stretch) | ratio at most 0.90 | 4.82 mV, ratio 0.874 | offset, the same 40 draws | met |
 | read_noise_margin | at least 60 mV | 92.0 mV worst (ff, 0.9 V, 85 C) | snm, 30 samples at ten conditions, schematic | met at all ten conditions |
 | startup_idle (own row) | 0 wrong idle signals | 0 at slow and fast | startup, slow and fast, 10 us ramp, schematic | met |
 | slice_read_errors (own row) | 0 | 0 at typ, slow and fast | slice_read, extracted slice | met |
 | slice_sense_delay (own row) | at most 0.8 ns | 0.485 ns (typ), 1.606 ns (slow), 0.341 ns (fast) | slice_read, extracted slice | not met at slow, in signoff/pending |
-| model_agreement | at most 15 % | 3.820 % (typ), 3.323 % (slow), 1.772 % (fast) | model bench, worst code, model against transistors with the extracted slice | met |
-| tap_step_min (own row) | at least 2 ps | 21.74 ps (typ), 71.33 ps (slow), 17.15 ps (fast) | taps (the model generator's front-end and sense-timer decks), extracted slice | met |
+| model_agreement | at most 15 % | 3.664 % (typ), 3.775 % (slow), 1.761 % (fast) | model bench, worst code, model against transistors with the extracted slice | met |
+| tap_step_min (own row) | at least 2 ps | 21.73 ps (typ), 71.33 ps (slow), 17.19 ps (fast) | taps (the model generator's front-end and sense-timer decks), extracted slice | met |
 | wordline_pulse (own row) | at least 0.95 of VDD | 1.0005 (slow), 0.9955 (fast) | taps, code 7, far end of the read word's wordline before WLEN falls, extracted slice | met |
 | trim_bench (failures) | 0 | 0 | trim_logic, engine against the model in Icarus, model | met |
 | trim_reset (unknown outputs) | 0 | 0 | trim_logic, model | met |
 | trim_flow_violations | 0 | 0 | trim_flow, stock OpenROAD flow, routed engine | met |
 | trim_flow_setup, trim_flow_hold | at least 0 ns | 0.8779 ns, 0.1157 ns (worst of the slow and fast Liberty corners, 5% derate) | trim_flow, routed engine | met |
 
-The trim bench's short search at 0.9 V and 27 C fails only code 7 on the tt and ff dies and no code on the ss die, so the tt and ff dies pick code 3 and the ss die code 4 (the last passing code less the guard of 3). Clock-to-data at code 0 is 7.550 ns at the slow corner (ss, 0.9 V, -40 C), one of the two figures from which the tester period is derived. The ff die at 0.9 V, 85 C gives 80.18 mV at its code (CI run of the sixth cut). The extracted slice also shifts the offset: the 40 samples of CI's offset run at 0.9 V have a mean of -3.4 mV, where the schematic's nominal die gave -0.04 mV.
+The trim bench's short search at 0.9 V and 27 C fails only code 7 on the tt and ff dies and no code on the ss die, so the tt and ff dies pick code 3 and the ss die code 4 (the last passing code less the guard of 3). Clock-to-data at code 0 is 7.545 ns at the slow corner (ss, 0.9 V, -40 C), one of the two figures from which the tester period is derived. The ff die at 0.9 V, 85 C gives 81.15 mV at its code (CI run of 2026-12-26), the lowest of the twelve crossings. The extracted slice also shifts the offset: the 40 samples of CI's offset run at 0.9 V have a mean of -3.4 mV, where the schematic's nominal die gave -0.04 mV.
 
 The offset bench runs the body-biased and the tied amplifier in two ngspice runs on the same seed and device order, ends each read when the amplifier's branch of the completion tree resolves, and prints the threshold shift of P1 and P3 from both, so the stretch ratio is taken on identical draws. `make mc` ran 132 of its 200 seeds on the present bench with the extracted slice (sigma 4.42 mV and 5.07 mV, ratio 0.873), and the read noise margin over 100 seeds at fs, 0.9 V, 85 C is 86.4 mV as mean minus 3 sigma on the schematic bitcell (doc/mismatch.rst).
 
@@ -69,7 +69,7 @@ Outside CI, `make corners` ran the pattern at sf (0.9 V, -40 C) and fs (0.9 V, 8
 
 Outside CI, `make timing` (runs of 2026-12-25) searched the input setup and hold on the control's input stage (schematic) at typ, slow, fast, sf and fs (worst 420 ps of setup on CS and 659 ps of hold on D, both at slow), confirmed the slow window plus 100 ps on the whole macro (extracted slice) with every read right, and bisected on the whole macro (extracted slice) the minimum cycle of a write followed by an opposite read in one column to 7.625 ns at slow, 2.75 ns at typ and 2.125 ns at fast, each set by the clock-to-data at code 0 (doc/timing.rst). The datasheet (doc/datasheet.rst) gives the tester period at 0.9 V and 27 C as 10.5 ns.
 
-Open items are in signoff/pending. The largest are the read energy (2.48 pJ, where the bitline restore and the column slices take 0.88 pJ), the run time of CI, and a read whose end has no time bound when an amplifier's offset equals the split.
+Open items are in signoff/pending. The largest are the read energy (2.199 pJ at typ), the run time of CI, and a read whose end has no time bound when an amplifier's offset equals the split.
 
 ## Using it
 
