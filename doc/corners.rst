@@ -57,7 +57,11 @@ The block benches ran again on 2026-12-25 on the design with a wordline for each
 the wordline's end (the second line of ``make corners``), on the nominal die. The offset bench
 holds the extracted slice and ends each read on the amplifier's completion. The start-up and
 read-margin benches hold no slice and ran on the schematic. The start-up bench ran here with
-the step limit that it had before its 5 ns limit went in (see the design failures).
+the step limit that it had before its 5 ns limit went in (see the design failures). It ran
+again on 2026-12-26 on the design with the predecoder's line drivers, with its 5 ns limit
+(``signoff sim benches/corners.toml startup --corner
+slow_cold_high,fast_hot_low,fast_rc_slow,slow_rc_fast --samples 0``, schematic), and gave 0
+wrong idle signals at each crossing, as in the table.
 
 ================  ==================  =================  ============  ============  ==========
 Corner            Offset, data lines  Offset, VDD wells  Slowest read  Read margin   wrong_idle
@@ -95,42 +99,46 @@ Skewed-corner pattern
 The whole macro ran the pattern (checkerboard and its inverse over all 32 words and the address
 pass, code 0) at sf and fs with ``signoff sim benches/corners.toml pattern --corner sf,fs``
 (the first line of ``make corners``), with the extracted slice and every other block from its
-schematic, at reltol 2e-4 after the start-up. The latest runs are on the design with a
-wordline for each column and the wordline's end at the later of SAE and PULSE_DONE (2026-12-25,
-beside CI's run on the same commit, so the machine held more runs than cores).
+schematic, at reltol 2e-4 after the start-up. The latest runs are on the design with the
+predecoder's line drivers (2026-12-26).
 
 =================  ==========  =========  ===========  ========  ===========  =============
 Corner             Bit errors  split_max  Read energy  Standby   Time points  Analysis time
 =================  ==========  =========  ===========  ========  ===========  =============
-sf (0.9 V, -40 C)  0           119.4 mV   1.19 pJ      25.4 nA   23,741       3,749 s
-fs (0.9 V, 85 C)   0           147.9 mV   1.23 pJ      190.9 nA  22,360       3,543 s
+sf (0.9 V, -40 C)  0           119.4 mV   1.19 pJ      25.5 nA   23,822       3,711 s
+fs (0.9 V, 85 C)   0           148.5 mV   1.24 pJ      193.6 nA  22,522       3,504 s
 =================  ==========  =========  ===========  ========  ===========  =============
 
-Both skewed corners read every word, and the largest split stays under 300 mV. The analysis
-times are long because the machine was oversubscribed, and the time points are 6 to 7% fewer
-than on the fourth cut. On the fourth cut the same runs gave 0 bit errors, 138.7 and 152.0 mV,
+Both skewed corners read every word, and the largest split stays under 300 mV. On the sixth
+cut, before the line drivers, the same runs gave 0 bit errors, 119.4 and 147.9 mV, 1.19 and
+1.23 pJ, and 25.4 and 190.9 nA, in 23,741 and 22,360 points (3,749 and 3,543 s with more runs
+than cores). On the fourth cut they gave 0 bit errors, 138.7 and 152.0 mV,
 1.36 and 1.39 pJ, and 23.9 and 186.3 nA, in 25,381 and 23,734 points. On the second cut's sense
 timing (schematic, reltol 1e-4) they had given 158.0 and 194.1 mV.
 
 Split window at the crossings
 -----------------------------
 
-The split-window bench forces a code and runs the trim bench's measurement accesses (the far
-row's two words written, three reads at the code, two at code 0) at the crossing's own point.
-It ran at code 0, the pattern's code, with ``signoff sim benches/corners.toml split_window
---corner slow_cold_high,fast_hot_low,fast_rc_slow,slow_rc_fast --at code=0`` (the last line of
-``make corners``), with the extracted slice and every other block from its schematic, on
-2026-12-25 on the design with a wordline for each column and the wordline's end.
+The split-window bench forces a code and runs the trim bench's measurement accesses (words 30,
+0 and 31 written, then word 0, word 30 and word 31 read at the code, of which the first two
+change the row group, and two reads at code 0) at the crossing's own point. It ran at code 0,
+the pattern's code, with ``signoff sim benches/corners.toml split_window --corner
+slow_cold_high,fast_hot_low,fast_rc_slow,slow_rc_fast --at code=0`` (the third line of ``make
+corners``), with the extracted slice and every other block from its schematic, on 2026-12-26 on
+the design with the predecoder's line drivers. The splits are those of the three reads at the
+code.
 
 ==============  ==========  ================  ================  =============
 Corner          Bit errors  Smallest split    Largest split     Clock to data
 ==============  ==========  ================  ================  =============
-slow_cold_high  0           155.35 mV         168.37 mV         2.380 ns
-fast_hot_low    0           114.33 mV         118.95 mV         3.858 ns
-fast_rc_slow    0           142.33 mV         146.90 mV         1.956 ns
-slow_rc_fast    0           143.40 mV         147.97 mV         7.566 ns
+slow_cold_high  0           163.58 mV         166.56 mV         2.380 ns
+fast_hot_low    0           116.77 mV         117.43 mV         3.859 ns
+fast_rc_slow    0           143.16 mV         144.37 mV         1.956 ns
+slow_rc_fast    0           144.67 mV         146.73 mV         7.565 ns
 ==============  ==========  ================  ================  =============
 
+On the sixth cut, whose reads at the code were the far row's words alone, the same runs gave
+155.35, 114.33, 142.33 and 143.40 mV of smallest split and 2.380, 3.858, 1.956 and 7.566 ns.
 On the fourth cut the same runs gave 122.1, 82.0, 102.1 and 107.1 mV of smallest split and
 2.349, 3.812, 1.911 and 7.706 ns. With the unselected column's bitlines held up, every crossing
 gains 32 to 40 mV at code 0.

@@ -65,7 +65,7 @@ The trim bench's short search at 0.9 V and 27 C fails only code 7 on the tt and 
 
 The offset bench runs the body-biased and the tied amplifier in two ngspice runs on the same seed and device order, ends each read when the amplifier's branch of the completion tree resolves, and prints the threshold shift of P1 and P3 from both, so the stretch ratio is taken on identical draws. `make mc` ran 132 of its 200 seeds on the present bench with the extracted slice (sigma 4.42 mV and 5.07 mV, ratio 0.873), and the read noise margin over 100 seeds at fs, 0.9 V, 85 C is 86.4 mV as mean minus 3 sigma on the schematic bitcell (doc/mismatch.rst).
 
-Outside CI, `make corners` ran the pattern at sf (0.9 V, -40 C) and fs (0.9 V, 85 C) with the extracted slice with 0 bit errors and at most 152 mV of split, and the start-up, read-margin, offset and split-window benches at the four crossings, all reading right (doc/corners.rst). It also ran the trim bench for the ss, tt and ff dies at the twelve crossings of 0.9 V and 1.32 V with -40 C and 85 C, each at its die's code, with at least 81.15 mV of split at sense enable in the worst read (ff, 0.9 V, 85 C; runs of 2026-12-26, doc/split_table.rst).
+Outside CI, `make corners` ran the pattern at sf (0.9 V, -40 C) and fs (0.9 V, 85 C) with the extracted slice with 0 bit errors and at most 148.5 mV of split (runs of 2026-12-26), and the start-up, read-margin, offset and split-window benches at the four crossings, all reading right (doc/corners.rst). It also ran the trim bench for the ss, tt and ff dies at the twelve crossings of 0.9 V and 1.32 V with -40 C and 85 C, each at its die's code, with at least 81.15 mV of split at sense enable in the worst read (ff, 0.9 V, 85 C; runs of 2026-12-26, doc/split_table.rst).
 
 Outside CI, `make timing` (runs of 2026-12-25) searched the input setup and hold on the control's input stage (schematic) at typ, slow, fast, sf and fs (worst 420 ps of setup on CS and 659 ps of hold on D, both at slow), confirmed the slow window plus 100 ps on the whole macro (extracted slice) with every read right, and bisected on the whole macro (extracted slice) the minimum cycle of a write followed by an opposite read in one column to 7.625 ns at slow, 2.75 ns at typ and 2.125 ns at fast, each set by the clock-to-data at code 0 (doc/timing.rst). The datasheet (doc/datasheet.rst) gives the tester period at 0.9 V and 27 C as 10.5 ns.
 
